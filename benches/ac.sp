@@ -1,0 +1,78 @@
+Stirail closed-loop bandwidth at three common modes and three output levels
+* ==============================================================================
+* ac.sp    Closed-loop bandwidth and common-mode ratios
+* ==============================================================================
+* Nine channel copies: shunt common modes 0, VDD/2 and VDD, each at vsense of
+* -60, 0 and +60 mV (OUT at 0.3, 1.5 and 2.7 V). The load current carries the AC
+* drive, 100 A into 10 mOhm, so vsense is 1 V AC and H is v(out) itself.
+
+.include fixture.spice
+.include ../blocks/stirail.spice
+.include ../blocks/stirail_amp.spice
+
+vsupply     vdd_node    0  {vdd}
+vref_source ref_source  0  {vref}
+ven         en_drive    0  {vdd}
+
+* common mode 0
+xch_c0n   vdd_node out_c0n   en_drive ref_source lp_c0n   ln_c0n   channel vcm=0
+xch_c0z   vdd_node out_c0z   en_drive ref_source lp_c0z   ln_c0z   channel vcm=0
+xch_c0p   vdd_node out_c0p   en_drive ref_source lp_c0p   ln_c0p   channel vcm=0
+iload_c0n ln_c0n  lp_c0n    dc -6  ac 100
+iload_c0z ln_c0z  lp_c0z    dc 0   ac 100
+iload_c0p ln_c0p  lp_c0p    dc 6   ac 100
+
+* common mode VDD/2
+xch_midn  vdd_node out_midn  en_drive ref_source lp_midn  ln_midn  channel vcm={vdd/2}
+xch_midz  vdd_node out_midz  en_drive ref_source lp_midz  ln_midz  channel vcm={vdd/2}
+xch_midp  vdd_node out_midp  en_drive ref_source lp_midp  ln_midp  channel vcm={vdd/2}
+iload_midn ln_midn lp_midn  dc -6  ac 100
+iload_midz ln_midz lp_midz  dc 0   ac 100
+iload_midp ln_midp lp_midp  dc 6   ac 100
+
+* common mode VDD
+xch_vddn  vdd_node out_vddn  en_drive ref_source lp_vddn  ln_vddn  channel vcm={vdd}
+xch_vddz  vdd_node out_vddz  en_drive ref_source lp_vddz  ln_vddz  channel vcm={vdd}
+xch_vddp  vdd_node out_vddp  en_drive ref_source lp_vddp  ln_vddp  channel vcm={vdd}
+iload_vddn ln_vddn lp_vddn  dc -6  ac 100
+iload_vddz ln_vddz lp_vddz  dc 0   ac 100
+iload_vddp ln_vddp lp_vddp  dc 6   ac 100
+
+.control
+save out_c0n out_c0z out_c0p out_midn out_midz out_midp out_vddn out_vddz out_vddp
+ac dec 100 100 100meg
+
+* bandwidth per copy, 0 for a dead channel
+* A gain at 1 kHz more than 2% from 20 marks the channel dead, because the
+* passive path R1 + R2 into the load alone passes about 160 kHz.
+foreach copy c0n c0z c0p midn midz midp vddn vddz vddp
+  meas ac gain_$copy find vm(out_$copy) at=1e3
+  let gain = gain_$copy
+  let bw_$copy = 0
+  if abs(gain/20 - 1) le 0.02
+    let corner_gain = gain/sqrt(2)
+    meas ac f3db_$copy when vm(out_$copy)=$&corner_gain fall=1
+    let bw_$copy = f3db_$copy/1e3
+  end
+end
+
+* figures, one line per output level
+foreach level n z p
+  let bw_cm0 = bw_c0$level
+  let bw_mid = bw_mid$level
+  let bw_vdd = bw_vdd$level
+  echo "bw_cm0_khz = $&bw_cm0"
+  echo "bw_mid_khz = $&bw_mid"
+  echo "bw_vdd_khz = $&bw_vdd"
+  let ratio_cm0 = 0
+  let ratio_vdd = 0
+  if bw_mid gt 0
+    let ratio_cm0 = bw_cm0/bw_mid
+    let ratio_vdd = bw_vdd/bw_mid
+  end
+  echo "ratio_cm0 = $&ratio_cm0"
+  echo "ratio_vdd = $&ratio_vdd"
+end
+.endc
+
+.end

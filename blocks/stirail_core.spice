@@ -1,0 +1,77 @@
+* ==============================================================================
+* stirail_core.spice    Constant-gm rail-to-rail input with folded cascode
+* ==============================================================================
+
+.subckt stirail_core VDD VSS inp inn o1 nbias pbias ptop ncas pcas
+
+* ==============================================================================
+* Input pairs
+* ==============================================================================
+
+* main n pair, Vov 0.3 V at Ib/2, WL 50 um^2
+xn_inp          fold_top_out    inp     tail_n      VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
+xn_inn          fold_top_in     inn     tail_n      VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
+
+* main p pair, W 3.3Wn for equal gm, n-well on VDD
+xp_inp          fold_bottom_out inp     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
+xp_inn          fold_bottom_in  inn     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
+
+* tails 4Ib
+xtail_n         tail_n          nbias   VSS         VSS     sg13_hv_nmos    w=20u       l=2u        ng=4
+xtail_p         tail_p          pbias   VDD         VDD     sg13_hv_pmos    w=40u       l=2u        ng=4
+
+* ==============================================================================
+* Current switches
+* ==============================================================================
+
+* The switch pairs copy the main pairs exactly, so they turn on together with
+* them. Their drains are shorted, so they add no offset.
+
+* extra n pair takes 3Ib from the p tail
+xswitch_n_inp   tail_p          inp     switch_n    VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
+xswitch_n_inn   tail_p          inn     switch_n    VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
+xtail_switch_n  switch_n        nbias   VSS         VSS     sg13_hv_nmos    w=15u       l=2u        ng=3
+
+* extra p pair feeds 3Ib into the n tail
+xswitch_p_inp   tail_n          inp     switch_p    VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
+xswitch_p_inn   tail_n          inn     switch_p    VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
+xtail_switch_p  switch_p        pbias   VDD         VDD     sg13_hv_pmos    w=30u       l=2u        ng=3
+
+* ==============================================================================
+* Summing cascode
+* ==============================================================================
+
+* top sources 5Ib, 0.25 V on rppd
+xres_top_in     VDD             top_res_in      VSS     rppd    w=0.5u      l=38.5u
+xres_top_out    VDD             top_res_out     VSS     rppd    w=0.5u      l=38.5u
+xtop_in         fold_top_in     ptop    top_res_in  VDD     sg13_hv_pmos    w=25u       l=2.5u      ng=5
+xtop_out        fold_top_out    ptop    top_res_out VDD     sg13_hv_pmos    w=25u       l=2.5u      ng=5
+
+* p cascodes 3Ib to 5Ib
+xcas_p_in       mirror          pcas    fold_top_in     VDD     sg13_hv_pmos    w=40u       l=0.5u      ng=4
+xcas_p_out      o1              pcas    fold_top_out    VDD     sg13_hv_pmos    w=40u       l=0.5u      ng=4
+
+* n cascodes 3Ib to 5Ib
+xcas_n_in       mirror          ncas    fold_bottom_in  VSS     sg13_hv_nmos    w=40u       l=1u        ng=8
+xcas_n_out      o1              ncas    fold_bottom_out VSS     sg13_hv_nmos    w=40u       l=1u        ng=8
+
+* bottom mirror 5Ib, Vov 0.2 V, 0.15 V on rppd, WL 280 um^2
+xmirror_in      fold_bottom_in  mirror  mirror_res_in   VSS     sg13_hv_nmos    w=40u       l=7u        ng=4
+xmirror_out     fold_bottom_out mirror  mirror_res_out  VSS     sg13_hv_nmos    w=40u       l=7u        ng=4
+xres_mirror_in  mirror_res_in   VSS     VSS     rppd    w=0.5u      l=23u
+xres_mirror_out mirror_res_out  VSS     VSS     rppd    w=0.5u      l=23u
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+
+xwire_tail_n        tail_n          VSS     cparasitic  c=20f
+xwire_tail_p        tail_p          VSS     cparasitic  c=20f
+xwire_fold_top_in   fold_top_in     VSS     cparasitic  c=15f
+xwire_fold_top_out  fold_top_out    VSS     cparasitic  c=15f
+xwire_fold_bot_in   fold_bottom_in  VSS     cparasitic  c=15f
+xwire_fold_bot_out  fold_bottom_out VSS     cparasitic  c=15f
+xwire_mirror        mirror          VSS     cparasitic  c=20f
+xwire_o1            o1              VSS     cparasitic  c=20f
+
+.ends stirail_core
