@@ -42,37 +42,10 @@ iload_vddp ln_vddp lp_vddp  dc 6   ac 100
 save out_c0n out_c0z out_c0p out_midn out_midz out_midp out_vddn out_vddz out_vddp
 ac dec 100 100 100meg
 
-* bandwidth per copy, 0 for a dead channel
-* A gain at 1 kHz more than 2% from 20 marks the channel dead, because the
-* passive path R1 + R2 into the load alone passes about 160 kHz.
-foreach copy c0n c0z c0p midn midz midp vddn vddz vddp
-  meas ac gain_$copy find vm(out_$copy) at=1e3
-  let gain = gain_$copy
-  let bw_$copy = 0
-  if abs(gain/20 - 1) le 0.02
-    let corner_gain = gain/sqrt(2)
-    meas ac f3db_$copy when vm(out_$copy)=$&corner_gain fall=1
-    let bw_$copy = f3db_$copy/1e3
-  end
-end
-
-* figures, one line per output level
-foreach level n z p
-  let bw_cm0 = bw_c0$level
-  let bw_mid = bw_mid$level
-  let bw_vdd = bw_vdd$level
-  echo "bw_cm0_khz = $&bw_cm0"
-  echo "bw_mid_khz = $&bw_mid"
-  echo "bw_vdd_khz = $&bw_vdd"
-  let ratio_cm0 = 0
-  let ratio_vdd = 0
-  if bw_mid gt 0
-    let ratio_cm0 = bw_cm0/bw_mid
-    let ratio_vdd = bw_vdd/bw_mid
-  end
-  echo "ratio_cm0 = $&ratio_cm0"
-  echo "ratio_vdd = $&ratio_vdd"
-end
+* responses for benches/measure/ac.py
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat v(out_c0n) v(out_c0z) v(out_c0p) v(out_midn) v(out_midz) v(out_midp) v(out_vddn) v(out_vddz) v(out_vddp)
 .endc
 
 .end

@@ -1,0 +1,53 @@
+# ==============================================================================
+# ac.py    Closed-loop bandwidth and common-mode ratios
+# ==============================================================================
+
+import os
+
+from common import MeasureError, column, emit, first_fall, main, read_table, value_at
+
+MODES  = ("c0", "mid", "vdd")
+LEVELS = ("n", "z", "p")
+GAIN   = 20.0
+
+
+def bandwidth_khz(frequencies, response):
+    """-3 dB bandwidth of one copy, or 0 where the channel is dead.
+
+    A gain at 1 kHz more than 2% from 20 marks a dead channel, because the
+    passive path R1 + R2 into the load alone passes about 160 kHz.
+    """
+    magnitudes = [abs(value) for value in response]
+    gain = value_at(frequencies, magnitudes, 1e3)
+    if abs(gain / GAIN - 1) > 0.02:
+        return 0.0
+    corner = first_fall(frequencies, magnitudes, gain / 2 ** 0.5)
+    if corner is None:
+        raise MeasureError("the response never falls 3 dB")
+    return corner / 1e3
+
+
+def figures(table):
+    frequencies = column(table, "frequency")
+    lines = []
+    for level in LEVELS:
+        bandwidth = {}
+        for mode in MODES:
+            bandwidth[mode] = bandwidth_khz(frequencies, column(table, f"v(out_{mode}{level})"))
+        middle = bandwidth["mid"]
+        ratio_cm0 = bandwidth["c0"] / middle if middle > 0 else 0.0
+        ratio_vdd = bandwidth["vdd"] / middle if middle > 0 else 0.0
+        lines += [("bw_cm0_khz", bandwidth["c0"]), ("bw_mid_khz", middle),
+                  ("bw_vdd_khz", bandwidth["vdd"]), ("ratio_cm0", ratio_cm0),
+                  ("ratio_vdd", ratio_vdd)]
+    return lines
+
+
+def measure(folder):
+    table = read_table(os.path.join(folder, "ac.dat"))
+    for name, value in figures(table):
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main(measure)
