@@ -42,8 +42,10 @@ xtail_switch_p  switch_p        pbias   VDD         VDD     sg13_hv_pmos    w=30
 * ==============================================================================
 
 * top sources 5Ib, 0.25 V on rppd
-xres_top_in     VDD             top_res_in      VSS     rppd    w=0.5u      l=38.5u
-xres_top_out    VDD             top_res_out     VSS     rppd    w=0.5u      l=38.5u
+* The degeneration resistors are 2 um wide, because rppd mismatch is set by
+* its width error: 0.46% at 0.5 um against 0.09% at 2 um for the same value.
+xres_top_in     VDD             top_res_in      VSS     rppd    w=2u        l=154u
+xres_top_out    VDD             top_res_out     VSS     rppd    w=2u        l=154u
 xtop_in         fold_top_in     ptop    top_res_in  VDD     sg13_hv_pmos    w=25u       l=2.5u      ng=5
 xtop_out        fold_top_out    ptop    top_res_out VDD     sg13_hv_pmos    w=25u       l=2.5u      ng=5
 
@@ -58,8 +60,8 @@ xcas_n_out      o1              ncas    fold_bottom_out VSS     sg13_hv_nmos    
 * bottom mirror 5Ib, Vov 0.2 V, 0.15 V on rppd, WL 280 um^2
 xmirror_in      fold_bottom_in  mirror  mirror_res_in   VSS     sg13_hv_nmos    w=40u       l=7u        ng=4
 xmirror_out     fold_bottom_out mirror  mirror_res_out  VSS     sg13_hv_nmos    w=40u       l=7u        ng=4
-xres_mirror_in  mirror_res_in   VSS     VSS     rppd    w=0.5u      l=23u
-xres_mirror_out mirror_res_out  VSS     VSS     rppd    w=0.5u      l=23u
+xres_mirror_in  mirror_res_in   VSS     VSS     rppd    w=2u        l=92u
+xres_mirror_out mirror_res_out  VSS     VSS     rppd    w=2u        l=92u
 
 * ==============================================================================
 * Wire loads

@@ -1,0 +1,59 @@
+# ==============================================================================
+# function.py    Transfer error and least driver current
+# ==============================================================================
+
+import os
+
+from common import MeasureError, column, emit, main, read_table, value_at
+
+MODES   = ("c0", "mid", "vdd")
+GAIN    = 20.0
+SPAN    = 2.4
+SAMPLES = (19.9e-6, 34.9e-6, 49.9e-6, 64.9e-6, 79.9e-6)
+
+
+def driver_column(mode):
+    return f"@n.xch_{mode}.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids]"
+
+
+def errors_and_currents(table, mode):
+    """Output error against REF + 20 vsense, and driver current, at each sample."""
+    times = column(table, "time")
+    out = column(table, f"v(out_{mode})")
+    reference = column(table, f"v(xch_{mode}.ref)")
+    plus = column(table, f"v(xch_{mode}.inp)")
+    minus = column(table, f"v(xch_{mode}.inn)")
+    driver = column(table, driver_column(mode))
+    errors, currents = [], []
+    for time in SAMPLES:
+        sense = value_at(times, plus, time) - value_at(times, minus, time)
+        expected = value_at(times, reference, time) + GAIN * sense
+        errors.append(abs(value_at(times, out, time) - expected))
+        currents.append(abs(value_at(times, driver, time)))
+    return errors, currents
+
+
+def figures(table):
+    worst_error = 0.0
+    least_current = None
+    lines = []
+    for mode in MODES:
+        errors, currents = errors_and_currents(table, mode)
+        for time, error in zip(SAMPLES, errors):
+            lines.append((f"error_{mode}_{round(time * 1e6)}us_mv", 1e3 * error))
+        worst_error = max(worst_error, max(errors))
+        least = min(currents)
+        least_current = least if least_current is None else min(least_current, least)
+    lines.append(("err_pct", 100 * worst_error / SPAN))
+    lines.append(("driver_min_ua", 1e6 * least_current))
+    return lines
+
+
+def measure(folder):
+    table = read_table(os.path.join(folder, "function.dat"))
+    for name, value in figures(table):
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main(measure)
