@@ -1,0 +1,62 @@
+# ==============================================================================
+# gm.py    Effective input gm against common mode
+# ==============================================================================
+
+import os
+
+from common import MeasureError, emit, main
+
+GM_FLOOR = 1e-6
+
+
+def read_rows(path):
+    """Rows of place, vcm_amp, gm, gm and Id of one main n device."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["place", "vcm_amp", "gm", "gm_n", "ids_n"]:
+        raise MeasureError(f"{path} has no header")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 5 or fields[0] not in ("mid", "sweep"):
+            raise MeasureError(f"{path} line {number}: unreadable row")
+        try:
+            rows.append((fields[0],) + tuple(float(field) for field in fields[1:]))
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: unreadable number")
+    return rows
+
+
+def gm_over_id(gm, current):
+    if current == 0:
+        raise MeasureError("the main n device carries no current")
+    return abs(gm / current)
+
+
+def figures(rows):
+    middle = [row for row in rows if row[0] == "mid"]
+    sweep = [row for row in rows if row[0] == "sweep"]
+    if len(middle) != 1 or len(sweep) < 2:
+        raise MeasureError("need one mid-rail row and a sweep")
+    _, _, gm_mid, gm_n_mid, ids_n_mid = middle[0]
+    # A dead bias leaves the core without tail current and gm near zero.
+    if gm_mid < GM_FLOOR:
+        raise MeasureError(f"gm at mid-rail is {1e6 * gm_mid:.3f} uS, the input stage is not biased")
+    deviation = max(100 * abs(gm / gm_mid - 1) for _, _, gm, _, _ in sweep)
+    _, _, _, gm_n_top, ids_n_top = max(sweep, key=lambda row: row[1])
+    return [("dev_pct", deviation),
+            ("gm_mid_us", 1e6 * gm_mid),
+            ("gm_min_us", 1e6 * min(row[2] for row in sweep)),
+            ("gm_max_us", 1e6 * max(row[2] for row in sweep)),
+            ("gmid_n_mid_per_v", gm_over_id(gm_n_mid, ids_n_mid)),
+            ("gmid_n_vdd_per_v", gm_over_id(gm_n_top, ids_n_top))]
+
+
+def measure(folder):
+    for name, value in figures(read_rows(os.path.join(folder, "gm.dat"))):
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,413 @@
+# ==============================================================================
+# test_measure.py    Known answers for the bench measurement scripts
+# ==============================================================================
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEASURE = os.path.join(ROOT, "benches", "measure")
+CASES   = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, MEASURE)
+
+import ac        # noqa: E402
+import common    # noqa: E402
+import enable    # noqa: E402
+import function  # noqa: E402
+import gm        # noqa: E402
+import loop      # noqa: E402
+import offset    # noqa: E402
+import supply    # noqa: E402
+
+from common import MeasureError  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Table writing, in the layout of ngspice wrdata
+# ------------------------------------------------------------------------------
+
+def write_table(path, scale, columns):
+    names = [scale[0]]
+    for name, values in columns:
+        names += [name, name] if isinstance(values[0], complex) else [name]
+    rows = []
+    for index, x in enumerate(scale[1]):
+        fields = [x]
+        for _, values in columns:
+            value = values[index]
+            fields += [value.real, value.imag] if isinstance(value, complex) else [value]
+        rows.append(" ".join(f"{field:.9e}" for field in fields))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def log_frequencies(start=10.0, stop=1e9, per_decade=100):
+    count = int(round(per_decade * math.log10(stop / start)))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def linear_times(stop, step):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+# ------------------------------------------------------------------------------
+# common
+# ------------------------------------------------------------------------------
+
+def test_complex_columns_pair_up(tmp_path):
+    path = write_table(tmp_path / "t.dat", ("frequency", [1.0, 2.0]),
+                       [("v(a)", [1 + 2j, 3 - 4j]), ("v(b)", [5.0, 6.0])])
+    table = common.read_table(str(path))
+    assert table["v(a)"] == [1 + 2j, 3 - 4j]
+    assert table["v(b)"] == [5.0, 6.0]
+
+
+@pytest.mark.parametrize("name", ["garbled_table.dat", "short_row.dat"])
+def test_garbled_table_fails(name):
+    with pytest.raises(MeasureError):
+        common.read_table(os.path.join(CASES, name))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        common.read_table(str(tmp_path / "absent.dat"))
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_table(tmp_path / "t.dat", ("time", [0.0, 1.0]), [("v(a)", [0.0, 1.0])])
+    with pytest.raises(MeasureError):
+        common.column(common.read_table(str(path)), "v(b)")
+
+
+def test_mean_of_a_ramp():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert common.mean_over(times, [0.0, 1.0, 2.0, 3.0], 1.0, 3.0) == pytest.approx(2.0)
+    assert common.mean_over(times, [0.0, 1.0, 2.0, 3.0], 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_first_fall_of_a_pole():
+    frequencies = log_frequencies()
+    magnitudes = [1 / abs(1 + 1j * f / 1e5) for f in frequencies]
+    assert common.first_fall(frequencies, magnitudes, 2 ** -0.5) == pytest.approx(1e5, rel=1e-3)
+    assert common.first_fall(frequencies, magnitudes, 2.0) is None
+
+
+# ------------------------------------------------------------------------------
+# ac
+# ------------------------------------------------------------------------------
+
+def ac_figures(tmp_path, corners, gains=None):
+    frequencies = log_frequencies(100.0, 1e8)
+    columns = []
+    for mode in ac.MODES:
+        for level in ac.LEVELS:
+            gain = (gains or {}).get(mode, 20.0)
+            columns.append((f"v(out_{mode}{level})",
+                            [gain / (1 + 1j * f / corners[mode]) for f in frequencies]))
+    path = write_table(tmp_path / "ac.dat", ("frequency", frequencies), columns)
+    lines = ac.figures(common.read_table(str(path)))
+    assert len(lines) == 15
+    return dict(lines)
+
+
+def test_ac_bandwidth_and_ratios(tmp_path):
+    figures = ac_figures(tmp_path, {"c0": 200e3, "mid": 250e3, "vdd": 300e3})
+    assert figures["bw_cm0_khz"] == pytest.approx(200, rel=0.01)
+    assert figures["bw_mid_khz"] == pytest.approx(250, rel=0.01)
+    assert figures["bw_vdd_khz"] == pytest.approx(300, rel=0.01)
+    assert figures["ratio_cm0"] == pytest.approx(0.8, rel=0.01)
+    assert figures["ratio_vdd"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_ac_ratios_swapped(tmp_path):
+    figures = ac_figures(tmp_path, {"c0": 300e3, "mid": 250e3, "vdd": 200e3})
+    assert figures["ratio_cm0"] == pytest.approx(1.2, rel=0.01)
+    assert figures["ratio_vdd"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_ac_dead_channel_reads_zero(tmp_path):
+    figures = ac_figures(tmp_path, {"c0": 160e3, "mid": 160e3, "vdd": 160e3}, {"mid": 0.5})
+    assert figures["bw_mid_khz"] == 0
+    assert figures["ratio_cm0"] == 0 and figures["ratio_vdd"] == 0
+    assert figures["bw_cm0_khz"] == pytest.approx(160, rel=0.01)
+
+
+def test_ac_gain_just_outside_two_percent_is_dead(tmp_path):
+    figures = ac_figures(tmp_path, {"c0": 2e5, "mid": 2e5, "vdd": 2e5}, {"vdd": 20.5, "c0": 19.7})
+    assert figures["bw_vdd_khz"] == 0
+    assert figures["bw_cm0_khz"] == pytest.approx(200, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# loop
+# ------------------------------------------------------------------------------
+
+def probe_data(loop_gain, source_ratio):
+    """Voltage and current injection into a driver of gain A and impedance ratio r = Zo/ZL.
+
+    The loop gain is A/(1 + r), so A = T (1 + r).
+    """
+    amplifier = loop_gain * (1 + source_ratio)
+    out = 1 / (1 + amplifier + source_ratio)
+    amp = out - 1
+    probe = -1 / (1 + (amplifier + 1) / source_ratio)
+    return amp, out, probe
+
+
+def loop_tables(tmp_path, unity_frequencies, sign=1):
+    frequencies = log_frequencies()
+    voltage, current = [], []
+    for mode in loop.MODES:
+        for level in loop.LEVELS:
+            unity = unity_frequencies[mode]
+            data = [probe_data(sign * unity / (1j * f) / (1 + 1j * f / unity), 0.3) for f in frequencies]
+            copy = mode + level
+            voltage += [(f"v(amp_{copy})", [row[0] for row in data]), (f"v(out_{copy})", [row[1] for row in data])]
+            current.append((f"i(vprobe_{copy})", [row[2] for row in data]))
+    operating = [("v(ref_source)", [1.5])]
+    for mode in loop.MODES:
+        for level, sense in zip(loop.LEVELS, (-0.06, 0.0, 0.06)):
+            copy = mode + level
+            operating += [(f"v(out_{copy})", [1.5 + 20 * sense]),
+                          (f"v(xch_{copy}.inp)", [1.0 + sense / 2]), (f"v(xch_{copy}.inn)", [1.0 - sense / 2])]
+    return (write_table(tmp_path / "op.dat", ("dummy", [0.0]), operating),
+            write_table(tmp_path / "voltage.dat", ("frequency", frequencies), voltage),
+            write_table(tmp_path / "current.dat", ("frequency", frequencies), current))
+
+
+def loop_figures(paths):
+    tables = [common.read_table(str(path)) for path in paths]
+    return loop.figures(*tables)
+
+
+def test_tian_combination_returns_loop_gain():
+    for loop_gain in (1000.0, 2 - 3j, -0.5j):
+        for ratio in (0.01, 1.0, 7.0):
+            amp, out, probe = probe_data(loop_gain, ratio)
+            assert loop.return_ratio(amp, out, probe) == pytest.approx(loop_gain)
+
+
+def test_phase_margin_of_integrator_with_pole(tmp_path):
+    # |T| = 1 at 0.786 fu, so PM = 90 - atan(0.786) = 51.83 deg.
+    paths = loop_tables(tmp_path, {"c0": 1e5, "mid": 2e5, "vdd": 4e5})
+    lines = loop_figures(paths)
+    margins = [value for name, value in lines if name.startswith("pm_")]
+    assert len(margins) == 9
+    for value in margins:
+        assert value == pytest.approx(51.83, abs=0.2)
+    crossovers = dict(lines)
+    assert crossovers["crossover_midz_khz"] == pytest.approx(0.786 * 200, rel=0.01)
+    assert crossovers["crossover_c0n_khz"] == pytest.approx(0.786 * 100, rel=0.01)
+
+
+def test_inverted_loop_is_not_a_margin(tmp_path):
+    paths = loop_tables(tmp_path, {"c0": 1e5, "mid": 1e5, "vdd": 1e5}, sign=-1)
+    margins = [value for name, value in loop_figures(paths) if name.startswith("pm_")]
+    for value in margins:
+        assert abs(value - 51.83) > 90
+
+
+def test_loop_dead_channel_fails(tmp_path):
+    paths = loop_tables(tmp_path, {"c0": 1e5, "mid": 1e5, "vdd": 1e5})
+    table = common.read_table(str(paths[0]))
+    table["v(out_vddp)"] = [2.0]
+    with pytest.raises(MeasureError):
+        loop.figures(table, common.read_table(str(paths[1])), common.read_table(str(paths[2])))
+
+
+# ------------------------------------------------------------------------------
+# enable
+# ------------------------------------------------------------------------------
+
+def enable_case(final, tau, ring_at=None):
+    times = linear_times(46e-6, 10e-9)
+    drive = [0.0 if t < 5e-6 else 3.3 for t in times]
+    out = []
+    for t in times:
+        value = 1.65 if t < 5e-6 else final + (1.65 - final) * math.exp(-(t - 5e-6) / tau)
+        if ring_at and ring_at <= t < ring_at + 0.2e-6:
+            value += 0.05
+        out.append(value)
+    reference = [1.5] * len(times)
+    sense = [0.04] * len(times)
+    return times, drive, out, reference, sense
+
+
+def test_settling_of_an_exponential():
+    # 1% of 2.3 V from a 0.65 V step: t = tau ln(0.65/0.023) = 3.34 tau.
+    settle = enable.settle_us(*enable_case(2.3, 1e-6))
+    assert settle == pytest.approx(3.34, abs=0.05)
+
+
+def test_settling_takes_the_last_exit():
+    settle = enable.settle_us(*enable_case(2.3, 1e-6, ring_at=12e-6))
+    assert settle == pytest.approx(7.2, abs=0.05)
+
+
+def test_dead_channel_never_settles():
+    assert enable.settle_us(*enable_case(1.63, 1e-9)) == 40
+
+
+def test_enable_without_edge_fails():
+    times, drive, out, reference, sense = enable_case(2.3, 1e-6)
+    with pytest.raises(MeasureError):
+        enable.settle_us(times, [0.0] * len(times), out, reference, sense)
+
+
+def test_enable_run_too_short_fails():
+    times, drive, out, reference, sense = enable_case(2.3, 1e-6)
+    cut = len([t for t in times if t <= 40e-6])
+    with pytest.raises(MeasureError):
+        enable.settle_us(times[:cut], drive[:cut], out[:cut], reference[:cut], sense[:cut])
+
+
+# ------------------------------------------------------------------------------
+# function
+# ------------------------------------------------------------------------------
+
+def function_table(tmp_path, errors, currents):
+    times = linear_times(80e-6, 0.1e-6)
+    senses = [-0.06, -0.03, 0.0, 0.03, 0.06]
+    columns = []
+    for mode in function.MODES:
+        out, plus, minus, driver = [], [], [], []
+        for t in times:
+            step = min(4, max(0, int((t - 20e-6) // 15e-6) + 1)) if t >= 20e-6 else 0
+            sense = senses[step]
+            out.append(1.5 + 20 * sense + errors[mode][step])
+            plus.append(1.0 + sense / 2)
+            minus.append(1.0 - sense / 2)
+            driver.append(currents[mode][step])
+        columns += [(f"v(out_{mode})", out), (f"v(xch_{mode}.ref)", [1.5] * len(times)),
+                    (f"v(xch_{mode}.inp)", plus), (f"v(xch_{mode}.inn)", minus),
+                    (function.driver_column(mode), driver)]
+    path = write_table(tmp_path / "function.dat", ("time", times), columns)
+    return dict(function.figures(common.read_table(str(path))))
+
+
+def test_function_error_and_driver_current(tmp_path):
+    errors = {"c0": [0, 0, 0, 0, 0.012], "mid": [0, -0.024, 0, 0, 0], "vdd": [0, 0, 0, 0, 0]}
+    currents = {"c0": [1e-4, 9e-5, 8e-5, 7e-5, 2.5e-5], "mid": [1e-4] * 5, "vdd": [6e-5] * 5}
+    figures = function_table(tmp_path, errors, currents)
+    assert figures["err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["driver_min_ua"] == pytest.approx(25, rel=1e-3)
+
+
+def test_function_worst_in_other_order(tmp_path):
+    errors = {"c0": [0, -0.024, 0, 0, 0], "mid": [0, 0, 0, 0, 0.012], "vdd": [0, 0, 0, 0, 0]}
+    currents = {"c0": [6e-5] * 5, "mid": [1e-4] * 5, "vdd": [2.5e-5, 9e-5, 8e-5, 7e-5, 1e-4]}
+    figures = function_table(tmp_path, errors, currents)
+    assert figures["err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["driver_min_ua"] == pytest.approx(25, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# offset
+# ------------------------------------------------------------------------------
+
+def offset_table(tmp_path, offsets, moves):
+    times = linear_times(40e-6, 0.1e-6)
+    columns = []
+    for mode in offset.MODES:
+        out, plus, minus = [], [], []
+        for t in times:
+            sense = 0.03 if t > 30e-6 else 0.0
+            gain_move = moves[mode] / 0.6 if t > 30e-6 else 1.0
+            out.append(1.5 + 20 * offsets[mode] + 20 * sense * gain_move)
+            plus.append(1.6 + sense / 2)
+            minus.append(1.6 - sense / 2)
+        columns += [(f"v(out_{mode})", out), (f"v(xch_{mode}.ref)", [1.5] * len(times)),
+                    (f"v(xch_{mode}.inp)", plus), (f"v(xch_{mode}.inn)", minus)]
+    return common.read_table(str(write_table(tmp_path / "offset.dat", ("time", times), columns)))
+
+
+def test_offset_is_signed_and_input_referred(tmp_path):
+    table = offset_table(tmp_path, {"mid": 0.003, "vdd": -0.0015}, {"mid": 0.6, "vdd": 0.6})
+    assert offset.offset_mv(table, "mid") == pytest.approx(3.0, abs=1e-3)
+    assert offset.offset_mv(table, "vdd") == pytest.approx(-1.5, abs=1e-3)
+
+
+def test_offset_step_check(tmp_path):
+    table = offset_table(tmp_path, {"mid": 0.0, "vdd": 0.0}, {"mid": 0.6 * 1.019, "vdd": 0.6 * 0.97})
+    assert offset.offset_mv(table, "mid") == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(MeasureError):
+        offset.offset_mv(table, "vdd")
+
+
+def test_offset_dead_channel_fails(tmp_path):
+    table = offset_table(tmp_path, {"mid": 0.0065, "vdd": 0.0}, {"mid": 0.0, "vdd": 0.6})
+    with pytest.raises(MeasureError):
+        offset.offset_mv(table, "mid")
+
+
+# ------------------------------------------------------------------------------
+# supply and power-down
+# ------------------------------------------------------------------------------
+
+def supply_table(tmp_path, name, currents):
+    times = linear_times(30e-6, 0.1e-6)
+    columns = [(f"i(vsupply_{mode})", [-currents[mode]] * len(times)) for mode in supply.MODES]
+    return common.read_table(str(write_table(tmp_path / name, ("time", times), columns)))
+
+
+def test_supply_current_magnitudes(tmp_path):
+    table = supply_table(tmp_path, "supply.dat", {"c0": 130e-6, "mid": 137e-6, "vdd": 128e-6})
+    figures = supply.figures("supply", table)
+    assert [value for _, value in figures] == pytest.approx([130, 137, 128])
+    assert all(name == "idd_ua" for name, _ in figures)
+
+
+def test_supply_dead_bias_fails(tmp_path):
+    table = supply_table(tmp_path, "supply.dat", {"c0": 130e-6, "mid": 2e-9, "vdd": 128e-6})
+    with pytest.raises(MeasureError):
+        supply.figures("supply", table)
+
+
+def test_powerdown_in_nanoamps(tmp_path):
+    table = supply_table(tmp_path, "powerdown.dat", {"c0": 3e-9, "mid": 0.5e-9, "vdd": 12e-9})
+    assert [value for _, value in supply.figures("powerdown", table)] == pytest.approx([3, 0.5, 12])
+
+
+def test_supply_script_rejects_unknown_bench():
+    result = subprocess.run([sys.executable, os.path.join(MEASURE, "supply.py"), "nokit"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout.startswith("Error")
+
+
+# ------------------------------------------------------------------------------
+# gm
+# ------------------------------------------------------------------------------
+
+def gm_rows(values):
+    rows = [("mid", 1.64, 16.7e-6, 2.0e-5, 1.25e-6)]
+    rows += [("sweep", 0.07 + 0.05 * index, value, 2.0e-5, 5e-6) for index, value in enumerate(values)]
+    return rows
+
+
+def test_gm_deviation_both_orders():
+    bump_then_dip = dict(gm.figures(gm_rows([16.7e-6, 18.37e-6, 15.865e-6, 16.7e-6])))
+    dip_then_bump = dict(gm.figures(gm_rows([16.7e-6, 15.865e-6, 18.37e-6, 16.7e-6])))
+    assert bump_then_dip["dev_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert dip_then_bump["dev_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert bump_then_dip["gm_mid_us"] == pytest.approx(16.7)
+    assert bump_then_dip["gmid_n_mid_per_v"] == pytest.approx(16.0)
+    assert bump_then_dip["gmid_n_vdd_per_v"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("name", ["gm_no_header.dat", "gm_dead.dat"])
+def test_gm_bad_input_fails(name):
+    with pytest.raises(MeasureError):
+        gm.figures(gm.read_rows(os.path.join(CASES, name)))
+
+
+def test_script_without_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, os.path.join(MEASURE, "ac.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0 and result.stdout.startswith("Error")
