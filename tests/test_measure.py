@@ -411,3 +411,36 @@ def test_script_without_run_folder_fails():
     result = subprocess.run([sys.executable, os.path.join(MEASURE, "ac.py")],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0 and result.stdout.startswith("Error")
+
+
+# ------------------------------------------------------------------------------
+# startup
+# ------------------------------------------------------------------------------
+
+import startup  # noqa: E402
+
+
+def startup_table(tmp_path, finals):
+    times = linear_times(140e-6, 0.5e-6)
+    columns = []
+    for case in startup.CASES:
+        # a late step in the last 5 us checks that only the window counts
+        columns.append((f"i(vsupply_{case})",
+                        [-(finals[case] if t > 134e-6 else 100e-6) for t in times]))
+    return common.read_table(str(write_table(tmp_path / "startup.dat", ("time", times), columns)))
+
+
+def test_startup_least_current_both_orders(tmp_path):
+    first = dict(startup.figures(startup_table(tmp_path, {"fast": 2e-9, "slow": 130e-6, "toggle": 128e-6})))
+    second = dict(startup.figures(startup_table(tmp_path, {"fast": 130e-6, "slow": 128e-6, "toggle": 2e-9})))
+    assert first["idd_min_ua"] == pytest.approx(0.002, rel=0.02)
+    assert second["idd_min_ua"] == pytest.approx(0.002, rel=0.02)
+    assert first["case_slow_ua"] == pytest.approx(130, rel=0.02)
+
+
+def test_startup_missing_case_fails(tmp_path):
+    times = linear_times(140e-6, 0.5e-6)
+    path = write_table(tmp_path / "startup.dat", ("time", times),
+                       [("i(vsupply_fast)", [-1e-4] * len(times)), ("i(vsupply_slow)", [-1e-4] * len(times))])
+    with pytest.raises(MeasureError):
+        startup.figures(common.read_table(str(path)))

@@ -10,6 +10,7 @@ MODES   = ("c0", "mid", "vdd")
 GAIN    = 20.0
 SPAN    = 2.4
 SAMPLES = (19.9e-6, 34.9e-6, 49.9e-6, 64.9e-6, 79.9e-6)
+DROPS   = ("m60", "m30", "0", "p30", "p60")
 
 
 def driver_column(mode):
@@ -17,20 +18,21 @@ def driver_column(mode):
 
 
 def errors_and_currents(table, mode):
-    """Output error against REF + 20 vsense, and driver current, at each sample."""
+    """OUT, its error against REF + 20 vsense, and driver current, at each sample."""
     times = column(table, "time")
     out = column(table, f"v(out_{mode})")
     reference = column(table, f"v(xch_{mode}.ref)")
     plus = column(table, f"v(xch_{mode}.inp)")
     minus = column(table, f"v(xch_{mode}.inn)")
     driver = column(table, driver_column(mode))
-    errors, currents = [], []
+    outputs, errors, currents = [], [], []
     for time in SAMPLES:
         sense = value_at(times, plus, time) - value_at(times, minus, time)
         expected = value_at(times, reference, time) + GAIN * sense
-        errors.append(abs(value_at(times, out, time) - expected))
+        outputs.append(value_at(times, out, time))
+        errors.append(abs(outputs[-1] - expected))
         currents.append(abs(value_at(times, driver, time)))
-    return errors, currents
+    return outputs, errors, currents
 
 
 def figures(table):
@@ -38,9 +40,10 @@ def figures(table):
     least_current = None
     lines = []
     for mode in MODES:
-        errors, currents = errors_and_currents(table, mode)
-        for time, error in zip(SAMPLES, errors):
-            lines.append((f"error_{mode}_{round(time * 1e6)}us_mv", 1e3 * error))
+        outputs, errors, currents = errors_and_currents(table, mode)
+        for drop, output, error in zip(DROPS, outputs, errors):
+            lines.append((f"out_{mode}_{drop}mv_v", output))
+            lines.append((f"error_{mode}_{drop}mv_mv", 1e3 * error))
         worst_error = max(worst_error, max(errors))
         least = min(currents)
         least_current = least if least_current is None else min(least_current, least)
