@@ -2,72 +2,80 @@
 * stirail_bias.spice    Beta-multiplier bias with start-up
 * ==============================================================================
 
-.subckt stirail_bias VDD VSS en en_b nbias pbias ptop ncas pcas
+.subckt stirail_bias VDD VSS enable enable_b nbias pbias ptop ncas pcas
 
 * ==============================================================================
 * Beta multiplier
 * ==============================================================================
 
 * mirror pair, pbias unit
-xref_p          pbias       pbias   VDD         VDD     sg13_hv_pmos    w=10u       l=2u
-xmirror_p       nbias       pbias   VDD         VDD     sg13_hv_pmos    w=10u       l=2u
+xref_p     pbias  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
+xmirror_p  nbias  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
 
 * nbias unit diode and 4x degenerated device
-xref_n          nbias       nbias   VSS         VSS     sg13_hv_nmos    w=5u        l=2u
-xbeta_n         pbias       nbias   beta_res    VSS     sg13_hv_nmos    w=20u       l=2u        ng=4
+xref_n   nbias  nbias  VSS       VSS  sg13_hv_nmos  w=5u   l=2u
+xbeta_n  pbias  nbias  beta_res  VSS  sg13_hv_nmos  w=20u  l=2u  ng=4
 
 * 33 kOhm sets Ib = 2.5 uA at tt
-xres_beta       beta_res    VSS     VSS         rppd    w=0.5u      l=65u
+xres_beta  beta_res  VSS  VSS  rppd  w=0.5u  l=65u
 
 * ==============================================================================
 * Start-up
 * ==============================================================================
 
-* The kick node is a one-shot. The rising edge of en couples it high through
-* the capacitor, xstartup pulls pbias down, and the sense device discharges
-* kick as soon as nbias rises. No static current flows once the bias runs.
-xkick_cap       en          kick                        cap_cmim        w=10u       l=10u
-xstartup        pbias       kick    VSS         VSS     sg13_hv_nmos    w=1u        l=1u
-xkick_sense     kick        nbias   VSS         VSS     sg13_hv_nmos    w=10u       l=2u        ng=2
-xkick_clear     kick        en_b    VSS         VSS     sg13_hv_nmos    w=1u        l=1u
+* The start-up is static, so a DC operating point needs it as well. The load
+* holds start high while nbias is dead, and xstartup then pulls pbias down.
+
+* The long load keeps its gate on VSS and enable_b drives a small switch
+* below it, because enable_b on the long gate lifted start about 1 V above
+* VDD when a dead bias was disabled. 0.5u x 200u gives about 0.25 uA.
+xstart_load    start_top  VSS       VDD        VDD  sg13_hv_pmos  w=0.5u  l=200u
+* load switch, l=1u for VDD across it in power-down
+xstart_switch  start      enable_b  start_top  VDD  sg13_hv_pmos  w=1u    l=1u
+* 2 Ib unit, so start sits near VSS once the bias runs
+xstart_sense   start      nbias     VSS        VSS  sg13_hv_nmos  w=10u   l=2u    ng=2
+* holds start low in power-down
+xstart_clear   start      enable_b  VSS        VSS  sg13_hv_nmos  w=1u    l=1u
+* l=1u because VDD lies across it in power-down
+xstartup       pbias      start     VSS        VSS  sg13_hv_nmos  w=1u    l=1u
 
 * ==============================================================================
 * Line branches
 * ==============================================================================
 
 * ptop, 1/5 replica of the top source
-xres_ptop_1     VDD         ptop_r1 VSS         rppd    w=0.5u      l=38.5u
-xres_ptop_2     ptop_r1     ptop_r2 VSS         rppd    w=0.5u      l=38.5u
-xres_ptop_3     ptop_r2     ptop_r3 VSS         rppd    w=0.5u      l=38.5u
-xres_ptop_4     ptop_r3     ptop_r4 VSS         rppd    w=0.5u      l=38.5u
-xres_ptop_5     ptop_r4     ptop_res VSS        rppd    w=0.5u      l=38.5u
-xptop_p         ptop        ptop    ptop_res    VDD     sg13_hv_pmos    w=5u        l=2.5u
-xptop_n         ptop        nbias   VSS         VSS     sg13_hv_nmos    w=5u        l=2u
+xres_ptop_1  VDD      ptop_r1   VSS       rppd  w=0.5u        l=38.5u
+xres_ptop_2  ptop_r1  ptop_r2   VSS       rppd  w=0.5u        l=38.5u
+xres_ptop_3  ptop_r2  ptop_r3   VSS       rppd  w=0.5u        l=38.5u
+xres_ptop_4  ptop_r3  ptop_r4   VSS       rppd  w=0.5u        l=38.5u
+xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=38.5u
+xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=5u     l=2.5u
+xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=5u     l=2u
 
 * ncas, Vgs + 0.75 V
-xncas_p         ncas        pbias   VDD         VDD     sg13_hv_pmos    w=10u       l=2u
-xncas_n         ncas        ncas    VSS         VSS     sg13_hv_nmos    w=1u        l=13u
+xncas_p  ncas  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
+xncas_n  ncas  ncas   VSS  VSS  sg13_hv_nmos  w=1u   l=13u
 
 * pcas, Vsg + 1.0 V
-xpcas_n         pcas        nbias   VSS         VSS     sg13_hv_nmos    w=5u        l=2u
-xpcas_p         pcas        pcas    VDD         VDD     sg13_hv_pmos    w=1u        l=5.5u
+xpcas_n  pcas  nbias  VSS  VSS  sg13_hv_nmos  w=5u  l=2u
+xpcas_p  pcas  pcas   VDD  VDD  sg13_hv_pmos  w=1u  l=5.5u
 
 * ==============================================================================
 * Power-down switches
 * ==============================================================================
 
-xoff_nbias      nbias       en_b    VSS         VSS     sg13_hv_nmos    w=1u        l=1u
-xoff_ncas       ncas        en_b    VSS         VSS     sg13_hv_nmos    w=1u        l=1u
-xoff_pbias      pbias       en      VDD         VDD     sg13_hv_pmos    w=2u        l=1u
-xoff_ptop       ptop        en      VDD         VDD     sg13_hv_pmos    w=2u        l=1u
-xoff_pcas       pcas        en      VDD         VDD     sg13_hv_pmos    w=2u        l=1u
+xoff_nbias  nbias  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+xoff_ncas   ncas   enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+xoff_pbias  pbias  enable    VDD  VDD  sg13_hv_pmos  w=2u  l=1u
+xoff_ptop   ptop   enable    VDD  VDD  sg13_hv_pmos  w=2u  l=1u
+xoff_pcas   pcas   enable    VDD  VDD  sg13_hv_pmos  w=2u  l=1u
 
 * ==============================================================================
 * Wire loads
 * ==============================================================================
 
-xwire_pbias     pbias       VSS     cparasitic  c=30f
-xwire_nbias     nbias       VSS     cparasitic  c=30f
-xwire_kick      kick        VSS     cparasitic  c=10f
+xwire_pbias  pbias  VSS  cparasitic  c=30f
+xwire_nbias  nbias  VSS  cparasitic  c=30f
+xwire_start  start  VSS  cparasitic  c=10f
 
 .ends stirail_bias

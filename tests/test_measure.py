@@ -102,22 +102,32 @@ def test_first_fall_of_a_pole():
 # ac
 # ------------------------------------------------------------------------------
 
-def ac_figures(tmp_path, corners, gains=None):
+def ac_figures(tmp_path, corners, gains=None, unstarted=()):
     frequencies = log_frequencies(100.0, 1e8)
-    columns = []
+    columns, start = [], []
     for mode in ac.MODES:
-        for level in ac.LEVELS:
+        for level, sense in zip(ac.LEVELS, (-0.06, 0.0, 0.06)):
+            copy = mode + level
             gain = (gains or {}).get(mode, 20.0)
-            columns.append((f"v(out_{mode}{level})",
-                            [gain / (1 + 1j * f / corners[mode]) for f in frequencies]))
+            columns.append((f"v(out_{copy})", [gain / (1 + 1j * f / corners[mode]) for f in frequencies]))
+            out = 1.63 if copy in unstarted else 1.5 + 20 * sense
+            start += [(f"v(out_{copy})", [1.0, out]), (f"v(xch_{copy}.ref)", [1.5, 1.5]),
+                      (f"v(xch_{copy}.inp)", [1.0 + sense / 2] * 2), (f"v(xch_{copy}.inn)", [1.0 - sense / 2] * 2)]
     path = write_table(tmp_path / "ac.dat", ("frequency", frequencies), columns)
-    lines = ac.figures(common.read_table(str(path)))
+    start_path = write_table(tmp_path / "ac_start.dat", ("time", [0.0, 40e-6]), start)
+    lines = ac.figures(common.read_table(str(path)), common.read_table(str(start_path)))
     assert len(lines) == 15
-    return dict(lines)
+    return lines
+
+
+def by_level(lines, level):
+    """Figures of one output level (n, z, p), in the order that ac prints them."""
+    index = ac.LEVELS.index(level)
+    return dict(lines[5 * index:5 * index + 5])
 
 
 def test_ac_bandwidth_and_ratios(tmp_path):
-    figures = ac_figures(tmp_path, {"c0": 200e3, "mid": 250e3, "vdd": 300e3})
+    figures = dict(ac_figures(tmp_path, {"c0": 200e3, "mid": 250e3, "vdd": 300e3}))
     assert figures["bw_cm0_khz"] == pytest.approx(200, rel=0.01)
     assert figures["bw_mid_khz"] == pytest.approx(250, rel=0.01)
     assert figures["bw_vdd_khz"] == pytest.approx(300, rel=0.01)
@@ -126,22 +136,40 @@ def test_ac_bandwidth_and_ratios(tmp_path):
 
 
 def test_ac_ratios_swapped(tmp_path):
-    figures = ac_figures(tmp_path, {"c0": 300e3, "mid": 250e3, "vdd": 200e3})
+    figures = dict(ac_figures(tmp_path, {"c0": 300e3, "mid": 250e3, "vdd": 200e3}))
     assert figures["ratio_cm0"] == pytest.approx(1.2, rel=0.01)
     assert figures["ratio_vdd"] == pytest.approx(0.8, rel=0.01)
 
 
 def test_ac_dead_channel_reads_zero(tmp_path):
-    figures = ac_figures(tmp_path, {"c0": 160e3, "mid": 160e3, "vdd": 160e3}, {"mid": 0.5})
+    figures = dict(ac_figures(tmp_path, {"c0": 160e3, "mid": 160e3, "vdd": 160e3}, {"mid": 0.5}))
     assert figures["bw_mid_khz"] == 0
     assert figures["ratio_cm0"] == 0 and figures["ratio_vdd"] == 0
     assert figures["bw_cm0_khz"] == pytest.approx(160, rel=0.01)
 
 
 def test_ac_gain_just_outside_two_percent_is_dead(tmp_path):
-    figures = ac_figures(tmp_path, {"c0": 2e5, "mid": 2e5, "vdd": 2e5}, {"vdd": 20.5, "c0": 19.7})
+    figures = dict(ac_figures(tmp_path, {"c0": 2e5, "mid": 2e5, "vdd": 2e5}, {"vdd": 20.5, "c0": 19.7}))
     assert figures["bw_vdd_khz"] == 0
     assert figures["bw_cm0_khz"] == pytest.approx(200, rel=0.01)
+
+
+def test_ac_unstarted_copy_reads_zero(tmp_path):
+    lines = ac_figures(tmp_path, {"c0": 2e5, "mid": 2.5e5, "vdd": 3e5}, unstarted=("midz",))
+    assert by_level(lines, "z")["bw_mid_khz"] == 0
+    assert by_level(lines, "z")["ratio_cm0"] == 0
+    assert by_level(lines, "n")["bw_mid_khz"] == pytest.approx(250, rel=0.01)
+    assert by_level(lines, "p")["ratio_vdd"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_ac_missing_start_column_fails(tmp_path):
+    frequencies = log_frequencies(100.0, 1e8)
+    columns = [(f"v(out_{mode}{level})", [20 / (1 + 1j * f / 2e5) for f in frequencies])
+               for mode in ac.MODES for level in ac.LEVELS]
+    path = write_table(tmp_path / "ac.dat", ("frequency", frequencies), columns)
+    start_path = write_table(tmp_path / "ac_start.dat", ("time", [0.0, 1.0]), [("v(out_c0n)", [0.3, 0.3])])
+    with pytest.raises(MeasureError):
+        ac.figures(common.read_table(str(path)), common.read_table(str(start_path)))
 
 
 # ------------------------------------------------------------------------------

@@ -6,9 +6,10 @@ import os
 
 from common import MeasureError, column, emit, first_fall, main, read_table, value_at
 
-MODES  = ("c0", "mid", "vdd")
-LEVELS = ("n", "z", "p")
-GAIN   = 20.0
+MODES      = ("c0", "mid", "vdd")
+LEVELS     = ("n", "z", "p")
+GAIN       = 20.0
+LIVE_LIMIT = 0.048
 
 
 def bandwidth_khz(frequencies, response):
@@ -27,13 +28,25 @@ def bandwidth_khz(frequencies, response):
     return corner / 1e3
 
 
-def figures(table):
+def started(start, copy):
+    """OUT at the end of the start-up transient lies within 48 mV of REF + 20 vsense."""
+    final = {name: column(start, f"v({name})")[-1]
+             for name in (f"out_{copy}", f"xch_{copy}.ref", f"xch_{copy}.inp", f"xch_{copy}.inn")}
+    expected = final[f"xch_{copy}.ref"] + GAIN * (final[f"xch_{copy}.inp"] - final[f"xch_{copy}.inn"])
+    return abs(final[f"out_{copy}"] - expected) <= LIVE_LIMIT
+
+
+def figures(table, start):
     frequencies = column(table, "frequency")
     lines = []
     for level in LEVELS:
         bandwidth = {}
         for mode in MODES:
-            bandwidth[mode] = bandwidth_khz(frequencies, column(table, f"v(out_{mode}{level})"))
+            copy = mode + level
+            bandwidth[mode] = 0.0
+            response = column(table, f"v(out_{copy})")
+            if started(start, copy):
+                bandwidth[mode] = bandwidth_khz(frequencies, response)
         middle = bandwidth["mid"]
         ratio_cm0 = bandwidth["c0"] / middle if middle > 0 else 0.0
         ratio_vdd = bandwidth["vdd"] / middle if middle > 0 else 0.0
@@ -45,7 +58,8 @@ def figures(table):
 
 def measure(folder):
     table = read_table(os.path.join(folder, "ac.dat"))
-    for name, value in figures(table):
+    start = read_table(os.path.join(folder, "ac_start.dat"))
+    for name, value in figures(table, start):
         emit(name, value)
 
 
