@@ -1,0 +1,137 @@
+.. ==============================================================================
+.. design_notes.rst    Design failures met while building, with fixes
+.. ==============================================================================
+
+=====================
+Stirail design notes
+=====================
+
+1 Circuit
+=========
+
+Each note gives what failed, its cause and the fix. Figures come from the
+schematic, in runs of ``signoff sim signoff/stirail.toml BENCH --corner C``.
+
+1.1 Capacitive start-up invisible to a DC operating point
+---------------------------------------------------------
+
+The first start-up was a one-shot: the rising edge of en coupled a kick node
+high through a cap_cmim, and the kick pulled pbias down. A DC operating point
+never sees the edge, so the gm bench, which takes its bias from an operating
+point, landed in the zero-current state (gm 0.015 uS at mid-rail, tt). The
+start-up is now static. A long PMOS load holds node start high while nbias is
+dead, xstartup pulls pbias down, and a sense NMOS on nbias pulls start low
+once the bias runs. The load draws 0.21 to 0.25 uA over the corners, and Ib
+is the same with and without the start-up to six digits.
+
+1.2 Start-up node lifted above VDD
+----------------------------------
+
+With en_b on the gate of the long load, disabling a dead bias coupled node
+start to 4.07 V on a 3.0 V supply, and the faulted run at ss_cold stopped
+with "timestep too small". The long load now keeps its gate on VSS, and en_b
+drives a small switch below it. Node start peaks at 3.03 V.
+
+1.3 EN pin merged with the internal enable net
+----------------------------------------------
+
+SPICE node names ignore case, so the amplifier's EN pin and the enable
+buffer's en output were one net, and stirail_en listed the same node twice as
+a port. The second inverter drove the pin against the 1 kOhm source
+resistance on every edge. The internal nets are now enable and enable_b.
+
+1.4 Offset sigma over the limit from narrow rppd degeneration
+-------------------------------------------------------------
+
+The first offset run gave a sigma of 5.1 mV at mid-rail and 4.2 mV at VDD
+(tt, 30 samples) against 4 mV. Runs with the kit's mismatch switched off
+(mm_ok = 0) on all but one group of devices split the sigma at mid-rail as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch
+     - Sigma at mid-rail (mV)
+     - Sigma at VDD (mV)
+   * - top-source rppd resistors
+     - 3.79
+     - 3.88
+   * - bottom-mirror rppd resistors
+     - 4.34
+     - 2.34
+   * - top-source PMOS
+     - 1.31
+     - 1.46
+   * - bottom-mirror NMOS
+     - 1.22
+     - 1.19
+   * - main n and p pairs
+     - 0.75
+     - 1.83
+   * - rsil network
+     - 0.01
+     - 0.16
+
+The degeneration resistors were 0.5 um wide, and rppd mismatch is set mostly
+by its width error. A 40-seed run of single resistors of the same value gave
+0.46% at 0.5 um and 0.09% at 2 um. The resistors are now 2 um wide (154 um
+long at the top sources, 92 um at the bottom mirror). The sigma is now 2.68
+and 2.12 mV at tt, 2.49 and 2.03 mV at ss_cold, and 2.92 and 2.26 mV at
+ff_hot.
+
+2 Benches
+=========
+
+2.1 Power-down operating point of several copies
+------------------------------------------------
+
+A transient that begins with EN low needs an operating point in power-down,
+where many core nodes have no DC path. One copy converged after source
+stepping, but three copies together failed gmin and source stepping. Every
+transient bench now ramps VDD from 0 V with EN low, so the power-down is
+settled in the transient itself, and EN rises at 5 us.
+
+2.2 A DC operating point finds the running bias
+-----------------------------------------------
+
+With the start-up held off, a DC operating point still found the running
+bias at every corner, even with nodesets at the power-down levels on every
+bias line, so the ac bench would pass a channel that never starts. The ac
+bench now starts all nine copies in a transient from VDD = 0 with EN low, and
+a copy whose OUT at 40 us lies more than 48 mV from REF + 20 vsense reads a
+bandwidth of 0. The AC analysis itself still linearises at the DC operating
+point, from the DC values of the same sources.
+
+2.3 Start-up ramps that start without the start-up
+--------------------------------------------------
+
+Under the start-up fault, both supply-ramp cases of the startup bench start at
+ff_hot, because pbias lags VDD by about 0.3 V during the ramp and seeds a
+current that grows. The enable-toggle case stays dead at every corner, and
+row startup takes the least current of the three cases, so the fault still
+fails it. This is behaviour of the beta multiplier, not a bench error, and
+it is kept as it is.
+
+2.4 ngspice control language
+----------------------------
+
+In a ``.control`` loop, ``v(xch_$copy.inp)`` reads ``$copy.inp`` as one
+variable name, and the analysis ``ac lin 1`` gives scalars that cannot be
+indexed. The figures are therefore computed by Python scripts under
+``benches/measure``, which signoff runs after each deck as its post step.
+Each script has known-answer tests in ``tests/test_measure.py``.
+
+3 Open figures
+==============
+
+The stretch row gm_flat reads 26.3% at tt (gm bench, schematic) against 8%.
+The deviation peaks in the two transitions between one pair and both pairs,
+where square law leaves a bump. The bandwidth ratios at the three common
+modes of the rows stay within 0.96 to 1.14 at every corner. No attempt at
+this row has been made yet.
+
+4 CI
+====
+
+CI_PLACEHOLDER

@@ -1,0 +1,171 @@
+.. ==============================================================================
+.. design_review.rst    Review findings and the tests that cover them
+.. ==============================================================================
+
+==========================
+Stirail design review
+==========================
+
+1 Plan review
+=============
+
+The first plan was read against the specification by reviewers who had no part
+in it. Each finding below was shown with a failing case worked by hand at the
+worst corner, and the plan was changed before the first circuit was drawn. The
+covering test is a bench of ``signoff/stirail.toml`` unless the row says
+otherwise. Serious findings are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - ss_cold, vcm = 0, vsense = +60 mV. R2 needs 29 uA at OUT = 2.7 V and
+       an 18Ib output source gives 26 to 31 uA, so OUT stops near 2.43 V.
+     - serious
+     - 30Ib output source, driver sized to sink 110 uA at OUT = 0.3 V.
+     - Row function at ss_cold. The function bench prints the driver's least
+       current as ``driver_min_ua`` (25.1 uA at ss_cold, schematic).
+   * - DR-2
+     - An overdrive of 0.2 V at 4Ib leaves the mid-rail devices in moderate
+       inversion, and gm(rail)/gm(mid) reaches 1.22 at ss_cold.
+     - serious
+     - 0.3 V overdrive at the mid-rail current, gm_eff near 16.7 uS, Cc near
+       0.55 pF, degenerated top sources and bottom mirror.
+     - The ac bench at all three corners (rows bw_ratio_cm0 and
+       bw_ratio_vdd), and the gm bench at each corner, which prints
+       ``gmid_n_mid_per_v`` and ``gmid_n_vdd_per_v`` of the main n device.
+   * - DR-3
+     - cap_cmim is 10% high at ss_cold, so a model with the nominal Cc
+       predicts 10% more bandwidth than the transistors.
+     - serious
+     - gm/Cc from the open-loop unity-gain frequency at the run's corner.
+     - Belongs to the model, which is not built yet. Rows model_cm0,
+       model_mid and model_vdd stay in the pending list.
+   * - DR-4
+     - With the bias dead every offset sample gives the same vos, so the
+       sigma is zero and the offset rows pass.
+     - serious
+     - Offset from a transient that starts in a settled power-down, and a
+       0 to 30 mV step that must move OUT by 0.6 V within 2%, or the run
+       stops with an error.
+     - The offset bench run once by hand with the start-up fault patch
+       applied. Its record is in Section 3.
+   * - DR-5
+     - With the start-up held off OUT never moves, and a settling time taken
+       against the run's own final value reads 0 us.
+     - serious
+     - settle_us reads 40 unless OUT 40 us after the edge lies within 48 mV of
+       REF + 20 vsense.
+     - Fault ``startup_held_off_settle`` on row settle.
+   * - DR-6
+     - With the bias dead the passive path R1 + R2 into the load passes
+       about 160 kHz, so the bandwidth rows pass at ss_cold.
+     - serious
+     - The ac bench reads a bandwidth of 0 unless abs(H) at 1 kHz lies within
+       2% of 20.
+     - Fault ``startup_held_off_bw_mid`` on row bw_mid.
+   * - M-1
+     - The model had no finite DC gain, so its gain error was zero.
+     - minor
+     - T(s) carries A0 of the core and output stage.
+     - Belongs to the model, not built yet (pending).
+   * - M-2
+     - The extra-pair fault must move a figure of the model.
+     - minor
+     - The model bench prints its own bandwidths and ratios.
+     - Belongs to the model, not built yet (pending). The extra-pair fault
+       fails row bw_ratio_cm0 on the transistors today.
+   * - M-3
+     - A loop probe inside the amplifier misses the network and load.
+     - minor
+     - The Tian probe sits between the amplifier output and the network.
+     - The loop bench (``channel_open`` fixture).
+   * - M-4
+     - The top sources' gm ratio to gm_eff was above the planned 1.3.
+     - minor
+     - rppd degeneration of the top sources.
+     - Rows vos_mid and vos_vdd. Section 2 records the offset failure that
+       followed from narrow degeneration resistors.
+   * - M-5
+     - The bottom fold window shrinks to 0.55 V at ff_hot with the p pair's
+       well on its source.
+     - minor
+     - The main p pair's n-well is tied to VDD.
+     - ``blocks/stirail_core.spice`` (body terminals), and row bw_cm0 at
+       ff_hot.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification found the two cases
+below. Nothing was simulated for that reading. Both were then run on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ff_hot, vcm = VDD, vsense = -60 mV. With the driver gate on o1 the
+       driver is in deep triode at OUT = 0.3 V, and the bandwidth falls to
+       about 90 kHz, while the ac bench tested only vsense = 0.
+     - serious
+     - An NMOS source follower between o1 and the driver gate keeps the
+       driver saturated at OUT = 0.3 V. The ac and loop benches run nine
+       copies, at vsense of -60, 0 and +60 mV at each common mode, and every
+       copy's figure is judged.
+     - Rows bw_* and pm_* (three output levels each). At ff_hot the least
+       bandwidth of the nine copies is 275 kHz (ac bench, schematic).
+   * - 2
+     - ff at 85 C and 3.0 V, vcm = VDD. The 1.0 V limit on each top source's
+       drop was computed at 3.6 V. At 3.0 V the n pair's threshold is about
+       0.1 V lower, so only 0.9 V is allowed.
+     - moderate
+     - None was needed. At that point the top source drops 0.89 V and the
+       n pair keeps 0.13 V of drain-source voltage above its saturation
+       voltage (operating point of the ac bench at ff_hot, vdd = 3.0 V).
+     - Own rows bw_cm0_fast_hot_low, bw_mid_fast_hot_low,
+       bw_vdd_fast_hot_low and both ratio rows at ff_hot and 3.0 V, and the
+       fast_hot_low line of ``make crossings``.
+
+3 Records of runs outside CI
+============================
+
+The runs below were made with ``signoff sim`` on a copy of the project, on the
+schematic, and are not repeated in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Finding
+     - Run
+     - Result
+   * - DR-4
+     - Offset bench at tt, 30 samples, with
+       ``tests/faults/startup_held_off.patch`` applied.
+     - Void as intended. All 30 runs stopped with an error, because the
+       30 mV step moved OUT by -0.015 V instead of 0.6 V.
+   * - DR-5, DR-6
+     - Enable and ac benches at tt, ss_cold and ff_hot with the start-up
+       patch applied.
+     - settle_us reads 40 at every corner. Every bandwidth reads 0 at tt and
+       ff_hot. At ss_cold one mid-rail copy starts (198.8 kHz) and the other
+       bandwidths read 0, so row bw_mid still fails.
+   * - Case 2
+     - ac bench at ff_hot with ``--at vdd=3.0``, and an operating point of
+       its copies at vcm = VDD.
+     - Least bandwidth 274 kHz, ratios 0.965 to 1.113. The n pair has
+       vds of 0.68 to 0.73 V against a saturation voltage of 0.545 V, and
+       each top source drops 0.89 V.
