@@ -163,6 +163,15 @@ schematic, and are not repeated in CI.
      - settle_us reads 40 at every corner. Every bandwidth reads 0 at tt and
        ff_hot. At ss_cold one mid-rail copy starts (198.8 kHz) and the other
        bandwidths read 0, so row bw_mid still fails.
+   * - DR-1
+     - Function bench at ss_cold.
+     - The driver's least current is 25.1 uA (``driver_min_ua``) and the
+       largest error 0.076% of 2.4 V.
+   * - DR-2
+     - gm bench once at each corner.
+     - gm/Id of xn_inp is 6.68 V^-1 at mid-rail and 3.63 V^-1 at VDD (tt),
+       8.31 and 4.49 V^-1 (ss_cold), 5.43 and 2.94 V^-1 (ff_hot). The gm at
+       mid-rail is 16.3, 15.1 and 17.7 uS.
    * - Case 2
      - ac bench at ff_hot with ``--at vdd=3.0``, and an operating point of
        its copies at vcm = VDD.
