@@ -54,7 +54,7 @@ crossings:
 	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at temp=85 --out build/crossings/slow_hot
 	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
 	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
-	signoff sim $(CONFIG) ac loop function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
+	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
 
 clean:
 	rm -rf build

@@ -31,7 +31,9 @@ xch_slow        vdd_slow    out_slow    en_slow     ref_source  lp_slow     ln_s
 * Enable toggle
 * ==============================================================================
 
-vsupply_toggle  vdd_toggle  0           {vdd}
+* VDD comes up with EN low, because an operating point in power-down did not
+* converge at ss_cold on 3.6 V.
+vsupply_toggle  vdd_toggle  0           pwl(0 0  1u 0  2u {vdd})
 ven_toggle      en_toggle   0           pwl(0 0  5u 0  5.01u {vdd}  40u {vdd}  40.01u 0  60u 0  60.01u {vdd})
 xch_toggle      vdd_toggle  out_toggle  en_toggle   ref_source  lp_toggle   ln_toggle   channel vcm={vdd/2}
 

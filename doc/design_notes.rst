@@ -113,7 +113,16 @@ row startup takes the least current of the three cases, so the fault still
 fails it. This is behaviour of the beta multiplier, not a bench error, and
 it is kept as it is.
 
-2.4 ngspice control language
+2.4 Enable toggle without a settled power-down
+-----------------------------------------------
+
+The startup bench's enable-toggle copy began with VDD up and EN low, so it
+needed an operating point in power-down. At ss_cold on 3.6 V (the
+slow_cold_high line of ``make crossings``) that operating point failed with
+"timestep too small". The copy's supply now ramps from 0 V like the others,
+and the case is kept as own row startup_slow_cold_high (107.96 uA).
+
+2.5 ngspice control language
 ----------------------------
 
 In a ``.control`` loop, ``v(xch_$copy.inp)`` reads ``$copy.inp`` as one
@@ -122,7 +131,59 @@ indexed. The figures are therefore computed by Python scripts under
 ``benches/measure``, which signoff runs after each deck as its post step.
 Each script has known-answer tests in ``tests/test_measure.py``.
 
-3 Open figures
+3 Crossing runs
+===============
+
+``make crossings`` ran the ac, loop, enable, function and startup benches at
+four crossings of the specification's ranges, on the schematic. The table
+gives the worst figure of each bench there. Every row held, except the
+startup bench at ss_cold and 3.6 V, which failed its operating point before
+the fix of Section 2.4 and gave 107.96 uA after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least bandwidth (kHz)
+     - Ratios
+     - Least phase margin (deg)
+     - Settling (us)
+     - Function error (% of 2.4 V)
+     - Start-up current (uA)
+   * - ss_cold at 85 C (slow hot)
+     - 185.2
+     - 0.995 to 1.099
+     - 85.8
+     - 3.96
+     - 0.056
+     - 135.0
+   * - ff_hot at -40 C and 3.0 V (fast cold, low supply)
+     - 294.5
+     - 0.983 to 1.155
+     - 85.6
+     - 2.70
+     - 0.067
+     - 135.3
+   * - ff_hot at 3.0 V (fast hot, low supply)
+     - 274.2
+     - 0.965 to 1.113
+     - 85.0
+     - 2.86
+     - 0.134
+     - 176.1
+   * - ss_cold at 3.6 V (slow cold, high supply)
+     - 198.9
+     - 0.996 to 1.136
+     - 86.3
+     - 3.54
+     - 0.079
+     - 107.96
+
+The sf and fs processes and the corners with passives opposite to the
+transistors were not run, because the configuration defines no such corner
+yet. They stand in the pending list.
+
+4 Open figures
 ==============
 
 The stretch row gm_flat reads 26.3% at tt (gm bench, schematic) against 8%.
@@ -131,7 +192,7 @@ where square law leaves a bump. The bandwidth ratios at the three common
 modes of the rows stay within 0.96 to 1.14 at every corner. No attempt at
 this row has been made yet.
 
-4 CI
+5 CI
 ====
 
 On a clean clone with an empty HOME, ``.ci/run`` took 119 s of wall time on
