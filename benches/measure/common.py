@@ -73,6 +73,12 @@ def column(table, name):
     return table[name]
 
 
+def channel_columns(table, copy):
+    """Time, OUT, REF pin and shunt terminals of one channel copy xch_COPY."""
+    return (column(table, "time"), column(table, f"v(out_{copy})"), column(table, f"v(xch_{copy}.ref)"),
+            column(table, f"v(xch_{copy}.inp)"), column(table, f"v(xch_{copy}.inn)"))
+
+
 # ------------------------------------------------------------------------------
 # Signal helpers
 # ------------------------------------------------------------------------------

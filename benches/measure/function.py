@@ -4,7 +4,7 @@
 
 import os
 
-from common import MeasureError, column, emit, main, read_table, value_at
+from common import channel_columns, column, emit, main, read_table, value_at
 
 MODES   = ("c0", "mid", "vdd")
 GAIN    = 20.0
@@ -19,11 +19,7 @@ def driver_column(mode):
 
 def errors_and_currents(table, mode):
     """OUT, its error against REF + 20 vsense, and driver current, at each sample."""
-    times = column(table, "time")
-    out = column(table, f"v(out_{mode})")
-    reference = column(table, f"v(xch_{mode}.ref)")
-    plus = column(table, f"v(xch_{mode}.inp)")
-    minus = column(table, f"v(xch_{mode}.inn)")
+    times, out, reference, plus, minus = channel_columns(table, mode)
     driver = column(table, driver_column(mode))
     outputs, errors, currents = [], [], []
     for time in SAMPLES:

@@ -4,7 +4,7 @@
 
 import os
 
-from common import MeasureError, column, emit, main, read_table, value_at
+from common import MeasureError, channel_columns, emit, main, read_table, value_at
 
 MODES      = ("mid", "vdd")
 GAIN       = 20.0
@@ -16,11 +16,7 @@ AFTER      = 40e-6
 
 def offset_mv(table, mode):
     """Signed offset at vsense = 0; the 30 mV step must move OUT by 0.6 V within 2%."""
-    times = column(table, "time")
-    out = column(table, f"v(out_{mode})")
-    reference = column(table, f"v(xch_{mode}.ref)")
-    plus = column(table, f"v(xch_{mode}.inp)")
-    minus = column(table, f"v(xch_{mode}.inn)")
+    times, out, reference, plus, minus = channel_columns(table, mode)
 
     out_before = value_at(times, out, BEFORE)
     sense_before = value_at(times, plus, BEFORE) - value_at(times, minus, BEFORE)
