@@ -68,9 +68,10 @@ def test_complex_columns_pair_up(tmp_path):
     assert table["v(b)"] == [5.0, 6.0]
 
 
-@pytest.mark.parametrize("name", ["garbled_table.dat", "short_row.dat"])
-def test_garbled_table_fails(name):
-    with pytest.raises(MeasureError):
+@pytest.mark.parametrize("name, problem", [("garbled_table.dat", "unreadable number"),
+                                           ("short_row.dat", "2 fields, header has 3")])
+def test_garbled_table_fails(name, problem):
+    with pytest.raises(MeasureError, match=problem):
         common.read_table(os.path.join(CASES, name))
 
 
@@ -428,9 +429,10 @@ def test_gm_deviation_both_orders():
     assert bump_then_dip["gmid_n_vdd_per_v"] == pytest.approx(4.0)
 
 
-@pytest.mark.parametrize("name", ["gm_no_header.dat", "gm_dead.dat"])
-def test_gm_bad_input_fails(name):
-    with pytest.raises(MeasureError):
+@pytest.mark.parametrize("name, problem", [("gm_no_header.dat", "no header"),
+                                           ("gm_dead.dat", "not biased")])
+def test_gm_bad_input_fails(name, problem):
+    with pytest.raises(MeasureError, match=problem):
         gm.figures(gm.read_rows(os.path.join(CASES, name)))
 
 
