@@ -131,6 +131,15 @@ indexed. The figures are therefore computed by Python scripts under
 ``benches/measure``, which signoff runs after each deck as its post step.
 Each script has known-answer tests in ``tests/test_measure.py``.
 
+2.6 Test cases hidden by the ignore rule
+---------------------------------------
+
+The rule that keeps simulator data out of the repository (``*.dat``) also
+kept the bad-input cases of ``tests/cases`` out, and the tests that expect an
+error then passed on the error for a missing file. The ignore file now lets
+``tests/cases`` through, and each of those tests checks the reason in the
+error message.
+
 3 Crossing runs
 ===============
 
