@@ -14,19 +14,19 @@ vsupply     vdd_node    0           pwl(0 0 1u 0 2u {vdd})
 vref_source ref_source  0           {vref}
 ven         en_drive    0           pulse(0 {vdd} 5u 10n 10n 100u 200u)
 
-xch         vdd_node out en_drive ref_source load_p load_n      channel vcm={vdd/2}
+xch_mid     vdd_node out_mid en_drive ref_source load_p load_n  channel vcm={vdd/2}
 
 * 4 A into 10 mOhm, vsense 40 mV
 iload       load_n      load_p      4
 
 .control
-save en_drive out xch.ref xch.inp xch.inn
+save en_drive out_mid xch_mid.ref xch_mid.inp xch_mid.inn
 tran 10n 45.2u 0 20n
 
 * waveforms for benches/measure/enable.py
 set wr_singlescale
 set wr_vecnames
-wrdata enable.dat v(en_drive) v(out) v(xch.ref) v(xch.inp) v(xch.inn)
+wrdata enable.dat v(en_drive) v(out_mid) v(xch_mid.ref) v(xch_mid.inp) v(xch_mid.inn)
 .endc
 
 .end

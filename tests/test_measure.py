@@ -75,6 +75,12 @@ def test_garbled_table_fails(name, problem):
         common.read_table(os.path.join(CASES, name))
 
 
+def test_non_finite_complex_fails(tmp_path):
+    path = write_table(tmp_path / "t.dat", ("frequency", [1.0, 2.0]), [("v(a)", [1 + 2j, complex(float("nan"), 1)])])
+    with pytest.raises(MeasureError, match="non-finite"):
+        common.read_table(str(path))
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         common.read_table(str(tmp_path / "absent.dat"))
@@ -264,8 +270,9 @@ def enable_case(final, tau, ring_at=None):
             value += 0.05
         out.append(value)
     reference = [1.5] * len(times)
-    sense = [0.04] * len(times)
-    return times, drive, out, reference, sense
+    plus = [1.67] * len(times)
+    minus = [1.63] * len(times)
+    return times, drive, out, reference, plus, minus
 
 
 def test_settling_of_an_exponential():
@@ -284,16 +291,16 @@ def test_dead_channel_never_settles():
 
 
 def test_enable_without_edge_fails():
-    times, drive, out, reference, sense = enable_case(2.3, 1e-6)
+    times, drive, out, reference, plus, minus = enable_case(2.3, 1e-6)
     with pytest.raises(MeasureError):
-        enable.settle_us(times, [0.0] * len(times), out, reference, sense)
+        enable.settle_us(times, [0.0] * len(times), out, reference, plus, minus)
 
 
 def test_enable_run_too_short_fails():
-    times, drive, out, reference, sense = enable_case(2.3, 1e-6)
-    cut = len([t for t in times if t <= 40e-6])
+    case = enable_case(2.3, 1e-6)
+    cut = len([t for t in case[0] if t <= 40e-6])
     with pytest.raises(MeasureError):
-        enable.settle_us(times[:cut], drive[:cut], out[:cut], reference[:cut], sense[:cut])
+        enable.settle_us(*(signal[:cut] for signal in case))
 
 
 # ------------------------------------------------------------------------------

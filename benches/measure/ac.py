@@ -4,12 +4,10 @@
 
 import os
 
-from common import MeasureError, column, emit, first_fall, main, read_table, value_at
+from common import GAIN, MeasureError, column, emit, first_fall, is_live, main, read_table, value_at
 
-MODES      = ("c0", "mid", "vdd")
-LEVELS     = ("n", "z", "p")
-GAIN       = 20.0
-LIVE_LIMIT = 0.048
+MODES  = ("c0", "mid", "vdd")
+LEVELS = ("n", "z", "p")
 
 
 def bandwidth_khz(frequencies, response):
@@ -30,10 +28,8 @@ def bandwidth_khz(frequencies, response):
 
 def started(start, copy):
     """OUT at the end of the start-up transient lies within 48 mV of REF + 20 vsense."""
-    final = {name: column(start, f"v({name})")[-1]
-             for name in (f"out_{copy}", f"xch_{copy}.ref", f"xch_{copy}.inp", f"xch_{copy}.inn")}
-    expected = final[f"xch_{copy}.ref"] + GAIN * (final[f"xch_{copy}.inp"] - final[f"xch_{copy}.inn"])
-    return abs(final[f"out_{copy}"] - expected) <= LIVE_LIMIT
+    return is_live(*(column(start, f"v({name})")[-1]
+                     for name in (f"out_{copy}", f"xch_{copy}.ref", f"xch_{copy}.inp", f"xch_{copy}.inn")))
 
 
 def figures(table, start):

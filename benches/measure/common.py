@@ -8,6 +8,12 @@ import os
 import sys
 
 
+# channel gain, and the band around REF + 20 vsense (2% of 2.4 V) that a live
+# channel's OUT lies in
+GAIN       = 20.0
+LIVE_LIMIT = 0.048
+
+
 class MeasureError(Exception):
     pass
 
@@ -62,7 +68,7 @@ def read_table(path):
             else:
                 columns[name].append(values[start])
     for name, values in columns.items():
-        if any(isinstance(value, float) and not math.isfinite(value) for value in values):
+        if not all(cmath.isfinite(value) for value in values):
             raise MeasureError(f"{path}: column {name} holds a non-finite value")
     return columns
 
@@ -82,6 +88,15 @@ def channel_columns(table, copy):
 # ------------------------------------------------------------------------------
 # Signal helpers
 # ------------------------------------------------------------------------------
+
+def ideal_out(reference, plus, minus):
+    """OUT of an ideal channel: REF + 20 (INP - INN)."""
+    return reference + GAIN * (plus - minus)
+
+
+def is_live(out, reference, plus, minus):
+    return abs(out - ideal_out(reference, plus, minus)) <= LIVE_LIMIT
+
 
 def value_at(xs, ys, x):
     """Linear interpolation of ys at x; x must lie inside the data."""

@@ -4,12 +4,10 @@
 
 import os
 
-from common import MeasureError, column, emit, main, read_table, value_at
+from common import MeasureError, channel_columns, column, emit, is_live, main, read_table, value_at
 
-GAIN       = 20.0
-BAND       = 0.01
-WINDOW     = 40e-6
-LIVE_LIMIT = 0.048
+BAND   = 0.01
+WINDOW = 40e-6
 
 
 def rising_edge(times, drive):
@@ -22,7 +20,7 @@ def rising_edge(times, drive):
     raise MeasureError("EN never rises")
 
 
-def settle_us(times, drive, out, reference, sense):
+def settle_us(times, drive, out, reference, plus, minus):
     """Edge to the last exit from the 1% band around OUT 40 us after the edge.
 
     A channel whose OUT then lies more than 48 mV from REF + 20 vsense never
@@ -34,8 +32,7 @@ def settle_us(times, drive, out, reference, sense):
         raise MeasureError(f"the run ends {1e6 * (end - times[-1]):.3f} us before the window")
     end = min(end, times[-1])
     final = value_at(times, out, end)
-    expected = value_at(times, reference, end) + GAIN * value_at(times, sense, end)
-    if abs(final - expected) > LIVE_LIMIT:
+    if not is_live(final, *(value_at(times, signal, end) for signal in (reference, plus, minus))):
         return 1e6 * WINDOW
     band = BAND * abs(final)
     last_out = edge
@@ -47,10 +44,8 @@ def settle_us(times, drive, out, reference, sense):
 
 def measure(folder):
     table = read_table(os.path.join(folder, "enable.dat"))
-    times = column(table, "time")
-    sense = [p - n for p, n in zip(column(table, "v(xch.inp)"), column(table, "v(xch.inn)"))]
-    emit("settle_us", settle_us(times, column(table, "v(en_drive)"), column(table, "v(out)"),
-                                column(table, "v(xch.ref)"), sense))
+    times, out, reference, plus, minus = channel_columns(table, "mid")
+    emit("settle_us", settle_us(times, column(table, "v(en_drive)"), out, reference, plus, minus))
 
 
 if __name__ == "__main__":

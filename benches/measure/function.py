@@ -4,10 +4,9 @@
 
 import os
 
-from common import channel_columns, column, emit, main, read_table, value_at
+from common import channel_columns, column, emit, ideal_out, main, read_table, value_at
 
 MODES   = ("c0", "mid", "vdd")
-GAIN    = 20.0
 SPAN    = 2.4
 SAMPLES = (19.9e-6, 34.9e-6, 49.9e-6, 64.9e-6, 79.9e-6)
 DROPS   = ("m60", "m30", "0", "p30", "p60")
@@ -23,8 +22,7 @@ def errors_and_currents(table, mode):
     driver = column(table, driver_column(mode))
     outputs, errors, currents = [], [], []
     for time in SAMPLES:
-        sense = value_at(times, plus, time) - value_at(times, minus, time)
-        expected = value_at(times, reference, time) + GAIN * sense
+        expected = ideal_out(*(value_at(times, signal, time) for signal in (reference, plus, minus)))
         outputs.append(value_at(times, out, time))
         errors.append(abs(outputs[-1] - expected))
         currents.append(abs(value_at(times, driver, time)))

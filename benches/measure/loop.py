@@ -5,12 +5,10 @@
 import math
 import os
 
-from common import MeasureError, column, emit, first_fall, main, phase_degrees, read_table
+from common import MeasureError, column, emit, first_fall, ideal_out, is_live, main, phase_degrees, read_table
 
-MODES      = ("c0", "mid", "vdd")
-LEVELS     = ("n", "z", "p")
-GAIN       = 20.0
-LIVE_LIMIT = 0.048
+MODES  = ("c0", "mid", "vdd")
+LEVELS = ("n", "z", "p")
 
 
 def return_ratio(amp_voltage, out_voltage, probe_current):
@@ -50,11 +48,10 @@ def phase_margin(frequencies, loop_gain):
 
 def check_live(operating_point, copy):
     """OUT must sit at REF + 20 vsense, or the loop figures describe a dead channel."""
-    reference = column(operating_point, "v(ref_source)")[0]
-    out = column(operating_point, f"v(out_{copy})")[0]
-    sense = column(operating_point, f"v(xch_{copy}.inp)")[0] - column(operating_point, f"v(xch_{copy}.inn)")[0]
-    expected = reference + GAIN * sense
-    if abs(out - expected) > LIVE_LIMIT:
+    out, reference, plus, minus = (column(operating_point, name)[0] for name in (
+        f"v(out_{copy})", "v(ref_source)", f"v(xch_{copy}.inp)", f"v(xch_{copy}.inn)"))
+    if not is_live(out, reference, plus, minus):
+        expected = ideal_out(reference, plus, minus)
         raise MeasureError(f"copy {copy} has OUT at {out:.4f} V, expected {expected:.4f} V")
 
 

@@ -4,10 +4,9 @@
 
 import os
 
-from common import MeasureError, channel_columns, emit, main, read_table, value_at
+from common import GAIN, MeasureError, channel_columns, emit, main, read_table, value_at
 
 MODES      = ("mid", "vdd")
-GAIN       = 20.0
 STEP       = 0.6
 STEP_LIMIT = 0.02
 BEFORE     = 30e-6
