@@ -204,7 +204,7 @@ this row has been made yet.
 5 CI
 ====
 
-On a clean clone with an empty HOME, ``.ci/run`` took 118 s of wall time on
-8 cores, of which the spec check took 78 s and the four faults 38 s. The
+On a clean clone with an empty HOME, ``.ci/run`` took 115 s of wall time on
+8 cores, of which the spec check took 72 s and the four faults 39 s. The
 verdict was SIGNOFF OPEN, with rows model_cm0, model_mid and model_vdd open
 because no model bench exists yet.
