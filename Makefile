@@ -10,7 +10,7 @@ PYTHON  ?= python3
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: sim test unit signoff bench crossings clean
+.PHONY: sim test unit signoff bench crossings rules clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -55,6 +55,13 @@ crossings:
 	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
 	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
 	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
+
+# ------------------------------------------------------------------------------
+# Latch-up and wide-metal spacing on the drawn core
+# ------------------------------------------------------------------------------
+
+rules:
+	$(PYTHON) layout/rules.py build/gds/stirail_core.gds
 
 clean:
 	rm -rf build
