@@ -3,41 +3,58 @@
 # ==============================================================================
 
 CONFIG  := signoff/stirail.toml
+CORE    := signoff/stirail_core.toml
+CROSSING := benches/crossings.toml
+GDS     := build/gds/stirail_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := ac loop enable offset supply powerdown gm function startup
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: sim test unit signoff bench crossings rules clean
+.PHONY: sim test unit layout rules signoff bench crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) function --corner tt --out build/sim
 
 # ------------------------------------------------------------------------------
 # CI
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+test: unit layout rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# klayout ends with status 0 on some script errors, so the GDS is checked too.
+layout:
+	@mkdir -p build/gds
+	@rm -f $(GDS)
+	$(KLAYOUT) -r layout/stirail_core.py -rd out=$(GDS)
+	@test -s $(GDS) || { echo "Error: the layout script wrote no $(GDS)"; exit 1; }
+
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
 # The verdict line decides: SIGNOFF OPEN leaves exit 0, FAIL and ERROR do not.
-signoff:
-	@signoff run $(CONFIG); status=$$?; \
+signoff: layout
+	@status=0; \
+	    signoff run $(CORE) || status=$$?; \
+	    signoff run $(CONFIG) || status=$$?; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
-bench:
+bench: layout
 	@if ! echo " $(BENCHES) " | grep -q " $(BENCH) "; then \
 	    echo "Error: unknown bench '$(BENCH)'; benches are: $(BENCHES)"; exit 2; fi
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
@@ -49,19 +66,16 @@ bench:
 # ------------------------------------------------------------------------------
 
 # Each line is a corner with its temperature or supply moved to the other end
-# of the specification's ranges. Results go to build/crossings/NAME.
-crossings:
+# of the specification's ranges. The last two sweep the corners of
+# benches/crossings.toml, passives against transistors and the skewed
+# processes, over both ends of both ranges. Results go to build/crossings/NAME.
+crossings: layout
 	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at temp=85 --out build/crossings/slow_hot
 	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
 	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
 	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
-
-# ------------------------------------------------------------------------------
-# Latch-up and wide-metal spacing on the drawn core
-# ------------------------------------------------------------------------------
-
-rules:
-	$(PYTHON) layout/rules.py build/gds/stirail_core.gds
+	signoff sim $(CROSSING) ac loop enable function startup --corner ss_bcs,ff_wcs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/passives
+	signoff sim $(CROSSING) ac loop enable function startup --corner sf,fs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/skewed
 
 clean:
 	rm -rf build

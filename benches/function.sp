@@ -11,6 +11,13 @@ Stirail transfer at three common modes
 .include ../blocks/stirail.spice
 .include ../blocks/stirail_amp.spice
 
+* leaves, for a configuration that lists only the drawn core
+.include ../blocks/stirail_rnet.spice
+.include ../blocks/stirail_bias.spice
+.include ../blocks/stirail_core.spice
+.include ../blocks/stirail_out.spice
+.include ../blocks/stirail_en.spice
+
 vsupply     vdd_node    0           pwl(0 0 1u 0 2u {vdd})
 vref_source ref_source  0           {vref}
 ven         en_drive    0           pulse(0 {vdd} 5u 10n 10n 100u 200u)

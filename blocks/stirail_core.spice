@@ -63,17 +63,4 @@ xmirror_out     fold_bottom_out mirror  mirror_res_out  VSS     sg13_hv_nmos    
 xres_mirror_in  mirror_res_in   VSS     VSS     rppd    w=2u        l=92u
 xres_mirror_out mirror_res_out  VSS     VSS     rppd    w=2u        l=92u
 
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-xwire_tail_n        tail_n          VSS     cparasitic  c=20f
-xwire_tail_p        tail_p          VSS     cparasitic  c=20f
-xwire_fold_top_in   fold_top_in     VSS     cparasitic  c=15f
-xwire_fold_top_out  fold_top_out    VSS     cparasitic  c=15f
-xwire_fold_bot_in   fold_bottom_in  VSS     cparasitic  c=15f
-xwire_fold_bot_out  fold_bottom_out VSS     cparasitic  c=15f
-xwire_mirror        mirror          VSS     cparasitic  c=20f
-xwire_o1            o1              VSS     cparasitic  c=20f
-
 .ends stirail_core
