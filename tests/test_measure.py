@@ -303,6 +303,103 @@ def test_enable_run_too_short_fails():
         enable.settle_us(*(signal[:cut] for signal in case))
 
 
+def overshoot_case(start, final, peak):
+    """OUT steps from start by a triangle that passes final by peak at 6 us and is back at 7 us."""
+    times, drive, _, reference, plus, minus = enable_case(final, 1e-6)
+    far = final + peak if final > start else final - peak
+    out = []
+    for t in times:
+        if t < 5e-6:
+            out.append(start)
+        elif t < 6e-6:
+            out.append(start + (far - start) * (t - 5e-6) / 1e-6)
+        elif t < 7e-6:
+            out.append(far + (final - far) * (t - 6e-6) / 1e-6)
+        else:
+            out.append(final)
+    return times, drive, out, reference, plus, minus
+
+
+def test_overshoot_rising():
+    assert enable.overshoot_mv(*overshoot_case(1.46, 2.3, 0.12)) == pytest.approx(120, abs=0.5)
+
+
+def test_overshoot_falling():
+    # REF 1.5 V with vsense 40 mV keeps 2.3 V live, so the start lies above it
+    assert enable.overshoot_mv(*overshoot_case(2.99, 2.3, 0.2)) == pytest.approx(200, abs=0.5)
+
+
+def test_monotonic_approach_reads_zero():
+    assert enable.overshoot_mv(*enable_case(2.3, 1e-6)) == 0
+
+
+def test_excursion_against_travel_reads_zero():
+    # OUT first dips below its start, then rises monotonically to 2.3 V
+    times, drive, out, reference, plus, minus = enable_case(2.3, 1e-6)
+    out = [value - 0.5 if 5e-6 <= t < 5.5e-6 else value for t, value in zip(times, out)]
+    assert enable.overshoot_mv(times, drive, out, reference, plus, minus) == 0
+
+
+def test_overshoot_counts_after_the_edge_only():
+    times, drive, out, reference, plus, minus = overshoot_case(1.46, 2.3, 0.12)
+    out = [2.9 if t < 4e-6 else value for t, value in zip(times, out)]
+    assert enable.overshoot_mv(times, drive, out, reference, plus, minus) == pytest.approx(120, abs=0.5)
+
+
+def test_dead_channel_overshoot_fails():
+    assert enable.overshoot_mv(*enable_case(1.63, 1e-9)) == 2400
+
+
+def test_overshoot_without_edge_fails():
+    times, drive, out, reference, plus, minus = overshoot_case(1.46, 2.3, 0.12)
+    with pytest.raises(MeasureError):
+        enable.overshoot_mv(times, [0.0] * len(times), out, reference, plus, minus)
+
+
+def enable_table(tmp_path, case, names=("v(en_drive)", "v(out_mid)", "v(xch_mid.ref)", "v(xch_mid.inp)",
+                                        "v(xch_mid.inn)")):
+    times, *signals = case
+    return write_table(tmp_path / "enable.dat", ("time", times), list(zip(names, signals)))
+
+
+def test_enable_figures_from_table(tmp_path, capsys):
+    enable_table(tmp_path, overshoot_case(1.46, 2.3, 0.12))
+    enable.measure(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overshoot_mv"]) == pytest.approx(120, abs=0.5)
+    # last exit from the 23 mV band at 6.80 us, edge at 4.995 us
+    assert float(printed["settle_us"]) == pytest.approx(1.805, abs=0.01)
+
+
+def test_enable_missing_out_fails(tmp_path):
+    case = overshoot_case(1.46, 2.3, 0.12)
+    enable_table(tmp_path, case[:2] + case[3:], ("v(en_drive)", "v(xch_mid.ref)", "v(xch_mid.inp)", "v(xch_mid.inn)"))
+    with pytest.raises(MeasureError, match="v\\(out_mid\\) missing"):
+        enable.measure(str(tmp_path))
+
+
+def test_enable_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing data file"):
+        enable.measure(str(tmp_path))
+
+
+def test_enable_garbled_table_fails(tmp_path):
+    path = enable_table(tmp_path, overshoot_case(1.46, 2.3, 0.12))
+    lines = path.read_text().splitlines()
+    lines[600] = lines[600].replace("e+00", "e+0O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unreadable number"):
+        enable.measure(str(tmp_path))
+
+
+def test_enable_non_finite_out_fails(tmp_path):
+    case = overshoot_case(1.46, 2.3, 0.12)
+    case[2][700] = float("nan")
+    enable_table(tmp_path, case)
+    with pytest.raises(MeasureError, match="non-finite"):
+        enable.measure(str(tmp_path))
+
+
 # ------------------------------------------------------------------------------
 # function
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# enable.py    Settling time after the enable edge
+# enable.py    Settling time and overshoot after the enable edge
 # ==============================================================================
 
 import os
@@ -8,6 +8,9 @@ from common import MeasureError, channel_columns, column, emit, is_live, main, r
 
 BAND   = 0.01
 WINDOW = 40e-6
+
+# overshoot of a dead channel, the full output span
+DEAD_OVERSHOOT_MV = 2400.0
 
 
 def rising_edge(times, drive):
@@ -20,11 +23,10 @@ def rising_edge(times, drive):
     raise MeasureError("EN never rises")
 
 
-def settle_us(times, drive, out, reference, plus, minus):
-    """Edge to the last exit from the 1% band around OUT 40 us after the edge.
+def final_state(times, drive, out, reference, plus, minus):
+    """Edge, window end, OUT 40 us after the edge, and whether the channel is live there.
 
-    A channel whose OUT then lies more than 48 mV from REF + 20 vsense never
-    settled, and reads 40 us, so that a dead channel fails the row.
+    A channel whose OUT then lies more than 48 mV from REF + 20 vsense is dead.
     """
     edge = rising_edge(times, drive)
     end = edge + WINDOW
@@ -32,7 +34,17 @@ def settle_us(times, drive, out, reference, plus, minus):
         raise MeasureError(f"the run ends {1e6 * (end - times[-1]):.3f} us before the window")
     end = min(end, times[-1])
     final = value_at(times, out, end)
-    if not is_live(final, *(value_at(times, signal, end) for signal in (reference, plus, minus))):
+    live = is_live(final, *(value_at(times, signal, end) for signal in (reference, plus, minus)))
+    return edge, end, final, live
+
+
+def settle_us(times, drive, out, reference, plus, minus):
+    """Edge to the last exit from the 1% band around OUT 40 us after the edge.
+
+    A dead channel never settled and reads 40 us, so that it fails the row.
+    """
+    edge, end, final, live = final_state(times, drive, out, reference, plus, minus)
+    if not live:
         return 1e6 * WINDOW
     band = BAND * abs(final)
     last_out = edge
@@ -42,10 +54,33 @@ def settle_us(times, drive, out, reference, plus, minus):
     return 1e6 * (last_out - edge)
 
 
-def measure(folder):
-    table = read_table(os.path.join(folder, "enable.dat"))
+def overshoot_mv(times, drive, out, reference, plus, minus):
+    """Largest excursion of OUT beyond its final value after the edge.
+
+    The excursion is taken in the direction of travel from OUT at the edge,
+    so that a monotonic approach reads 0. A dead channel reads the full
+    span, so that it fails the row.
+    """
+    edge, end, final, live = final_state(times, drive, out, reference, plus, minus)
+    if not live:
+        return DEAD_OVERSHOOT_MV
+    after = [value for time, value in zip(times, out) if edge <= time <= end]
+    if value_at(times, out, edge) <= final:
+        excursion = max(after) - final
+    else:
+        excursion = final - min(after)
+    return 1e3 * max(0.0, excursion)
+
+
+def figures(table):
     times, out, reference, plus, minus = channel_columns(table, "mid")
-    emit("settle_us", settle_us(times, column(table, "v(en_drive)"), out, reference, plus, minus))
+    signals = (times, column(table, "v(en_drive)"), out, reference, plus, minus)
+    return [("settle_us", settle_us(*signals)), ("overshoot_mv", overshoot_mv(*signals))]
+
+
+def measure(folder):
+    for name, value in figures(read_table(os.path.join(folder, "enable.dat"))):
+        emit(name, value)
 
 
 if __name__ == "__main__":
