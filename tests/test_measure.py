@@ -325,7 +325,7 @@ def test_overshoot_rising():
 
 
 def test_overshoot_falling():
-    # REF 1.5 V with vsense 40 mV keeps 2.3 V live, so the start lies above it
+    # the live check wants a final of 2.3 V, so OUT falls to it from above
     assert enable.overshoot_mv(*overshoot_case(2.99, 2.3, 0.2)) == pytest.approx(200, abs=0.5)
 
 
