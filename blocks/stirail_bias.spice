@@ -27,11 +27,12 @@ xres_beta  beta_res  VSS  VSS  rppd  w=0.5u  l=65u
 * holds start high while nbias is dead, and xstartup then pulls pbias down.
 
 * The long load keeps its gate on VSS and enable_b drives a small switch
-* below it, because enable_b on the long gate lifted start about 1 V above
-* VDD when a dead bias was disabled. 0.5u x 200u gives about 0.25 uA.
-xstart_load    start_top  VSS       VDD        VDD  sg13_hv_pmos  w=0.5u  l=200u
+* above it. On the long gate, enable_b lifted start above VDD when a dead
+* bias was disabled, and a switch below the load let the charged channel
+* lift start at once on every enable. 0.5u x 200u gives about 0.25 uA.
+xstart_load    start      VSS       start_top  VDD  sg13_hv_pmos  w=0.5u  l=200u
 * load switch, l=1u for VDD across it in power-down
-xstart_switch  start      enable_b  start_top  VDD  sg13_hv_pmos  w=1u    l=1u
+xstart_switch  start_top  enable_b  VDD        VDD  sg13_hv_pmos  w=1u    l=1u
 * 2 Ib unit, so start sits near VSS once the bias runs
 xstart_sense   start      nbias     VSS        VSS  sg13_hv_nmos  w=10u   l=2u    ng=2
 * holds start low in power-down

@@ -1,5 +1,5 @@
 * ==============================================================================
-* stirail_out.spice    Class-A output stage with level shift
+* stirail_out.spice    Class-A output stage, level shift and start-up preset
 * ==============================================================================
 
 .subckt stirail_out VDD VSS o1 out nbias pbias enable enable_b
@@ -18,6 +18,34 @@ xcomp  o1  out  cap_cmim  w=19.1u  l=19.1u
 * power-down
 xoff_o1     o1     enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
 xoff_drive  drive  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
+
+* ==============================================================================
+* Start-up preset
+* ==============================================================================
+
+* For a timer's length after the enable edge, o1 is tied to out. The stage
+* then biases itself where the driver sinks the source current, so o1 is
+* released at its working level and the loop moves out to its final value
+* without the swing to VDD that a release from VSS gave.
+
+* timer, 1.3 MOhm and 1.9 pF, so the preset outlasts the bias start-up
+xres_timer  enable  timer  VSS  rhigh     w=0.5u  l=450u
+xcap_timer  timer   VSS    cap_cmim       w=36u   l=36u
+
+* first inverter, threshold near VDD/2; l=2u limits its current while timer ramps
+xtimer_n  timer_b  timer  VSS  VSS  sg13_hv_nmos  w=1u  l=2u
+xtimer_p  timer_b  timer  VDD  VDD  sg13_hv_pmos  w=3u  l=2u
+
+* second inverter, release low in power-down and while the timer runs
+* l=1u because one device holds VDD in power-down
+xrelease_n  release  timer_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+xrelease_p  release  timer_b  VDD  VDD  sg13_hv_pmos  w=2u  l=1u
+
+* preset switches, wide so that the core's start-up current drops little
+* across them. The release switch sits on o1, so that o1 keeps only its off
+* junction afterwards, and the enable switch keeps out free in power-down.
+xpreset_release  o1      release   preset  VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
+xpreset_enable   preset  enable_b  out     VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
 
 * wire loads
 xwire_drive  drive  VSS  cparasitic  c=10f
