@@ -80,6 +80,109 @@ long at the top sources, 92 um at the bottom mirror). The sigma is now 2.68
 and 2.12 mV at tt, 2.49 and 2.03 mV at ss_cold, and 2.92 and 2.26 mV at
 ff_hot.
 
+1.5 Output swing to VDD at the enable edge
+------------------------------------------
+
+In the enable bench at ss_cold, OUT rose from 1.46 V in power-down to 2.99 V
+within 0.2 us of the EN edge and stayed near VDD for about 1 us before it
+slewed to its final 2.30 V. The output source followed pbias at once, while
+o1 and the driver gate were released from VSS, so nothing sank its current.
+The enable bench now prints ``overshoot_mv``, the largest excursion of OUT
+beyond its value 40 us after the edge in the direction of travel, and row
+enable_overshoot holds it to 240 mV (10% of the 2.4 V span) at every corner.
+
+Three attempts were made. The table gives the enable bench's figures on the
+schematic at each corner, with the circuit before any change on the first
+line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - overshoot_mv at tt, ss_cold, ff_hot
+     - settle_us at tt, ss_cold, ff_hot
+   * - before
+     - 1001.9, 701.7, 1297.5
+     - 3.18, 3.72, 2.64
+   * - 1, load gate through an RC
+     - 701.4, 649.4, 558.4
+     - 7.58, 12.07, 4.66
+   * - 2, o1 preset to OUT by a timer
+     - 633.7, 548.3, 604.7
+     - 3.80, 4.92, 2.77
+   * - 3, as 2 with a longer timer and the start-up switch above its load
+     - below 0.01, 105.6, below 0.01
+     - 4.22, 5.59, 3.09
+
+Attempt 1 gave the load its own gate line, fed from pbias through 0.74 MOhm
+of rhigh with a 1 pF cap_cmim to VDD and a switch to VDD in power-down. The
+load's own gate capacitance made the ramp several microseconds long. While
+the source was too weak to lift OUT to its final value, the core drove o1 to
+its floor near 0.14 V, so o1 had about 1.5 V to climb before the driver sank
+any current, and OUT passed its final value on the way (3.00 V at tt). The
+bias start-up also pushed o1 up while the source was still off, and the
+driver pulled OUT down to 0.32 V at ff_hot. settle_us missed its limit at
+ss_cold.
+
+Attempt 2 left the load on pbias and tied o1 to OUT through two PMOS
+switches for a timer's length after the edge. The timer is an rhigh and
+cap_cmim RC from enable, followed by two inverters. The stage then biases
+itself where the driver sinks the source current, o1 is released at its
+working level, and OUT approached its final value monotonically after the
+release. In the first 30 ns, however, pbias fell to 1.65 V at tt (2.48 V once
+settled), the source carried several times its current, and the preset stage
+rose with it to 2.94 V. The cause lay in the start-up. The long load's
+channel, charged to VDD behind its switch in power-down, lifted node start to
+2.9 V within 5 ns of the edge (tt, before any change), so xstartup pulled
+pbias far below its working level.
+
+Attempt 3 moved the switch above the long load, so start now rises with the
+load's current alone (to 1.6 V before the sense clears it), and lengthened
+the timer resistor from 350 to 450 um for the slower start. pbias now falls
+to 2.09 V at tt and 1.67 V at ss_cold (2.10 V once settled), and OUT peaks at
+2.41 V at ss_cold during the preset. The preset is released 1.90, 2.98 and
+1.15 us after the edge at tt, ss_cold and ff_hot, and OUT then rises
+monotonically. This circuit is kept. With the start-up fault applied, the
+enable bench at tt gives settle_us 40 and overshoot_mv 2400, and the startup
+bench at tt gives idd_min_ua 4.8e-5.
+
+The preset switches close before the bias runs. In that time the follower's
+current source is off, so the driver gate is left near its threshold with
+nothing to pull it down, and the driver pulls OUT down while the load is
+still off. OUT dips from 1.74 V to 0.53 V at ff_hot and from 1.59 V to 1.40 V
+at tt before it rises. The overshoot figure does not see this, because the dip
+is against the direction of travel. Holding drive at VSS until nbias runs, or
+closing the preset only once it runs, should remove the dip. Neither has been
+simulated, because the three attempts were used.
+
+The other rows were run once more with the kept circuit, on the schematic,
+with the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Worst figure
+   * - startup
+     - tt, ss_cold, ff_hot
+     - idd_min_ua 102.9 (ss_cold)
+   * - powerdown
+     - ff_hot at 85 C
+     - ipd_na 5.09
+   * - supply
+     - tt
+     - idd_ua 137.4
+   * - loop
+     - tt, ss_cold
+     - pm 85.7 deg (pm_vdd, tt)
+   * - ac
+     - tt, ss_cold
+     - bw 195.2 kHz (bw_mid, ss_cold), ratios 0.985 to 1.138
+   * - function
+     - tt
+     - err_pct 0.062
+
 2 Benches
 =========
 
