@@ -436,11 +436,45 @@ def test_gm_deviation_both_orders():
     assert bump_then_dip["gmid_n_vdd_per_v"] == pytest.approx(4.0)
 
 
+def test_gm_single_pairs_and_places_both_orders():
+    dip_first = dict(gm.figures(gm_rows([16.2e-6, 15.0e-6, 18.4e-6, 17.5e-6])))
+    bump_first = dict(gm.figures(gm_rows([17.5e-6, 18.4e-6, 15.0e-6, 16.2e-6])))
+    assert dip_first["gm_p_alone_us"] == pytest.approx(16.2)
+    assert dip_first["gm_n_alone_us"] == pytest.approx(17.5)
+    assert dip_first["gm_min_us"] == pytest.approx(15.0)
+    assert dip_first["vcm_gm_min_v"] == pytest.approx(0.12)
+    assert dip_first["gm_max_us"] == pytest.approx(18.4)
+    assert dip_first["vcm_gm_max_v"] == pytest.approx(0.17)
+    assert bump_first["gm_p_alone_us"] == pytest.approx(17.5)
+    assert bump_first["gm_n_alone_us"] == pytest.approx(16.2)
+    assert bump_first["vcm_gm_min_v"] == pytest.approx(0.17)
+    assert bump_first["vcm_gm_max_v"] == pytest.approx(0.12)
+
+
+def test_gm_single_pairs_follow_common_mode_not_row_order():
+    rows = gm_rows([16.2e-6, 15.0e-6, 18.4e-6, 17.5e-6])
+    figures = dict(gm.figures(rows[:1] + rows[:0:-1]))
+    assert figures["gm_p_alone_us"] == pytest.approx(16.2)
+    assert figures["gm_n_alone_us"] == pytest.approx(17.5)
+    assert figures["vcm_gm_min_v"] == pytest.approx(0.12)
+
+
 @pytest.mark.parametrize("name, problem", [("gm_no_header.dat", "no header"),
                                            ("gm_dead.dat", "not biased")])
 def test_gm_bad_input_fails(name, problem):
     with pytest.raises(MeasureError, match=problem):
         gm.figures(gm.read_rows(os.path.join(CASES, name)))
+
+
+def test_gm_non_finite_row_fails(tmp_path):
+    path = tmp_path / "gm.dat"
+    path.write_text("place vcm_amp gm gm_n ids_n\n"
+                    "mid 1.64 1.67e-05 8.1e-06 1.2e-06\n"
+                    "sweep 0.07 1.62e-05 1e-13 4e-15\n"
+                    "sweep 0.12 nan 4e-13 1.5e-14\n"
+                    "sweep 0.17 1.63e-05 1.6e-12 5.9e-14\n")
+    with pytest.raises(MeasureError, match="non-finite"):
+        gm.figures(gm.read_rows(str(path)))
 
 
 def test_script_without_run_folder_fails():

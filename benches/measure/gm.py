@@ -2,6 +2,7 @@
 # gm.py    Effective input gm against common mode
 # ==============================================================================
 
+import math
 import os
 
 from common import MeasureError, emit, main
@@ -39,16 +40,29 @@ def figures(rows):
     sweep = [row for row in rows if row[0] == "sweep"]
     if len(middle) != 1 or len(sweep) < 2:
         raise MeasureError("need one mid-rail row and a sweep")
+    for row in rows:
+        if not all(math.isfinite(value) for value in row[1:]):
+            raise MeasureError(f"{row[0]} row at {row[1]} V holds a non-finite value")
     _, _, gm_mid, gm_n_mid, ids_n_mid = middle[0]
     # A dead bias leaves the core without tail current and gm near zero.
     if gm_mid < GM_FLOOR:
         raise MeasureError(f"gm at mid-rail is {1e6 * gm_mid:.3f} uS, the input stage is not biased")
     deviation = max(100 * abs(gm / gm_mid - 1) for _, _, gm, _, _ in sweep)
-    _, _, _, gm_n_top, ids_n_top = max(sweep, key=lambda row: row[1])
+
+    # the p pair conducts alone at the lowest common mode, the n pair at the highest
+    bottom = min(sweep, key=lambda row: row[1])
+    top = max(sweep, key=lambda row: row[1])
+    least = min(sweep, key=lambda row: row[2])
+    greatest = max(sweep, key=lambda row: row[2])
+    _, _, _, gm_n_top, ids_n_top = top
     return [("dev_pct", deviation),
             ("gm_mid_us", 1e6 * gm_mid),
-            ("gm_min_us", 1e6 * min(row[2] for row in sweep)),
-            ("gm_max_us", 1e6 * max(row[2] for row in sweep)),
+            ("gm_p_alone_us", 1e6 * bottom[2]),
+            ("gm_n_alone_us", 1e6 * top[2]),
+            ("gm_min_us", 1e6 * least[2]),
+            ("vcm_gm_min_v", least[1]),
+            ("gm_max_us", 1e6 * greatest[2]),
+            ("vcm_gm_max_v", greatest[1]),
             ("gmid_n_mid_per_v", gm_over_id(gm_n_mid, ids_n_mid)),
             ("gmid_n_vdd_per_v", gm_over_id(gm_n_top, ids_n_top))]
 
