@@ -8,11 +8,13 @@
 * Input pairs
 * ==============================================================================
 
-* main n pair, Vov 0.3 V at Ib/2, WL 50 um^2
-xn_inp          fold_top_out    inp     tail_n      VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
-xn_inn          fold_top_in     inn     tail_n      VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
+* main n pair, gm at 4Ib equal to the p pair's, WL 38 um^2
+* From Ib/2 to 2Ib a device's gm grows 2.26 times in the n pair and 2.0 times
+* in the p pair (tt), so the n pair is narrower than the mobility ratio gives.
+xn_inp          fold_top_out    inp     tail_n      VSS     sg13_hv_nmos    w=3.2u      l=12u       ng=1
+xn_inn          fold_top_in     inn     tail_n      VSS     sg13_hv_nmos    w=3.2u      l=12u       ng=1
 
-* main p pair, W 3.3Wn for equal gm, n-well on VDD
+* main p pair, Vov 0.3 V at Ib/2, n-well on VDD
 xp_inp          fold_bottom_out inp     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
 xp_inn          fold_bottom_in  inn     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
 
@@ -24,17 +26,19 @@ xtail_p         tail_p          pbias   VDD         VDD     sg13_hv_pmos    w=40
 * Current switches
 * ==============================================================================
 
-* The switch pairs copy the main pairs exactly, so they turn on together with
-* them. Their drains are shorted, so they add no offset.
+* Each switch device is three fingers of its main device. At 3Ib it then runs
+* at the current density of the main pair at Ib, so the steering completes at
+* the gate voltage where the main pair reaches its own current. Their drains
+* are shorted, so they add no offset.
 
 * extra n pair takes 3Ib from the p tail
-xswitch_n_inp   tail_p          inp     switch_n    VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
-xswitch_n_inn   tail_p          inn     switch_n    VSS     sg13_hv_nmos    w=4.2u      l=12u       ng=1
+xswitch_n_inp   tail_p          inp     switch_n    VSS     sg13_hv_nmos    w=9.6u      l=12u       ng=3
+xswitch_n_inn   tail_p          inn     switch_n    VSS     sg13_hv_nmos    w=9.6u      l=12u       ng=3
 xtail_switch_n  switch_n        nbias   VSS         VSS     sg13_hv_nmos    w=15u       l=2u        ng=3
 
 * extra p pair feeds 3Ib into the n tail
-xswitch_p_inp   tail_n          inp     switch_p    VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
-xswitch_p_inn   tail_n          inn     switch_p    VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
+xswitch_p_inp   tail_n          inp     switch_p    VDD     sg13_hv_pmos    w=42u       l=12u       ng=3
+xswitch_p_inn   tail_n          inn     switch_p    VDD     sg13_hv_pmos    w=42u       l=12u       ng=3
 xtail_switch_p  switch_p        pbias   VDD         VDD     sg13_hv_pmos    w=30u       l=2u        ng=3
 
 * ==============================================================================
