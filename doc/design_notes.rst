@@ -76,9 +76,206 @@ follows.
 The degeneration resistors were 0.5 um wide, and rppd mismatch is set mostly
 by its width error. A 40-seed run of single resistors of the same value gave
 0.46% at 0.5 um and 0.09% at 2 um. The resistors are now 2 um wide (154 um
-long at the top sources, 92 um at the bottom mirror). The sigma is now 2.68
+long at the top sources, 92 um at the bottom mirror). The sigma was then 2.68
 and 2.12 mV at tt, 2.49 and 2.03 mV at ss_cold, and 2.92 and 2.26 mV at
-ff_hot.
+ff_hot. Section 1.5 gives the figures of the present input stage.
+
+1.5 Input-stage gm not flat over the common mode
+------------------------------------------------
+
+The first input stage gave 16.2 uS with the p pair alone, 16.3 uS at mid-rail
+and 18.5 uS with the n pair alone, with peaks of 19.2 and 20.6 uS in the two
+transitions (gm bench, tt). Row gm_flat read 26.3% against 8%, and
+ac.ratio_vdd read 1.138 at tt. There were two causes. From the mid-rail
+current to the 4Ib current a device's gm grows 2.27 times in the n pair but
+only 2.0 times in the p pair, so the n pair alone was 14% stronger than the p
+pair alone. Each switch device also had the size of its main device while it
+carries three times the current, so it needed about 0.2 V more overdrive. In
+each transition the main pair reached its full current before the switch pair
+had steered its 3Ib, and for a while both main pairs ran above Ib.
+
+The n pair is now narrower, so that both pairs give the same gm at 4Ib, and
+each switch device is three fingers of its main device. The table lists the
+devices that changed. L, the tails and the summing cascode are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - After
+   * - xn_inp, xn_inn
+     - w=4.2u l=12u ng=1
+     - w=3.2u l=12u ng=1
+   * - xswitch_n_inp, xswitch_n_inn
+     - w=4.2u l=12u ng=1
+     - w=9.6u l=12u ng=3
+   * - xswitch_p_inp, xswitch_p_inn
+     - w=14u l=12u ng=1
+     - w=42u l=12u ng=3
+
+In square law a pair's gm goes as the square root of its current, so two
+balanced pairs give a flat gm when sqrt(4 - Is) + sqrt(Im) = 2, with Im the
+current of the main pair that turns on and Is the current that its switch
+pair steers, both in units of Ib. A switch pair three times as wide as its
+main pair runs at the same current density, so the two reach full current at
+the same gate voltage. With Is = 3 Im square law still leaves a bump of 15.5%
+at Im = Ib/3. Two effects flatten it. The switch pair starts first, because
+the main pair's source sits about 80 mV up on a tail that already carries the
+other switch pair's 3Ib, while the switch pair's own tail is empty. In
+moderate inversion the gm of the main device at small current is also held
+below I/(n UT), far under the square-law value.
+
+What square law does not give is the mid-rail value. Each main pair gets the
+difference of a 4Ib and a 3Ib tail at mid-rail. At tt the n pair carries
+2.39 uA there and 10.16 uA alone at the VDD rail, a step of 4.25 rather than
+4, because the 2 um tails carry more current at the higher drain voltage of
+the rail. The p pair's step is 4.01. Over its step the n device's gm grows
+2.26 times, more than the 2.06 of square law, because it is still in moderate
+inversion at mid-rail, and the p device's gm grows 2.03 times. With the pairs
+balanced at 4Ib, mid-rail therefore lies 6 to 7% under the single-pair
+plateaus, and no width of the pairs removes it.
+
+The figures were predicted with a hand model of the input stage that solves
+its four tail nodes from single-device DC curves of the kit (Id against Vgs
+and Vsb for the pair finger widths, Id against Vds for the four tails, each
+corner), so moderate inversion and channel-length modulation enter as they
+are. On the first design it matched the gm bench within 0.6% at every point
+of the sweep at tt, ss_cold and ff_hot. Over n widths of 3.1 to 3.2 um, p
+widths of 13.4 to 14 um and switch width ratios of 2.5 to 3.5 the model gave
+7.5 to 7.7% at tt, so the sizing below is at the floor that mid-rail sets.
+
+One design attempt was made. The table gives the gm bench figures at tt
+(schematic) before and after it, with the prediction, and the ac bench's
+ratios at tt over its three output levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - p alone (uS)
+     - Mid-rail (uS)
+     - n alone (uS)
+     - Least (uS, at V)
+     - Greatest (uS, at V)
+     - dev_pct
+     - ratio_cm0
+     - ratio_vdd
+   * - first design
+     - 16.19
+     - 16.28
+     - 18.49
+     - 16.19 at 0.07
+     - 20.57 at 2.27
+     - 26.3
+     - 0.985 to 0.987
+     - 1.135 to 1.138
+   * - attempt 1, predicted
+     - 16.21
+     - 15.19
+     - 16.29
+     - 14.95 at 1.12
+     - 16.35 at 0.47
+     - 7.7
+     - not predicted
+     - not predicted
+   * - attempt 1, run
+     - 16.19
+     - 15.18
+     - 16.27
+     - 14.95 at 1.12
+     - 16.34 at 0.47
+     - 7.62
+     - 1.064 to 1.066
+     - 1.060 to 1.063
+
+The greatest gm now lies on the p pair's own plateau, which rises by 1% from
+the lowest common mode to 0.47 V, and the low transition reaches the same
+16.34 uS at 0.77 V. The least lies at 1.12 V, where the n switch pair has
+steered its 3Ib slightly ahead of the n main pair's turn-on. Attempt 1 is kept,
+and the two attempts left were not used, because the model promised no
+sizing a gain beyond its own error.
+
+The kept design gives the gm figures below at the three corners (gm bench,
+schematic). Row gm_flat holds at tt only. The model had predicted each gm
+value at the three corners within 0.7%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p alone (uS)
+     - Mid-rail (uS)
+     - n alone (uS)
+     - Least (uS, at V)
+     - Greatest (uS, at V)
+     - dev_pct
+   * - tt
+     - 16.19
+     - 15.18
+     - 16.27
+     - 14.95 at 1.12
+     - 16.34 at 0.47
+     - 7.62
+   * - ss_cold
+     - 15.51
+     - 14.15
+     - 15.10
+     - 13.94 at 1.12
+     - 15.76 at 0.57
+     - 11.42
+   * - ff_hot
+     - 17.24
+     - 16.49
+     - 17.47
+     - 16.22 at 1.12
+     - 17.51 at 3.32
+     - 6.15
+
+The locked rows that the change can move were run with the kept design, on
+the schematic, with the results below. Against runs of the first design the
+least bandwidth fell from 195.2 to 182.6 kHz (ac bench, bw_mid at ss_cold)
+with the 7% lower mid-rail gm, and the offset sigma at mid-rail rose from
+2.92 to 3.16 mV (offset bench, ff_hot, 30 samples). That rise is expected
+from the lower gm, to which the current sources' mismatch is referred, and
+from the n pair's area falling from 50 to 38 um^2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+   * - ac
+     - tt
+     - bandwidth 218.3 to 238.5 kHz, ratio_cm0 1.064 to 1.066, ratio_vdd
+       1.060 to 1.063
+   * - ac
+     - ss_cold
+     - bandwidth 182.6 to 204.4 kHz, ratio_cm0 1.097 to 1.099, ratio_vdd
+       1.059 to 1.060
+   * - ac
+     - ff_hot
+     - bandwidth 265.7 to 288.8 kHz, ratio_cm0 1.040 to 1.044, ratio_vdd
+       1.046 to 1.048 (at 3.0 V, 260.7 kHz least, ratios 1.040 to 1.063)
+   * - loop
+     - tt
+     - phase margin 85.7 to 86.3 deg
+   * - offset
+     - tt
+     - sigma 2.89 mV at mid-rail, 2.43 mV at VDD (30 samples)
+   * - offset
+     - ss_cold
+     - sigma 2.67 mV at mid-rail, 2.31 mV at VDD (30 samples)
+   * - offset
+     - ff_hot
+     - sigma 3.16 mV at mid-rail, 2.61 mV at VDD (30 samples)
+   * - function
+     - tt
+     - largest error 0.062% of 2.4 V
+
+With the extra-pair fault patch applied to a copy, the ac bench at tt gives
+ratio_cm0 of 2.15 to 2.25, so row bw_ratio_cm0 still catches the fault.
 
 2 Benches
 =========
@@ -192,14 +389,16 @@ The sf and fs processes and the corners with passives opposite to the
 transistors were not run, because the configuration defines no such corner
 yet. They stand in the pending list.
 
+These runs predate the input-stage change of Section 1.5 and were not
+repeated after it.
+
 4 Open figures
 ==============
 
-The stretch row gm_flat reads 26.3% at tt (gm bench, schematic) against 8%.
-The deviation peaks in the two transitions between one pair and both pairs,
-where square law leaves a bump. The bandwidth ratios at the three common
-modes of the rows stay within 0.96 to 1.14 at every corner. No attempt at
-this row has been made yet.
+The stretch row gm_flat reads 7.62% at tt (gm bench, schematic) against 8%
+since the change of Section 1.5, so it is met with little margin. At ss_cold
+the same bench gives 11.42%, which no row bounds, because the p pair alone
+lies 9.6% over mid-rail there.
 
 5 CI
 ====
