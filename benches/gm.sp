@@ -58,7 +58,7 @@ chold           o1_hold     0           1
 
 .control
 save vprobe_o1#branch
-save @n.xcore.xn_inp.nsg13_hv_nmos[gm] @n.xcore.xn_inp.nsg13_hv_nmos[ids]
+save @n.xbias.xref_n.nsg13_hv_nmos[ids]
 
 let vdd_value  = @vsupply[dc]
 let vref_value = @vref_source[dc]
@@ -68,8 +68,10 @@ let vcm_mid    = (10*vdd_value + vref_value)/21
 let vcm_step   = 0.05
 let count      = ceil((vcm_high - vcm_low)/vcm_step) + 1
 
-* rows for benches/measure/gm.py: place, vcm_amp, gm, gm and Id of xn_inp
-echo "place vcm_amp gm gm_n ids_n" > gm.dat
+* rows for benches/measure/gm.py: place, vcm_amp, gm and the reference current
+* The core is drawn, so its devices cannot be probed. Ib is read in the bias
+* block, whose reference branch carries one quarter of a main tail.
+echo "place vcm_amp gm ib" > gm.dat
 
 * mid-rail reference
 let shift = vcm_mid - vref_value
@@ -77,9 +79,8 @@ alter @vcommon[dc] = $&vcm_mid
 alter @vshift[dc]  = $&shift
 ac lin 1 1k 1k
 let gm    = mag(vprobe_o1#branch)
-let gm_n  = @n.xcore.xn_inp.nsg13_hv_nmos[gm]
-let ids_n = @n.xcore.xn_inp.nsg13_hv_nmos[ids]
-echo "mid $&vcm_mid $&gm $&gm_n $&ids_n" >> gm.dat
+let ib    = @n.xbias.xref_n.nsg13_hv_nmos[ids]
+echo "mid $&vcm_mid $&gm $&ib" >> gm.dat
 destroy $curplot
 
 * common-mode sweep
@@ -95,9 +96,8 @@ while point lt count
   alter @vshift[dc]  = $&shift
   ac lin 1 1k 1k
   let gm    = mag(vprobe_o1#branch)
-  let gm_n  = @n.xcore.xn_inp.nsg13_hv_nmos[gm]
-  let ids_n = @n.xcore.xn_inp.nsg13_hv_nmos[ids]
-  echo "sweep $&vcm $&gm $&gm_n $&ids_n" >> gm.dat
+  let ib    = @n.xbias.xref_n.nsg13_hv_nmos[ids]
+  echo "sweep $&vcm $&gm $&ib" >> gm.dat
   destroy $curplot
   let point = point + 1
 end

@@ -8,15 +8,15 @@
 * Input pairs
 * ==============================================================================
 
-* main n pair, gm at 4Ib equal to the p pair's, WL 38 um^2
+* main n pair, gm at 4Ib equal to the p pair's, two 1.7 um fingers, WL 41 um^2
 * From Ib/2 to 2Ib a device's gm grows 2.26 times in the n pair and 2.0 times
 * in the p pair (tt), so the n pair is narrower than the mobility ratio gives.
-xn_inp          fold_top_out    inp     tail_n      VSS     sg13_hv_nmos    w=3.2u      l=12u       ng=1
-xn_inn          fold_top_in     inn     tail_n      VSS     sg13_hv_nmos    w=3.2u      l=12u       ng=1
+xn_inp          fold_top_out    inp     tail_n      VSS     sg13_hv_nmos    w=3.4u      l=12u       ng=2
+xn_inn          fold_top_in     inn     tail_n      VSS     sg13_hv_nmos    w=3.4u      l=12u       ng=2
 
 * main p pair, Vov 0.3 V at Ib/2, n-well on VDD
-xp_inp          fold_bottom_out inp     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
-xp_inn          fold_bottom_in  inn     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=1
+xp_inp          fold_bottom_out inp     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=2
+xp_inn          fold_bottom_in  inn     tail_p      VDD     sg13_hv_pmos    w=14u       l=12u       ng=2
 
 * tails 4Ib
 xtail_n         tail_n          nbias   VSS         VSS     sg13_hv_nmos    w=20u       l=2u        ng=4
@@ -26,19 +26,19 @@ xtail_p         tail_p          pbias   VDD         VDD     sg13_hv_pmos    w=40
 * Current switches
 * ==============================================================================
 
-* Each switch device is three fingers of its main device. At 3Ib it then runs
-* at the current density of the main pair at Ib, so the steering completes at
-* the gate voltage where the main pair reaches its own current. Their drains
-* are shorted, so they add no offset.
+* Each switch device is three times its main device, in fingers of the same
+* width. At 3Ib it then runs at the current density of the main pair at Ib,
+* so the steering completes at the gate voltage where the main pair reaches
+* its own current. Their drains are shorted, so they add no offset.
 
 * extra n pair takes 3Ib from the p tail
-xswitch_n_inp   tail_p          inp     switch_n    VSS     sg13_hv_nmos    w=9.6u      l=12u       ng=3
-xswitch_n_inn   tail_p          inn     switch_n    VSS     sg13_hv_nmos    w=9.6u      l=12u       ng=3
+xswitch_n_inp   tail_p          inp     switch_n    VSS     sg13_hv_nmos    w=10.2u     l=12u       ng=6
+xswitch_n_inn   tail_p          inn     switch_n    VSS     sg13_hv_nmos    w=10.2u     l=12u       ng=6
 xtail_switch_n  switch_n        nbias   VSS         VSS     sg13_hv_nmos    w=15u       l=2u        ng=3
 
 * extra p pair feeds 3Ib into the n tail
-xswitch_p_inp   tail_n          inp     switch_p    VDD     sg13_hv_pmos    w=42u       l=12u       ng=3
-xswitch_p_inn   tail_n          inn     switch_p    VDD     sg13_hv_pmos    w=42u       l=12u       ng=3
+xswitch_p_inp   tail_n          inp     switch_p    VDD     sg13_hv_pmos    w=42u       l=12u       ng=6
+xswitch_p_inn   tail_n          inn     switch_p    VDD     sg13_hv_pmos    w=42u       l=12u       ng=6
 xtail_switch_p  switch_p        pbias   VDD         VDD     sg13_hv_pmos    w=30u       l=2u        ng=3
 
 * ==============================================================================

@@ -47,7 +47,9 @@ def pcell(name, x, y, rotation=0, **parameters):
 # ------------------------------------------------------------------------------
 # Each row is a list of units, each unit (device, nets). MOS nets are
 # (source, gate, drain), resistor nets (left end, right end). A device split
-# into units is merged back by LVS.
+# into units is merged back by LVS. Each input pair shares two rows with its
+# switch pair, the second row the first reversed, so that every device of the
+# four has its centroid at the middle of the pair of rows.
 
 def mos(pattern, units):
     return [units[letter] for letter in pattern]
@@ -86,10 +88,12 @@ ROWS = [
     ("rppd", (2, 46), [("xres_mirror_in", ("VSS", "mirror_in_middle"))]),
     ("nmos", (10, 7, 1),   dummy("VSS") + mos("ABBAABBA", MIRROR) + dummy("VSS")),
     ("nmos", (20, 1, 4),   mos("ABBA", CASCODE_N)),
-    ("nmos", (2.1, 12, 1), dummy("VSS") + mos("ABCEECBA", INPUT_N) + dummy("VSS")),
+    ("nmos", (1.7, 12, 1), dummy("VSS") + mos("CEACEBEC", INPUT_N) + dummy("VSS")),
+    ("nmos", (1.7, 12, 1), dummy("VSS") + mos("CEBECAEC", INPUT_N) + dummy("VSS")),
     ("nmos", (5, 2, 1),    dummy("VSS") + mos("TSTSTST", TAIL_N) + dummy("VSS")),
     ("pmos", (10, 2, 1),   dummy("VDD") + mos("TSTSTST", TAIL_P) + dummy("VDD")),
-    ("pmos", (7, 12, 1),   dummy("VDD") + mos("ABCEECBA", INPUT_P) + dummy("VDD")),
+    ("pmos", (7, 12, 1),   dummy("VDD") + mos("CEACEBEC", INPUT_P) + dummy("VDD")),
+    ("pmos", (7, 12, 1),   dummy("VDD") + mos("CEBECAEC", INPUT_P) + dummy("VDD")),
     ("pmos", (20, 0.5, 2), mos("ABBA", CASCODE_P)),
     ("pmos", (2.5, 2.5, 1), dummy("VDD") + mos("ABBAABBAABBAABBAABBA", TOP) + dummy("VDD")),
     ("rppd", (2, 77), [("xres_top_in", ("top_res_in", "top_in_middle"))]),

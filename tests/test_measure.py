@@ -517,9 +517,9 @@ def test_supply_script_rejects_unknown_bench():
 # gm
 # ------------------------------------------------------------------------------
 
-def gm_rows(values):
-    rows = [("mid", 1.64, 16.7e-6, 2.0e-5, 1.25e-6)]
-    rows += [("sweep", 0.07 + 0.05 * index, value, 2.0e-5, 5e-6) for index, value in enumerate(values)]
+def gm_rows(values, ib=2.5e-6):
+    rows = [("mid", 1.64, 16.7e-6, ib)]
+    rows += [("sweep", 0.07 + 0.05 * index, value, ib) for index, value in enumerate(values)]
     return rows
 
 
@@ -529,8 +529,13 @@ def test_gm_deviation_both_orders():
     assert bump_then_dip["dev_pct"] == pytest.approx(10.0, rel=1e-3)
     assert dip_then_bump["dev_pct"] == pytest.approx(10.0, rel=1e-3)
     assert bump_then_dip["gm_mid_us"] == pytest.approx(16.7)
-    assert bump_then_dip["gmid_n_mid_per_v"] == pytest.approx(16.0)
-    assert bump_then_dip["gmid_n_vdd_per_v"] == pytest.approx(4.0)
+    # 16.7 uS at the top from two n devices of 2Ib = 5 uA each
+    assert bump_then_dip["gmid_n_vdd_per_v"] == pytest.approx(3.34)
+
+
+def test_gm_over_id_without_bias_current_fails():
+    with pytest.raises(MeasureError, match="no current"):
+        gm.figures(gm_rows([16.7e-6, 16.7e-6], ib=0.0))
 
 
 def test_gm_single_pairs_and_places_both_orders():
@@ -565,11 +570,11 @@ def test_gm_bad_input_fails(name, problem):
 
 def test_gm_non_finite_row_fails(tmp_path):
     path = tmp_path / "gm.dat"
-    path.write_text("place vcm_amp gm gm_n ids_n\n"
-                    "mid 1.64 1.67e-05 8.1e-06 1.2e-06\n"
-                    "sweep 0.07 1.62e-05 1e-13 4e-15\n"
-                    "sweep 0.12 nan 4e-13 1.5e-14\n"
-                    "sweep 0.17 1.63e-05 1.6e-12 5.9e-14\n")
+    path.write_text("place vcm_amp gm ib\n"
+                    "mid 1.64 1.67e-05 2.5e-06\n"
+                    "sweep 0.07 1.62e-05 2.5e-06\n"
+                    "sweep 0.12 nan 2.5e-06\n"
+                    "sweep 0.17 1.63e-05 2.5e-06\n")
     with pytest.raises(MeasureError, match="non-finite"):
         gm.figures(gm.read_rows(str(path)))
 
