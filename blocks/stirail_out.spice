@@ -47,6 +47,26 @@ xrelease_p  release  timer_b  VDD  VDD  sg13_hv_pmos  w=2u  l=1u
 xpreset_release  o1      release   preset  VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
 xpreset_enable   preset  enable_b  out     VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
 
+* ==============================================================================
+* Driver hold
+* ==============================================================================
+
+* The preset closes at the edge, before the bias runs, and with its source
+* off the follower leaves drive near threshold, so the driver pulled out down
+* by up to 1.2 V. drive is now held at VSS until pbias turns the output
+* source on.
+
+* ready rises once a 1 Ib copy of pbias outruns a 0.2 Ib copy of nbias
+xready_sense  ready  pbias     VDD  VDD  sg13_hv_pmos  w=10u  l=2u
+xready_load   ready  nbias     VSS  VSS  sg13_hv_nmos  w=1u   l=2u
+* holds ready low in power-down
+xready_clear  ready  enable_b  VSS  VSS  sg13_hv_nmos  w=1u   l=1u
+
+* hold inverter, high in power-down; l=1u for VDD across it there
+xhold_n  hold  ready  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+xhold_p  hold  ready  VDD  VDD  sg13_hv_pmos  w=2u  l=1u
+xhold    drive  hold  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+
 * wire loads
 xwire_drive  drive  VSS  cparasitic  c=10f
 
