@@ -277,7 +277,7 @@ from the n pair's area falling from 50 to 38 um^2.
 With the extra-pair fault patch applied to a copy, the ac bench at tt gives
 ratio_cm0 of 2.15 to 2.25, so row bw_ratio_cm0 still catches the fault.
 
-1.5 Output swing to VDD at the enable edge
+1.6 Output swing to VDD at the enable edge
 ------------------------------------------
 
 In the enable bench at ss_cold, OUT rose from 1.46 V in power-down to 2.99 V
@@ -348,9 +348,8 @@ current source is off, so the driver gate is left near its threshold with
 nothing to pull it down, and the driver pulls OUT down while the load is
 still off. OUT dips from 1.74 V to 0.53 V at ff_hot and from 1.59 V to 1.40 V
 at tt before it rises. The overshoot figure does not see this, because the dip
-is against the direction of travel. Holding drive at VSS until nbias runs, or
-closing the preset only once it runs, should remove the dip. Neither has been
-simulated, because the three attempts were used.
+is against the direction of travel. Section 1.7 holds drive at VSS until the
+bias runs.
 
 The other rows were run once more with the kept circuit, on the schematic,
 with the results below.
@@ -379,6 +378,37 @@ with the results below.
    * - function
      - tt
      - err_pct 0.062
+
+1.7 Dip of OUT at the enable edge
+--------------------------------
+
+With the preset of Section 1.6, OUT still fell before it rose, from 1.74 V
+to 0.56 V at ff_hot (enable bench, extracted core). The preset closes at the
+edge, before the bias runs, so the follower's current source is off, drive
+sits near threshold, and the driver discharges OUT while the output source
+is still off. drive is now held at VSS until pbias turns the output source
+on. A 1 Ib copy of pbias pulls node ready up against a 0.2 Ib copy of
+nbias, and an inverter of ready drives a switch on drive. The dip is now
+275 mV at ff_hot, 14 mV at tt and 5 mV at ss_cold, and overshoot_mv and
+settle_us read 0, 112 mV and 0 and 4.36, 5.74 and 3.20 us at tt, ss_cold
+and ff_hot (enable bench, extracted core). The enabled supply current rises
+by about 0.5 uA. Row enable_overshoot, like the overshoot figure itself,
+does not bound a dip against the direction of travel.
+
+1.8 Narrow fingers of the drawn input rows
+------------------------------------------
+
+The drawn core splits each main n device into two units, one in each of its
+two rows, and with w=3.2u each unit was a 1.6 um finger. The narrow finger
+lowered the n pair's gm against the 3.2 um single finger of the schematic,
+so on the extracted core the n pair alone gave 15.94 uS against 16.26 uS for
+the p pair, and row gm_flat read 8.79% at tt (gm bench). The schematic now
+gives each main device and each switch device the fingers that are drawn
+(xn_inp and xn_inn w=3.4u ng=2, xswitch_n_inp and xswitch_n_inn w=10.2u ng=6,
+the p devices ng=2 and ng=6 at their widths), and the n fingers are 1.7 um
+wide. Row gm_flat reads 7.47% at tt on the extracted core, with 16.26 uS for
+the p pair alone, 15.27 uS at mid-rail and 16.41 uS for the n pair alone.
+This is the second attempt at the row.
 
 2 Benches
 =========

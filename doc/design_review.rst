@@ -39,7 +39,10 @@ otherwise. Serious findings are listed first.
        0.55 pF, degenerated top sources and bottom mirror.
      - The ac bench at all three corners (rows bw_ratio_cm0 and
        bw_ratio_vdd), and the gm bench at each corner, which prints
-       ``gmid_n_mid_per_v`` and ``gmid_n_vdd_per_v`` of the main n device.
+       ``gmid_n_vdd_per_v`` of a main n device from the bias current. The
+       gm/Id at mid-rail was read from the schematic before the core was
+       drawn (Section 4), since the devices of an extracted core cannot be
+       probed by name.
    * - DR-3
      - cap_cmim is 10% high at ss_cold, so a model with the nominal Cc
        predicts 10% more bandwidth than the transistors.
@@ -54,8 +57,8 @@ otherwise. Serious findings are listed first.
      - Offset from a transient that starts in a settled power-down, and a
        0 to 30 mV step that must move OUT by 0.6 V within 2%, or the run
        stops with an error.
-     - The offset bench run once by hand with the start-up fault patch
-       applied. Its record is in Section 3.
+     - The offset bench run once outside CI with the start-up fault patch
+       applied. Its record is in Section 4.
    * - DR-5
      - With the start-up held off OUT never moves, and a settling time taken
        against the run's own final value reads 0 us.
@@ -139,7 +142,57 @@ schematic.
        bw_vdd_fast_hot_low and both ratio rows at ff_hot and 3.0 V, and the
        fast_hot_low line of ``make crossings``.
 
-3 Records of runs outside CI
+3 Review of the first circuit
+=============================
+
+The landed channel was then read as netlists and waveforms, and its benches
+were run one at a time on the schematic. Every locked row held at the three
+corners. The findings below were repaired before the core was drawn, apart
+from the crossings of CR-3, which were run on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - Enable bench at ss_cold, 40 mV at mid-rail. OUT rises from 1.46 V to
+       2.99 V within 0.2 us of the EN edge and stays near VDD for about
+       1 us, because the output source follows pbias while o1 and drive
+       are still held at VSS.
+     - moderate
+     - o1 is tied to OUT for a timer's length after the edge, so the stage
+       biases itself where the driver sinks the source current, and drive
+       is held at VSS until pbias turns the source on. The start-up switch
+       moved above its long load.
+     - Own row enable_overshoot (``overshoot_mv`` of the enable bench, at
+       most 240 mV at every corner), and row settle.
+   * - CR-2
+     - gm bench at tt. The n pair alone gives 18.5 uS against 16.2 uS for
+       the p pair, the transitions peak at 19.2 and 20.6 uS, row gm_flat
+       reads 26.3% and bw_ratio_vdd 1.138.
+     - moderate
+     - The n pair is narrower, so that both pairs give the same gm at 4Ib,
+       and each switch device is three times its main device, so that the
+       steering and the main pair's turn-on overlap.
+     - Row gm_flat at tt and the ratio rows at every corner. The gm bench
+       at the three corners is recorded in the design notes.
+   * - CR-3
+     - The beta multiplier sets gm near 1/R, so the bandwidth follows the
+       passives. The crossings run so far never moved the passives against
+       the transistors.
+     - minor
+     - None was needed. The crossings were run with ss transistors and bcs
+       passives, ff transistors and wcs passives, and the sf and fs
+       processes, each at both ends of supply and temperature.
+     - ``make crossings``, recorded in the design notes, and the own rows
+       kept from the worst case.
+
+4 Records of runs outside CI
 ============================
 
 The runs below were made with ``signoff sim`` on a copy of the project, on the
