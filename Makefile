@@ -69,13 +69,14 @@ bench: layout
 # of the specification's ranges. The last two sweep the corners of
 # benches/crossings.toml, passives against transistors and the skewed
 # processes, over both ends of both ranges. Results go to build/crossings/NAME.
+# A line that misses a row is recorded, so make goes on to the next.
 crossings: layout
-	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at temp=85 --out build/crossings/slow_hot
-	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
-	signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
-	signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
-	signoff sim $(CROSSING) ac loop enable function startup --corner ss_bcs,ff_wcs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/passives
-	signoff sim $(CROSSING) ac loop enable function startup --corner sf,fs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/skewed
+	-signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at temp=85 --out build/crossings/slow_hot
+	-signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
+	-signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
+	-signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
+	-signoff sim $(CROSSING) ac loop enable function startup --corner ss_bcs,ff_wcs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/passives
+	-signoff sim $(CROSSING) ac loop enable function startup --corner sf,fs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/skewed
 
 clean:
 	rm -rf build

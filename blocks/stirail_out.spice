@@ -36,16 +36,17 @@ xcap_timer  timer   VSS    cap_cmim       w=36u   l=36u
 xtimer_n  timer_b  timer  VSS  VSS  sg13_hv_nmos  w=1u  l=2u
 xtimer_p  timer_b  timer  VDD  VDD  sg13_hv_pmos  w=3u  l=2u
 
-* second inverter, release low in power-down and while the timer runs
-* l=1u because one device holds VDD in power-down
-xrelease_n  release  timer_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
-xrelease_p  release  timer_b  VDD  VDD  sg13_hv_pmos  w=2u  l=1u
+* release gate, low only while enabled and the timer runs
+* l=1u because VDD lies across it in power-down
+xrelease_na  release      timer_b  release_mid  VSS  sg13_hv_nmos  w=1u  l=1u
+xrelease_nb  release_mid  enable   VSS          VSS  sg13_hv_nmos  w=1u  l=1u
+xrelease_pa  release      timer_b  VDD          VDD  sg13_hv_pmos  w=2u  l=1u
+xrelease_pb  release      enable   VDD          VDD  sg13_hv_pmos  w=2u  l=1u
 
-* preset switches, wide so that the core's start-up current drops little
-* across them. The release switch sits on o1, so that o1 keeps only its off
-* junction afterwards, and the enable switch keeps out free in power-down.
-xpreset_release  o1      release   preset  VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
-xpreset_enable   preset  enable_b  out     VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
+* Preset switch, wide so that the core's start-up current drops little across
+* it. One switch gated by the NAND replaces two in series, because the node
+* between two switches kept nine channel copies from a DC operating point.
+xpreset  o1  release  out  VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
 
 * ==============================================================================
 * Driver hold

@@ -88,24 +88,49 @@ function bench.
 
 ![Transfer error](doc/transfer_error.png)
 
-## 4 Files
+## 4 Layout
+
+The input and summing core (stirail_core) is drawn by `layout/stirail_core.py`,
+a klayout.db script that places the kit's PCells in rows and joins them with
+straight wires. Each row has a substrate or n-well tie strip along it, Metal3
+tracks run in the channels between rows, and Metal4 trunks carry the nets and
+the labelled ports beside the rows. The matching that the core needs is drawn
+as the table lists.
+
+| Devices | Arrangement |
+|---|---|
+| main n pair and n switch pair | two rows of 1.7 um fingers, the second the first reversed, so that all four devices share one centroid, with dummies at both ends |
+| main p pair and p switch pair | the same, with 7 um fingers |
+| n and p tails with their switch tails | interdigitated, TSTSTST, with dummies |
+| n and p cascodes | ABBA, symmetric about the row's axis |
+| top sources | twenty units interdigitated ABBA, with dummies |
+| top-source and bottom-mirror rppd | each resistor two series segments, ABBA in four rows |
+| bottom mirror | ABBAABBA, with dummies |
+
+The core measures about 27,600 um^2 (signoff's LVS figure). The picture below
+was made by `doc/layout_picture.py` from the GDS that `make layout` writes.
+
+![Core layout](doc/layout.png)
+
+## 5 Files
 
 | Path | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: stirail_rnet, stirail_bias, stirail_core, stirail_out, stirail_en, and the levels stirail_amp and stirail |
-| benches/ | plain ngspice decks, one a bench, and the shunt fixture |
+| benches/ | plain ngspice decks, one a bench, the shunt fixture, and the crossing corners (crossings.toml) |
 | benches/measure/ | Python scripts that compute each bench's figures from its data |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurement scripts (test inputs in tests/cases), and fault patches in tests/faults |
-| doc/ | design review, design notes, and the curves with their generator plots.py |
+| layout/ | the core's layout script, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
+| signoff/ | sign-off configurations of the channel and of the drawn core, the copies of the locked limits, and the pending list |
+| tests/ | tests of the measurement scripts and of rules.py (test inputs in tests/cases), and fault patches in tests/faults |
+| doc/ | design review, design notes, and the curves and the layout picture with their generators |
 
-## 5 Running
+## 6 Running
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice and the ihp-sg13g2 kit under `$PDK_ROOT`.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is on the pending list, `signoff/pending`, which is
-printed at the end of every test run.
+machines, together with ngspice, KLayout and the ihp-sg13g2 kit under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list,
+`signoff/pending`, which is printed at the end of every test run.
 
 On a fresh machine, from the project's root:
 
@@ -114,7 +139,9 @@ make sim          # main job: the function bench at tt, OUT against the shunt dr
 .ci/run           # installs what the tests use, then runs make test
 ```
 
-`make test` runs the measurement tests with pytest, then
-`signoff run signoff/stirail.toml` whole, and prints `signoff/pending`.
-`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
-`make crossings` runs the crossing corners outside CI.
+`make test` runs the tests with pytest, draws the core (`make layout`, which
+writes build/gds/stirail_core.gds), measures its rules (`make rules`), then
+runs `signoff run` whole on signoff/stirail_core.toml and on
+signoff/stirail.toml, and prints `signoff/pending`. `make bench BENCH=ac
+CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
+crossing corners outside CI.
