@@ -395,6 +395,17 @@ and ff_hot (enable bench, extracted core). The enabled supply current rises
 by about 0.5 uA. Row enable_overshoot, like the overshoot figure itself,
 does not bound a dip against the direction of travel.
 
+The two preset switches in series then kept the ac bench's nine copies from
+a DC operating point at ss_cold on 3.6 V (gmin and source stepping failed),
+so every copy read a bandwidth of 0 there, although its start-up transient
+was live. One copy alone converged, and so did nine with either switch
+removed. A single switch now ties o1 to OUT, gated by a NAND of enable and
+the timer, which also keeps OUT free in power-down. The ac bench then gives
+at least 188.3 kHz and ratios of 1.067 to 1.072 there, and the enable bench
+gives a dip of 256 mV at ff_hot, an overshoot of 45 mV at ss_cold, and
+settle_us of 4.35, 5.74 and 3.19 us at tt, ss_cold and ff_hot (extracted
+core).
+
 1.8 Narrow fingers of the drawn input rows
 ------------------------------------------
 
@@ -470,7 +481,109 @@ error then passed on the error for a missing file. The ignore file now lets
 ``tests/cases`` through, and each of those tests checks the reason in the
 error message.
 
-3 Crossing runs
+3 Layout
+========
+
+3.1 Script errors that klayout reports as success
+-------------------------------------------------
+
+``klayout -zz -r`` ends with status 0 when the script raises SystemExit, and
+prints nothing. The layout script raises RuntimeError instead, which klayout
+reports with status 1, and ``make layout`` removes the GDS before the run and
+fails when none was written.
+
+3.2 First DRC run
+-----------------
+
+The first drawing broke four rules of the kit's deck. The table gives each
+with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Cause
+     - Fix
+   * - M1.d, Metal1 area of 0.09 um^2
+     - gate pads of 0.28 by 0.28 um
+     - pads of 0.32 by 0.30 um
+   * - V1.c1, Metal1 endcap of Via1
+     - Via1 on those pads had 0.045 um on every side
+     - the larger pads give 0.065 and 0.055 um
+   * - M4.d, Metal4 area of 0.144 um^2
+     - trunks of ports that reach one channel only
+     - every trunk reaches 0.5 um past its last track
+   * - NW.e1, NWell enclosure of the n-well tie
+     - 0.4 um of NWell below the first PMOS row's tie
+     - 1 um of NWell around the PMOS rows, 2 um at the left
+
+3.3 Floating first dummy of each row
+------------------------------------
+
+The strap that joins a dummy to its row's tie runs left of the dummy, and
+the tie strips began at the row's left edge, so the first dummy of every row
+missed its tie. Magic extracted those dummies with gate, drain and source on
+a net of their own, and LVS, which drops shorted dummies, still matched. The
+tie strips now start 1 um left of the row.
+
+3.4 Schematic against the extracted core
+----------------------------------------
+
+Once the core was drawn, the channel benches were run at each corner on the
+schematic (``--schematic``) and on the extracted core. The table gives the
+least bandwidth and the range of the ratios over the nine copies, the least
+phase margin, and the offset sigma of 30 samples at mid-rail and VDD. The
+schematic here has the fingers of Section 1.8, and the preset circuit of
+Section 1.6, which does not act in these benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and view
+     - Least bandwidth (kHz)
+     - Ratios
+     - Least phase margin (deg)
+     - Offset sigma, mid-rail and VDD (mV)
+   * - tt, schematic
+     - 219.97
+     - 1.062 to 1.066
+     - 85.64
+     - 3.08, 2.46
+   * - tt, extracted
+     - 220.40
+     - 1.062 to 1.068
+     - 85.42
+     - 1.65, 2.54
+   * - ss_cold, schematic
+     - 183.85
+     - 1.061 to 1.097
+     - 85.88
+     - 2.82, 2.46
+   * - ss_cold, extracted
+     - 184.06
+     - 1.063 to 1.098
+     - 85.68
+     - 1.57, 2.41
+   * - ff_hot, schematic
+     - 268.01
+     - 1.037 to 1.051
+     - 85.02
+     - 3.37, 2.50
+   * - ff_hot, extracted
+     - 268.64
+     - 1.038 to 1.055
+     - 84.74
+     - 1.76, 2.75
+
+The wiring adds 1.06 pF to the core in all (signoff's pex figure), and it
+moves bandwidth and phase margin by less than 0.5%. The offset sigma at
+mid-rail falls by nearly half. At mid-rail the degeneration resistors
+dominate (Section 1.4), and each rppd of the drawn core is two series
+segments that draw their own mismatch, against one instance in the
+schematic. How much of the fall comes from that, and
+how much from the MOS units, was not separated.
+
+4 Crossing runs
 ===============
 
 ``make crossings`` ran the ac, loop, enable, function and startup benches at
@@ -525,7 +638,7 @@ yet. They stand in the pending list.
 These runs predate the input-stage change of Section 1.5 and were not
 repeated after it.
 
-4 Open figures
+5 Open figures
 ==============
 
 The stretch row gm_flat reads 7.62% at tt (gm bench, schematic) against 8%
@@ -533,7 +646,7 @@ since the change of Section 1.5, so it is met with little margin. At ss_cold
 the same bench gives 11.42%, which no row bounds, because the p pair alone
 lies 9.6% over mid-rail there.
 
-5 CI
+6 CI
 ====
 
 On a clean clone with an empty HOME, ``.ci/run`` took 115 s of wall time on
