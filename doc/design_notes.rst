@@ -586,11 +586,13 @@ how much from the MOS units, was not separated.
 4 Crossing runs
 ===============
 
-``make crossings`` ran the ac, loop, enable, function and startup benches at
-four crossings of the specification's ranges, on the schematic. The table
-gives the worst figure of each bench there. Every row held, except the
-startup bench at ss_cold and 3.6 V, which failed its operating point before
-the fix of Section 2.4 and gave 107.96 uA after it.
+``make crossings`` ran the ac, loop, enable, function and startup benches on
+the extracted core at the crossings of the specification's ranges. The four
+crossings of the locked corners are followed by the corners of
+``benches/crossings.toml``, each swept over 3.0 and 3.6 V and -40 and 85 C,
+with ss transistors against bcs passives, ff transistors against wcs
+passives, and the sf and fs processes with typical passives. The table gives
+the worst figure of each bench over each line. Every row held.
 
 .. list-table::
    :header-rows: 1
@@ -600,51 +602,95 @@ the fix of Section 2.4 and gave 107.96 uA after it.
      - Ratios
      - Least phase margin (deg)
      - Settling (us)
+     - Overshoot (mV)
      - Function error (% of 2.4 V)
      - Start-up current (uA)
    * - ss_cold at 85 C (slow hot)
-     - 185.2
-     - 0.995 to 1.099
-     - 85.8
-     - 3.96
-     - 0.056
-     - 135.0
+     - 172.9
+     - 1.038 to 1.092
+     - 85.5
+     - 5.38
+     - 0
+     - 0.060
+     - 135.7
    * - ff_hot at -40 C and 3.0 V (fast cold, low supply)
-     - 294.5
-     - 0.983 to 1.155
-     - 85.6
-     - 2.70
+     - 282.1
+     - 1.061 to 1.089
+     - 85.3
+     - 3.46
+     - 0
      - 0.067
-     - 135.3
+     - 136.1
    * - ff_hot at 3.0 V (fast hot, low supply)
-     - 274.2
-     - 0.965 to 1.113
-     - 85.0
-     - 2.86
-     - 0.134
-     - 176.1
+     - 263.5
+     - 1.046 to 1.061
+     - 84.9
+     - 3.27
+     - 0
+     - 0.146
+     - 177.0
    * - ss_cold at 3.6 V (slow cold, high supply)
-     - 198.9
-     - 0.996 to 1.136
-     - 86.3
-     - 3.54
+     - 188.3
+     - 1.067 to 1.072
+     - 85.8
+     - 5.61
+     - 167.9
      - 0.079
-     - 107.96
+     - 108.6
+   * - ss with bcs passives, 3.0 and 3.6 V, -40 and 85 C
+     - 250.7
+     - 1.013 to 1.076
+     - 84.9
+     - 3.33
+     - 184.0
+     - 0.096
+     - 139.0
+   * - ff with wcs passives, 3.0 and 3.6 V, -40 and 85 C
+     - 181.2
+     - 1.057 to 1.104
+     - 85.3
+     - 5.90
+     - 0
+     - 0.073
+     - 101.8
+   * - sf, 3.0 and 3.6 V, -40 and 85 C
+     - 212.0
+     - 1.020 to 1.095
+     - 85.1
+     - 4.54
+     - 102.4
+     - 0.074
+     - 119.0
+   * - fs, 3.0 and 3.6 V, -40 and 85 C
+     - 210.5
+     - 1.040 to 1.104
+     - 85.2
+     - 4.55
+     - 2.2
+     - 0.081
+     - 116.7
 
-The sf and fs processes and the corners with passives opposite to the
-transistors were not run, because the configuration defines no such corner
-yet. They stand in the pending list.
+The least bandwidth lies at ss_cold moved to 85 C, 172.9 kHz, where the wcs
+rppd and cap_cmim meet the hot mobility. That case is kept as own rows
+bw_cm0_slow_hot, bw_mid_slow_hot, bw_vdd_slow_hot and the two ratio rows at
+ss_cold and 85 C. Swapping the passives against the transistors moved the
+bandwidth with the passives, as expected of a gm set near 1/R, and the ff
+transistors with wcs passives gave 181.2 kHz at 85 C and 3.0 V. No such
+corner is defined in the locked configuration, so that case stays a record.
+The largest overshoot, 184.0 mV at ss with bcs passives, -40 C and 3.6 V,
+lies within the 240 mV of row enable_overshoot.
 
-These runs predate the input-stage change of Section 1.5 and were not
-repeated after it.
+An earlier pass of these crossings, before the change of Section 1.7 to one
+preset switch, stopped at ss_cold on 3.6 V, where the ac bench's operating
+point failed and every bandwidth read 0.
 
 5 Open figures
 ==============
 
-The stretch row gm_flat reads 7.62% at tt (gm bench, schematic) against 8%
-since the change of Section 1.5, so it is met with little margin. At ss_cold
-the same bench gives 11.42%, which no row bounds, because the p pair alone
-lies 9.6% over mid-rail there.
+The stretch row gm_flat reads 7.47% at tt on the extracted core (gm bench)
+against 8%, so it is met with little margin. At ss_cold the same bench gives
+11.30% and at ff_hot 6.52%, which no row bounds, because at ss_cold the p
+pair alone lies 9.5% over mid-rail.
 
 6 CI
 ====
