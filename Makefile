@@ -2,18 +2,18 @@
 # Makefile    Stirail simulation, tests and sign-off
 # ==============================================================================
 
-CONFIG  := signoff/stirail.toml
-CORE    := signoff/stirail_core.toml
+CONFIG   := signoff/stirail.toml
+CORE     := signoff/stirail_core.toml
 CROSSING := benches/crossings.toml
-GDS     := build/gds/stirail_core.gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := ac loop enable offset supply powerdown gm function startup
-CORNERS := tt ss_cold ff_hot
-PYTHON  ?= python3
+GDS      := build/gds/stirail_core.gds
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BENCHES  := ac loop enable offset supply powerdown gm function startup
+CORNERS  := tt ss_cold ff_hot
+PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
-BENCH   ?= function
-CORNER  ?= tt
+BENCH    ?= function
+CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings clean
 

@@ -575,13 +575,15 @@ Section 1.6, which does not act in these benches.
      - 84.74
      - 1.76, 2.75
 
-The wiring adds 1.06 pF to the core in all (signoff's pex figure), and it
-moves bandwidth and phase margin by less than 0.5%. The offset sigma at
-mid-rail falls by nearly half. At mid-rail the degeneration resistors
-dominate (Section 1.4), and each rppd of the drawn core is two series
-segments that draw their own mismatch, against one instance in the
-schematic. How much of the fall comes from that, and
-how much from the MOS units, was not separated.
+The wiring adds 1.41 pF to the core in all (signoff's pex figure in the CI
+run), and it moves bandwidth and phase margin by less than 0.5%. The offset
+sigma at mid-rail fell by nearly half with the default draw, but a second
+draw at tt (``--seed 7``) gave 2.48 mV at mid-rail on both views, and 2.78 mV
+(extracted) and 2.56 mV (schematic) at VDD. A sigma of 30 samples moves by
+that much between draws, so the drawn core is not shown to lower the offset.
+The devices added in Section 1.7 change the draw as well, and the CI run
+after them gave 1.57 to 1.76 mV at mid-rail and 3.10 to 3.42 mV at VDD over
+the three corners (offset bench, extracted core).
 
 4 Crossing runs
 ===============
@@ -695,7 +697,12 @@ pair alone lies 9.5% over mid-rail.
 6 CI
 ====
 
-On a clean clone with an empty HOME, ``.ci/run`` took 115 s of wall time on
-8 cores, of which the spec check took 72 s and the four faults 39 s. The
-verdict was SIGNOFF OPEN, with rows model_cm0, model_mid and model_vdd open
-because no model bench exists yet.
+On a clean clone with an empty HOME, ``.ci/run`` took 541 s of wall time on
+8 cores, with 168 tests passed. By the times that signoff printed for its
+checks, ``signoff run signoff/stirail_core.toml`` took about 47 s (DRC 6 s,
+LVS 1 s, the function row on the extracted core at three corners 36 s, the
+layout fault 4 s) and gave SIGNOFF PASS. ``signoff run signoff/stirail.toml``
+took about 475 s (spec 283 s, the four faults 192 s) and gave SIGNOFF OPEN,
+with rows model_cm0, model_mid and model_vdd open because no model bench
+exists yet. The lock check was not applicable in that clone, which had no
+shared lock beside it.

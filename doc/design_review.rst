@@ -147,8 +147,8 @@ schematic.
 
 The landed channel was then read as netlists and waveforms, and its benches
 were run one at a time on the schematic. Every locked row held at the three
-corners. The findings below were repaired before the core was drawn, apart
-from the crossings of CR-3, which were run on the drawn core.
+corners. CR-1 and CR-2 were repaired in the circuit, and the crossings of
+CR-3 were run once the core was drawn, on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
