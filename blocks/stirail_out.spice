@@ -15,9 +15,8 @@ xload    out  pbias  VDD  VDD  sg13_hv_pmos  w=300u  l=2u  ng=30
 * miller capacitor, bottom plate on out
 xcomp  o1  out  cap_cmim  w=19.1u  l=19.1u
 
-* power-down
-xoff_o1     o1     enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
-xoff_drive  drive  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
+* power-down; xhold below also holds drive at VSS
+xoff_o1  o1  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
 
 * ==============================================================================
 * Start-up preset
@@ -44,18 +43,18 @@ xrelease_pa  release      timer_b  VDD          VDD  sg13_hv_pmos  w=2u  l=1u
 xrelease_pb  release      enable   VDD          VDD  sg13_hv_pmos  w=2u  l=1u
 
 * Preset switch, wide so that the core's start-up current drops little across
-* it. One switch gated by the NAND replaces two in series, because the node
-* between two switches kept nine channel copies from a DC operating point.
+* it. It is one switch gated by a NAND, because the node between two switches
+* in series kept nine channel copies from a DC operating point.
 xpreset  o1  release  out  VDD  sg13_hv_pmos  w=10u  l=1u  ng=2
 
 * ==============================================================================
 * Driver hold
 * ==============================================================================
 
-* The preset closes at the edge, before the bias runs, and with its source
-* off the follower leaves drive near threshold, so the driver pulled out down
-* by up to 1.2 V. drive is now held at VSS until pbias turns the output
-* source on.
+* drive is held at VSS from power-down until pbias turns the output source
+* on. The preset closes at the edge, before the bias runs, and with its
+* source off the follower would leave drive near threshold, so the driver
+* would pull out down by up to 1.2 V.
 
 * ready rises once a 1 Ib copy of pbias outruns a 0.2 Ib copy of nbias
 xready_sense  ready  pbias     VDD  VDD  sg13_hv_pmos  w=10u  l=2u

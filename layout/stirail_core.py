@@ -111,13 +111,21 @@ LEFT_NETS = ["inp", "inn", "VSS", "VDD"]
 # A unit returns its height, its width and its terminals, each as (net, side,
 # x range, y), where side names the channel that it reaches ("down" or "up").
 
+def unit_width(kind, size):
+    """Active width of a MOS unit, or body and pads of a resistor segment."""
+    if kind == "rppd":
+        return size[1] + 0.86
+    _, length, fingers = size
+    return fingers * (length + 0.38) + 0.30
+
+
 def mos_unit(kind, x, y, width, length, fingers, nets, tap_y):
     source, gate, drain = nets
     finger = width / fingers
     pcell("nmosHV" if kind == "nmos" else "pmosHV", x, y, w=f"{width}u", l=f"{length}u", ng=fingers)
     pitch = length + 0.38
     strips = [x + 0.07 + index * pitch for index in range(fingers + 1)]
-    active_right = x + fingers * pitch + 0.30
+    active_right = x + unit_width(kind, (width, length, fingers))
     terminals = []
 
     # source bar below, drain bar above, each across the unit
@@ -153,12 +161,12 @@ def rppd_unit(x, y, width, length, nets):
     pcell("rppd", x + 0.43, y + width, 270, w=f"{width}u", l=f"{length}u", b=0)
     left, right = nets
     middle = y + width / 2
-    far = x + length + 0.86
+    far = x + unit_width("rppd", (width, length))
 
     # pad tails outward, so that a stub can dodge the rows nearby
     box(METAL1, x - 1.5, middle - 0.15, x + 0.30, middle + 0.15)
     box(METAL1, far - 0.30, middle - 0.15, far + 1.5, middle + 0.15)
-    return width, length + 0.86, [(left, "down", (x - 1.35, x + 0.15), middle),
+    return width, far - x, [(left, "down", (x - 1.35, x + 0.15), middle),
                                   (right, "up", (far - 0.15, far + 1.35), middle)]
 
 
@@ -167,10 +175,7 @@ def rppd_unit(x, y, width, length, nets):
 # ------------------------------------------------------------------------------
 
 def row_width(kind, size, units):
-    if kind == "rppd":
-        return size[1] + 0.86
-    width, length, fingers = size
-    return len(units) * (fingers * (length + 0.38) + 0.30) + (len(units) - 1) * UNIT_GAP
+    return len(units) * unit_width(kind, size) + (len(units) - 1) * UNIT_GAP
 
 
 widest = max(row_width(kind, size, units) for kind, size, units in ROWS)
