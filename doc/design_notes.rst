@@ -581,9 +581,10 @@ sigma at mid-rail fell by nearly half with the default draw, but a second
 draw at tt (``--seed 7``) gave 2.48 mV at mid-rail on both views, and 2.78 mV
 (extracted) and 2.56 mV (schematic) at VDD. A sigma of 30 samples moves by
 that much between draws, so the drawn core is not shown to lower the offset.
-The devices added in Section 1.7 change the draw as well, and the CI run
-after them gave 1.57 to 1.76 mV at mid-rail and 3.10 to 3.42 mV at VDD over
-the three corners (offset bench, extracted core).
+Adding or removing a device in the channel changes the draw as well. The CI
+run after the devices of Section 1.7 gave 3.10 to 3.42 mV at VDD over the
+three corners, and the CI run after xoff_drive was dropped again gave 2.41 to
+2.75 mV there (offset bench, extracted core).
 
 4 Crossing runs
 ===============
@@ -697,12 +698,12 @@ pair alone lies 9.5% over mid-rail.
 6 CI
 ====
 
-On a clean clone with an empty HOME, ``.ci/run`` took 541 s of wall time on
+On a clean clone with an empty HOME, ``.ci/run`` took 621 s of wall time on
 8 cores, with 168 tests passed. By the times that signoff printed for its
-checks, ``signoff run signoff/stirail_core.toml`` took about 47 s (DRC 6 s,
-LVS 1 s, the function row on the extracted core at three corners 36 s, the
-layout fault 4 s) and gave SIGNOFF PASS. ``signoff run signoff/stirail.toml``
-took about 475 s (spec 283 s, the four faults 192 s) and gave SIGNOFF OPEN,
+checks, ``signoff run signoff/stirail_core.toml`` took about 37 s (DRC 6 s,
+LVS 1 s, the function row on the extracted core at three corners 24 s, the
+layout fault 5 s) and gave SIGNOFF PASS. ``signoff run signoff/stirail.toml``
+took about 565 s (spec 357 s, the four faults 208 s) and gave SIGNOFF OPEN,
 with rows model_cm0, model_mid and model_vdd open because no model bench
 exists yet. The lock check was not applicable in that clone, which had no
 shared lock beside it.

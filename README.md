@@ -65,9 +65,9 @@ prints, and names the bench and the corner where it occurred.
 | pm_cm0 | at least 60 deg | 85.2 deg | loop | ff_hot |
 | pm_mid | at least 60 deg | 84.7 deg | loop | ff_hot |
 | pm_vdd | at least 60 deg | 84.9 deg | loop | ff_hot |
-| settle | at most 10 us | 5.74 us | enable | ss_cold |
+| settle | at most 10 us | 5.73 us | enable | ss_cold |
 | vos_mid | sigma at most 4 mV | 1.76 mV (30 samples) | offset | ff_hot |
-| vos_vdd | sigma at most 4 mV | 3.42 mV (30 samples) | offset | ff_hot |
+| vos_vdd | sigma at most 4 mV | 2.75 mV (30 samples) | offset | ff_hot |
 | idd | at most 180 uA | 138.2 uA | supply | tt |
 | ipd | at most 50 nA at 85 C | 4.75 nA | powerdown | ff_hot |
 | function_tt | at most 1% of 2.4 V | 0.061% | function | tt |
