@@ -1,0 +1,54 @@
+Stirail op-amp open-loop gain with its load, mid-rail common mode
+* ==============================================================================
+* openloop.sp    Open-loop gain of core and output stage
+* ==============================================================================
+* The op-amp drives the rsil network and 10 pF as in the channel. Its DC loop
+* closes through a 1 GOhm and 1 F servo, whose pole lies near 1e-10 Hz, so
+* the AC response is open-loop from 1 mHz up.
+
+.include ../../blocks/stirail_amp.spice
+
+.param vcm_shunt = {vdd/2}
+.param vcm_amp   = {(20*vcm_shunt + vref)/21}
+
+vsupply         vdd_node    0           {vdd}
+vref_source     ref_source  0           {vref}
+ven             en_drive    0           {vdd}
+ren             en_drive    en_pin      1k
+
+xamp            vdd_node 0 inp inn out en_pin                   stirail_amp
+
+* ==============================================================================
+* Inputs and DC servo
+* ==============================================================================
+
+vcommon         common      0           dc {vcm_amp}
+vdrive_p        inp         common      dc 0                    ac 0.5
+vshift          inn         out_dc      dc {vcm_amp - vref}     ac 0.5 180
+rservo          out         out_dc      1g
+cservo          out_dc      0           1
+
+* ==============================================================================
+* Load
+* ==============================================================================
+
+* the network from OUT to the shunt at its common mode, and the 10 pF
+vshunt          shunt       0           {vcm_shunt}
+xload_net       shunt shunt ref_source out load_xp load_xn 0    stirail_rnet
+cload           out         0           10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save ref_source out xamp.o1
+save @n.xamp.xbias.xref_n.nsg13_hv_nmos[ids]
+
+op
+let ib = @n.xamp.xbias.xref_n.nsg13_hv_nmos[ids]
+wrdata openloop_op.dat v(ref_source) v(out) v(xamp.o1) ib
+
+ac dec 20 1m 1g
+wrdata openloop.dat v(out)
+.endc
+
+.end
