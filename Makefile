@@ -5,6 +5,7 @@
 CONFIG   := signoff/stirail.toml
 CORE     := signoff/stirail_core.toml
 CROSSING := benches/crossings.toml
+RECORDS  := benches/records.toml
 GDS      := build/gds/stirail_core.gds
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES  := ac loop enable offset supply powerdown gm function startup
@@ -15,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 BENCH    ?= function
 CORNER   ?= tt
 
-.PHONY: sim test unit layout rules signoff bench crossings clean
+.PHONY: sim test unit layout rules signoff bench crossings noise clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -77,6 +78,16 @@ crossings: layout
 	-signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
 	-signoff sim $(CROSSING) ac loop enable function startup --corner ss_bcs,ff_wcs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/passives
 	-signoff sim $(CROSSING) ac loop enable function startup --corner sf,fs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/skewed
+
+# ------------------------------------------------------------------------------
+# Records, outside CI
+# ------------------------------------------------------------------------------
+
+# Noise of the channel at tt on the schematic, and the check that the kit's
+# rsil and rppd make thermal noise in .noise. The schematic needs no GDS.
+noise:
+	signoff sim $(RECORDS) resistor_noise --corner tt --schematic --out build/records/resistor_noise
+	signoff sim $(RECORDS) noise --corner tt --schematic --out build/records/noise
 
 clean:
 	rm -rf build
