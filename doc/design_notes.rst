@@ -687,7 +687,49 @@ An earlier pass of these crossings, before the change of Section 1.7 to one
 preset switch, stopped at ss_cold on 3.6 V, where the ac bench's operating
 point failed and every bandwidth read 0.
 
-5 Open figures
+5 Model
+=======
+
+5.1 Gain-bandwidth read at the 0 dB crossing
+--------------------------------------------
+
+The first model bench took A0 p1 from the frequency at which the loaded
+op-amp's open-loop gain falls through 1, corrected for the output pole of
+8.2 MHz. At tt it predicted 193.4 kHz at mid-rail against 226.0 kHz on the
+transistors, 14.4% low, and the other two common modes were 13.7% and 14.1%
+low (model bench, tt). The product of gain and frequency of the open-loop run
+is flat at 4.30 MHz from 1 kHz to 200 kHz, but falls to 3.7 MHz at 3 MHz, where
+the core's fold and mirror poles and the output stage bend the response. A
+single p2 cannot carry that shape, so the 0 dB crossing gave 3.97 MHz. The
+bench now reads the gain where it falls through 21, the noise gain, which is
+the loop's own crossover. The errors are 5.0 to 5.8% at tt, 4.1 to 4.7% at
+ss_cold and 6.3 to 7.2% at ff_hot (model bench, three single-corner runs).
+
+5.2 Remaining bias of the model
+-------------------------------
+
+The model reads 4 to 7% below the transistors at every corner. Closing the
+loop bench's Tian loop gain at tt, T/(1 + T), gives 226.0 kHz, the same as the
+channel's ac response, so the shunt path through R1 and R2 adds nothing
+visible. The loop's phase at its 207 kHz crossover is -94.4 degrees, while the
+model's two poles give -91.5. About 5 degrees come from a doublet of the core,
+whose short-circuit gm falls from 15.27 uS at 1 kHz to 13.8 uS at 3 MHz with
+a phase lag of 5 degrees at 200 kHz (a frequency sweep of the gm deck at tt,
+run once). About 2 degrees come from the pole of the network's 4.8 kOhm at the
+op-amp inputs with the input pairs' gate capacitance. Both are left out of
+T(s), so the model is slightly damped and low. With the core's measured gm
+response in T(s) the tt error fell to 3.5%, which did not justify a second
+frequency sweep in every CI run.
+
+5.3 Extra-pair fault on the model
+---------------------------------
+
+With the extra-pair fault patch applied to a copy, the model bench at tt
+gives ratio_cm0 2.11 and ratio_vdd 2.14 against 2.11 and 2.13 on its
+transistor channel, and the mid-rail bandwidth falls to 106.4 kHz (108.96 kHz
+on the transistors). Own row model_ratio_cm0 catches it.
+
+6 Open figures
 ==============
 
 The stretch row gm_flat reads 7.47% at tt on the extracted core (gm bench)
@@ -695,7 +737,7 @@ against 8%, so it is met with little margin. At ss_cold the same bench gives
 11.30% and at ff_hot 6.52%, which no row bounds, because at ss_cold the p
 pair alone lies 9.5% over mid-rail.
 
-6 CI
+7 CI
 ====
 
 On a clean clone with an empty HOME, ``.ci/run`` took 621 s of wall time on

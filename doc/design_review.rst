@@ -47,9 +47,13 @@ otherwise. Serious findings are listed first.
      - cap_cmim is 10% high at ss_cold, so a model with the nominal Cc
        predicts 10% more bandwidth than the transistors.
      - serious
-     - gm/Cc from the open-loop unity-gain frequency at the run's corner.
-     - Belongs to the model, which is not built yet. Rows model_cm0,
-       model_mid and model_vdd stay in the pending list.
+     - gm/Cc from the open-loop simulation at the run's corner. The model
+       reads A0 p1 where the loaded op-amp's gain falls through 21, and no
+       netlist value of Cc enters it.
+     - Rows model_cm0, model_mid and model_vdd of the model bench at tt,
+       ss_cold and ff_hot. ``tests/test_model.py`` checks that a crossover
+       1.1 times lower gives a Cc 1.1 times higher and a bandwidth 1.1 times
+       lower, within 1%.
    * - DR-4
      - With the bias dead every offset sample gives the same vos, so the
        sigma is zero and the offset rows pass.
@@ -77,13 +81,16 @@ otherwise. Serious findings are listed first.
      - The model had no finite DC gain, so its gain error was zero.
      - minor
      - T(s) carries A0 of the core and output stage.
-     - Belongs to the model, not built yet (pending).
+     - The model bench prints gain_error_mid_pct from the simulated A0.
+       ``tests/test_model.py`` checks the gain error against beta A0 and
+       that half the gm doubles it.
    * - M-2
      - The extra-pair fault must move a figure of the model.
      - minor
      - The model bench prints its own bandwidths and ratios.
-     - Belongs to the model, not built yet (pending). The extra-pair fault
-       fails row bw_ratio_cm0 on the transistors today.
+     - Own rows model_ratio_cm0 and model_ratio_vdd. Fault
+       ``extra_pair_tail_4ib_model`` fails model_ratio_cm0, and fault
+       ``extra_pair_tail_4ib`` fails bw_ratio_cm0 on the transistors.
    * - M-3
      - A loop probe inside the amplifier misses the network and load.
      - minor
