@@ -326,7 +326,7 @@ which holds the 10 pF, the network, Cc and the output devices. The gain error
 is -1/(1 + beta A0). The input-referred offset is
 vos_amp + delta (vcm - REF)/21, where delta is the ratio error of R2/R1
 against R4/R3. The settling time after EN is t_start + |step|/slew +
-ln(100)/(2 pi f3dB).
+ln(|step|/band)/(2 pi f3dB), with a band of 1% of the final OUT.
 
 8.2 Parameters
 --------------

@@ -729,6 +729,16 @@ gives ratio_cm0 2.11 and ratio_vdd 2.14 against 2.11 and 2.13 on its
 transistor channel, and the mid-rail bandwidth falls to 106.4 kHz (108.96 kHz
 on the transistors). Own row model_ratio_cm0 catches it.
 
+5.4 Settling band
+-----------------
+
+The first settling estimate took ln(100) closed-loop time constants, a band
+of 1% of the step. The enable bench's band is 1% of OUT's final value, 23 mV
+at 2.3 V, while the loop starts only 0.5 to 0.8 V from it after the preset,
+so the estimate was 7.18 us at ss_cold against 5.73 us on the transistors
+(enable bench, last CI run). The linear term is now ln(abs(step)/band)
+time constants.
+
 6 Open figures
 ==============
 

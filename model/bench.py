@@ -35,6 +35,7 @@ IB_FLOOR       = 0.1e-6
 ADMITTANCE_HZ  = 1e6
 GM2_HZ         = 1e3
 START_SHARE    = 0.9
+SETTLE_BAND    = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -257,7 +258,7 @@ def figures(channel, transistors, vdd, timing):
     t_start, out_start, out_final = timing["t_start"], timing["out_start"], timing["out_final"]
     step = out_final - out_start
     slew = (timing["rise_current"] if step > 0 else timing["fall_current"]) / channel.cc
-    settle = settling_time(t_start, step, slew, 1e3 * model["mid"])
+    settle = settling_time(t_start, step, slew, 1e3 * model["mid"], SETTLE_BAND * abs(out_final))
     lines += [("t_start_us", 1e6 * t_start),
               ("slew_v_per_us", 1e-6 * slew),
               ("settle_us", 1e6 * settle)]

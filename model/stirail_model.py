@@ -202,8 +202,13 @@ def pelgrom_sigma(coefficient, width, length):
 # Settling after the enable edge
 # ------------------------------------------------------------------------------
 
-def settling_time(t_start, step, slew_rate, bandwidth):
-    """t_start + t_slew + ln(100)/(2 pi f3dB)."""
-    if slew_rate <= 0 or bandwidth <= 0:
-        raise ModelError("slew rate and bandwidth must be positive")
-    return t_start + abs(step) / slew_rate + math.log(100) / (2 * math.pi * bandwidth)
+def settling_time(t_start, step, slew_rate, bandwidth, band):
+    """t_start + |step|/slew + ln(|step|/band)/(2 pi f3dB).
+
+    band is the half-width of the settling window (1% of OUT's final value),
+    so a step already inside it needs no linear settling.
+    """
+    if slew_rate <= 0 or bandwidth <= 0 or band <= 0:
+        raise ModelError("slew rate, bandwidth and band must be positive")
+    linear = math.log(abs(step) / band) / (2 * math.pi * bandwidth) if abs(step) > band else 0.0
+    return t_start + abs(step) / slew_rate + linear

@@ -152,8 +152,19 @@ def test_ratio_mismatch_sigma():
 
 
 def test_settling_known_answer():
-    found = stirail_model.settling_time(1e-6, -0.8, 8e6, 200e3)
-    assert found == pytest.approx(1e-6 + 0.1e-6 + math.log(100) / (2 * math.pi * 200e3))
+    found = stirail_model.settling_time(1e-6, -0.8, 8e6, 200e3, 0.023)
+    assert found == pytest.approx(1e-6 + 0.1e-6 + math.log(0.8 / 0.023) / (2 * math.pi * 200e3))
+
+
+def test_settling_inside_the_band_is_start_and_slew():
+    found = stirail_model.settling_time(1e-6, 0.02, 8e6, 200e3, 0.023)
+    assert found == pytest.approx(1e-6 + 0.02 / 8e6)
+
+
+def test_settling_with_double_slew_halves_the_slew_term():
+    slow = stirail_model.settling_time(0.0, 0.8, 4e6, 1e12, 0.023)
+    fast = stirail_model.settling_time(0.0, 0.8, 8e6, 1e12, 0.023)
+    assert fast == pytest.approx(slow / 2, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
