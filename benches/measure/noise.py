@@ -5,7 +5,7 @@
 import math
 import os
 
-from common import GAIN, MeasureError, column, emit, first_fall, ideal_out, is_live, main, read_table, value_at
+from common import GAIN, MeasureError, column, emit, first_fall, ideal_out, is_live, main, mean_over, read_table, value_at
 
 PINS       = ("v(out_mid)", "v(xch_mid.ref)", "v(xch_mid.inp)", "v(xch_mid.inn)")
 REFERENCE  = 1e3
@@ -34,13 +34,7 @@ def band_rms(frequencies, densities, start, stop):
         raise MeasureError(f"band {start:g} to {stop:g} Hz lies outside the data ({low:g} to {high:g} Hz)")
     start, stop = max(start, low), min(stop, high)
     power = [density ** 2 for density in densities]
-    points = [(start, value_at(frequencies, power, start))]
-    points += [(f, p) for f, p in zip(frequencies, power) if start < f < stop]
-    points.append((stop, value_at(frequencies, power, stop)))
-    area = 0.0
-    for (f0, p0), (f1, p1) in zip(points, points[1:]):
-        area += 0.5 * (p0 + p1) * (f1 - f0)
-    return math.sqrt(area)
+    return math.sqrt(mean_over(frequencies, power, start, stop) * (stop - start))
 
 
 def same_grid(first, second):
