@@ -16,7 +16,8 @@ PDK_ROOT ?= /opt/pdk
 BENCH    ?= function
 CORNER   ?= tt
 
-.PHONY: sim test unit layout rules signoff bench crossings noise clean
+.PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
+        record-offset record-settling clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -88,6 +89,29 @@ crossings: layout
 noise:
 	signoff sim $(RECORDS) resistor_noise --corner tt --schematic --out build/records/resistor_noise
 	signoff sim $(RECORDS) noise --corner tt --schematic --out build/records/noise
+
+# The channel model against the transistors. record-model runs the model
+# bench at the three corners, and the other records read its parameters, so
+# it must run first (make runs the list in order). The offset record takes
+# the core's devices from the schematic and 30 mismatch samples from the CI
+# offset bench. The settling record re-enables four copies after 1 to 30 us
+# off. Results go to build/records.
+records: record-model record-bandwidth record-offset record-settling
+
+record-model: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model
+
+record-bandwidth:
+	$(PYTHON) model/records.py bandwidth
+
+record-offset: layout
+	signoff sim $(RECORDS) core_devices --corner tt --schematic --out build/records/core_devices
+	signoff sim $(CONFIG) offset --corner tt --samples 30 -j 3 --out build/records/offset
+	$(PYTHON) model/records.py offset
+
+record-settling: layout
+	signoff sim $(RECORDS) enable_repeat --corner tt --out build/records/enable_repeat
+	$(PYTHON) model/records.py settling
 
 clean:
 	rm -rf build

@@ -198,6 +198,11 @@ def pelgrom_sigma(coefficient, width, length):
     return coefficient / math.sqrt(width * length)
 
 
+def degenerated_gm(gm, resistance):
+    """Drain current per volt of threshold error with R at the source, gm/(1 + gm R)."""
+    return gm / (1 + gm * resistance)
+
+
 # ------------------------------------------------------------------------------
 # Settling after the enable edge
 # ------------------------------------------------------------------------------
@@ -207,3 +212,17 @@ def settling_time(t_start, step, slew_rate, bandwidth):
     if slew_rate <= 0 or bandwidth <= 0:
         raise ModelError("slew rate and bandwidth must be positive")
     return t_start + abs(step) / slew_rate + math.log(100) / (2 * math.pi * bandwidth)
+
+
+def off_decay(off_time, enabled, rest, resistance, capacitance):
+    """OUT after off_time in power-down, decaying from enabled toward rest through R into C."""
+    if resistance <= 0 or capacitance <= 0:
+        raise ModelError("the decay needs a positive resistance and capacitance")
+    return rest + (enabled - rest) * math.exp(-off_time / (resistance * capacitance))
+
+
+def slew_rate(step, push, pull, cc):
+    """Miller slew rate for a step at OUT: push current for a rise, pull current for a fall."""
+    if cc <= 0:
+        raise ModelError("the Miller capacitance must be positive")
+    return (push if step > 0 else pull) / cc
