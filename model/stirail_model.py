@@ -198,6 +198,11 @@ def pelgrom_sigma(coefficient, width, length):
     return coefficient / math.sqrt(width * length)
 
 
+def degenerated_gm(gm, resistance):
+    """Drain current per volt of threshold error with R at the source, gm/(1 + gm R)."""
+    return gm / (1 + gm * resistance)
+
+
 # ------------------------------------------------------------------------------
 # Settling after the enable edge
 # ------------------------------------------------------------------------------
@@ -212,3 +217,17 @@ def settling_time(t_start, step, slew_rate, bandwidth, band):
         raise ModelError("slew rate, bandwidth and band must be positive")
     linear = math.log(abs(step) / band) / (2 * math.pi * bandwidth) if abs(step) > band else 0.0
     return t_start + abs(step) / slew_rate + linear
+
+
+def off_decay(off_time, enabled, rest, resistance, capacitance):
+    """OUT after off_time in power-down, decaying from enabled toward rest through R into C."""
+    if resistance <= 0 or capacitance <= 0:
+        raise ModelError("the decay needs a positive resistance and capacitance")
+    return rest + (enabled - rest) * math.exp(-off_time / (resistance * capacitance))
+
+
+def slew_rate(step, push, pull, cc):
+    """Miller slew rate for a step at OUT: push current for a rise, pull current for a fall."""
+    if cc <= 0:
+        raise ModelError("the Miller capacitance must be positive")
+    return (push if step > 0 else pull) / cc

@@ -136,8 +136,10 @@ picture below was made by `doc/layout_picture.py` from the GDS that
 | benches/measure/ | Python scripts that compute each bench's figures from its data |
 | layout/ | the core's layout script, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
 | signoff/ | sign-off configurations of the channel and of the drawn core, the copies of the locked limits, and the pending list |
-| tests/ | tests of the measurement scripts and of rules.py (test inputs in tests/cases), and fault patches in tests/faults |
-| doc/ | design review, design notes, and the curves and the layout picture with their generators |
+| model/ | the channel model (stirail_model.py), its command bench (bench.py) and its long records (records.py) |
+| benches/model/ | the block decks that the model bench runs |
+| tests/ | tests of the measurement scripts, the model, the records, the datasheet tables and rules.py (test inputs in tests/cases), and fault patches in tests/faults |
+| doc/ | datasheet, design review, design notes, and the curves, tables and layout picture with their generators |
 
 ## 6 Running
 
@@ -158,5 +160,10 @@ make sim          # main job: the function bench at tt, OUT against the shunt dr
 writes build/gds/stirail_core.gds), measures its rules (`make rules`), then
 runs `signoff run` whole on signoff/stirail_core.toml and on
 signoff/stirail.toml, and prints `signoff/pending`. `make bench BENCH=ac
-CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
-crossing corners outside CI.
+CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings`
+runs the crossing corners, `make noise` the noise estimate and `make records`
+the model's long records (offset over 1000 samples, bandwidth against common
+mode, settling against off time).
+
+The channel has no logic beyond the two transistor inverters of its enable
+buffer, so no synthesis or place-and-route flow applies.
