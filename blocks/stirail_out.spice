@@ -31,6 +31,10 @@ xoff_o1  o1  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
 xres_timer  enable  timer  VSS  rhigh     w=0.5u  l=450u
 xcap_timer  timer   VSS    cap_cmim       w=36u   l=36u
 
+* clears the timer in power-down, so that an enable after a short off time
+* gets the whole preset and OUT does not swing to VDD
+xtimer_clear  timer  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+
 * first inverter, threshold near VDD/2; l=2u limits its current while timer ramps
 xtimer_n  timer_b  timer  VSS  VSS  sg13_hv_nmos  w=1u  l=2u
 xtimer_p  timer_b  timer  VDD  VDD  sg13_hv_pmos  w=3u  l=2u

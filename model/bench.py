@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import ac as ac_measure                                  # noqa: E402
 import gm as gm_measure                                  # noqa: E402
 from common import MeasureError, column, first_fall, read_table, value_at   # noqa: E402
-from stirail_model import Channel, ModelError, settling_time                # noqa: E402
+from stirail_model import Channel, ModelError, settling_time, slew_rate     # noqa: E402
 
 DECKS = {
     "gm":       "benches/gm.sp",
@@ -257,7 +257,7 @@ def figures(channel, transistors, vdd, timing):
 
     t_start, out_start, out_final = timing["t_start"], timing["out_start"], timing["out_final"]
     step = out_final - out_start
-    slew = (timing["rise_current"] if step > 0 else timing["fall_current"]) / channel.cc
+    slew = slew_rate(step, timing["rise_current"], timing["fall_current"], channel.cc)
     settle = settling_time(t_start, step, slew, 1e3 * model["mid"], SETTLE_BAND * abs(out_final))
     lines += [("t_start_us", 1e6 * t_start),
               ("slew_v_per_us", 1e-6 * slew),

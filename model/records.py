@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import enable as enable_measure                                              # noqa: E402
 from common import MeasureError, column, emit, ideal_out, is_live, read_table, value_at  # noqa: E402
-from stirail_model import (Channel, ModelError, degenerated_gm, input_offset, off_decay,  # noqa: E402
+from stirail_model import (Channel, ModelError, degenerated_gm, input_offset,  # noqa: E402
                            pelgrom_sigma, ratio_mismatch_sigma, settling_time, slew_rate)
 
 RECORDS   = os.path.join(ROOT, "build", "records")
@@ -32,7 +32,6 @@ SAMPLES   = 1000
 COPIES    = ("c0", "mid", "vdd")
 
 SENSE          = 0.04
-OUT_LOAD       = 10e-12
 DISABLE_TIME   = 35e-6
 EDGE_GUARD     = 20e-9
 OFF_TIMES      = (1e-6, 3e-6, 10e-6, 30e-6)
@@ -48,11 +47,9 @@ PARAMETERS = ("vdd", "vref", "sweep_vcm", "sweep_gm", "gm_mid", "crossover_hz", 
 # ------------------------------------------------------------------------------
 # Threshold and current factor in V m and m (7 mV um is 7e-9 V m). The kit's
 # model files draw each device on its own, so a pair's difference carries
-# sqrt(2) times the coefficient over sqrt(W L). The model follows the design
-# budget, which takes the coefficient as the pair's sigma, and the kit's
-# reading is printed beside it. The kit's 3 nm width and length errors of
-# each MOS device are left out of both, because they depend on how the
-# layout splits the fingers.
+# sqrt(2) times the coefficient over sqrt(W L), and the model follows the
+# kit. The kit's 3 nm width and length errors of each MOS device are left
+# out, because they depend on how the layout splits the fingers.
 
 THRESHOLD      = {"sg13_hv_nmos": 7e-9, "sg13_hv_pmos": 4.5e-9}
 CURRENT_FACTOR = {"sg13_hv_nmos": 5e-9, "sg13_hv_pmos": 4e-9}
@@ -290,32 +287,26 @@ def resistor_sigma(sheet, bias, width, length):
                      + (RESISTOR_EDGE / math.sqrt(effective) / length) ** 2)
 
 
-def offset_terms(points, geometry, kit=False):
+def offset_terms(points, geometry):
     """Input-referred one-sigma of each matched pair, in V, per copy.
 
     A threshold error becomes a fold current through G (gm, or gm/(1 + gm R)
-    with degeneration) and is referred through the total input gm. With kit
-    set, the pair's threshold sigma carries sqrt(2), and the current factor and
-    the rppd errors are added, as the kit draws them.
+    with degeneration) and is referred through the total input gm. The
+    current factor and the rppd errors are added as the kit draws them.
     """
     terms = {}
     for copy in COPIES:
         point = points[copy]
-        gm_in = sum(np.mean([point[device]["gm"] for device in pair]) for _, pair, _, _ in PAIRS[:2])
+        gm_in = input_gm(point)
         terms[copy] = {}
         for label, pair, resistors, _ in PAIRS:
             gm = np.mean([point[device]["gm"] for device in pair])
             current = np.mean([point[device]["id"] for device in pair])
             resistance = np.mean([point[device]["r"] for device in pair])
             model = geometry[pair[0]]["model"]
-            area = pair_area(geometry, pair)
             width, length = geometry[pair[0]]["w"], geometry[pair[0]]["l"]
-            threshold = pelgrom_sigma(THRESHOLD[model], width, length)
-            if not kit:
-                terms[copy][label] = degenerated_gm(gm, resistance) * threshold / gm_in
-                continue
-            threshold *= math.sqrt(2)
-            factor = math.sqrt(2) * CURRENT_FACTOR[model] / math.sqrt(area)
+            threshold = pair_sigma(THRESHOLD[model], width, length)
+            factor = pair_sigma(CURRENT_FACTOR[model], width, length)
             degeneration = 1 + gm * resistance
             variance = (degenerated_gm(gm, resistance) * threshold) ** 2 + (current * factor / degeneration) ** 2
             if resistors:
@@ -326,18 +317,27 @@ def offset_terms(points, geometry, kit=False):
     return terms
 
 
+def pair_sigma(coefficient, width, length):
+    """Sigma of a pair's difference, each device drawn on its own."""
+    return math.sqrt(2) * pelgrom_sigma(coefficient, width, length)
+
+
+def input_gm(point):
+    return sum(np.mean([point[device]["gm"] for device in pair]) for _, pair, _, _ in PAIRS[:2])
+
+
 def left_out_terms(points, geometry):
     """Referred sigma of a cascode's threshold error, through the output conductance below it."""
     terms = {}
     for copy in COPIES:
         point = points[copy]
-        gm_in = sum(np.mean([point[device]["gm"] for device in pair]) for _, pair, _, _ in PAIRS[:2])
+        gm_in = input_gm(point)
         terms[copy] = {}
         for label, pair, below in LEFT_OUT:
             source = next(entry for entry in PAIRS if entry[0] == below)[1]
             gds = np.mean([point[device]["gds"] / (1 + point[device]["gm"] * point[device]["r"]) for device in source])
             device = geometry[pair[0]]
-            sigma = pelgrom_sigma(THRESHOLD[device["model"]], device["w"], device["l"])
+            sigma = pair_sigma(THRESHOLD[device["model"]], device["w"], device["l"])
             terms[copy][label] = gds * sigma / gm_in
     return terms
 
@@ -346,10 +346,9 @@ def total_sigma(terms):
     return math.sqrt(sum(value ** 2 for value in terms.values()))
 
 
-def unit_sigma(kit=False):
-    if kit:
-        return resistor_sigma(RSIL_SHEET, RSIL_BIAS, RSIL_WIDTH, RSIL_LENGTH)
-    return pelgrom_sigma(RSIL_SHEET, RSIL_WIDTH, RSIL_LENGTH)
+def unit_sigma():
+    """One rsil unit as the kit draws it, sheet term and width and length edges."""
+    return resistor_sigma(RSIL_SHEET, RSIL_BIAS, RSIL_WIDTH, RSIL_LENGTH)
 
 
 def drawn_ratio_sigma(sigma, count=200000, seed=SEED):
@@ -409,10 +408,8 @@ def record_offset(records):
     points = operating_points(read_table(devices), geometry)
 
     terms = offset_terms(points, geometry)
-    kit_terms = offset_terms(points, geometry, kit=True)
     left_out = left_out_terms(points, geometry)
     sigma_delta = ratio_mismatch_sigma(unit_sigma(), UNITS_FEEDBACK, UNITS_INPUT)
-    kit_delta = ratio_mismatch_sigma(unit_sigma(kit=True), UNITS_FEEDBACK, UNITS_INPUT)
     drawn_delta = drawn_ratio_sigma(unit_sigma())
 
     labels = [label for label, _, _, _ in PAIRS]
@@ -425,16 +422,16 @@ def record_offset(records):
     transistors = transistor_offsets(os.path.join(records, "offset", "spec", "offset"))
 
     print("Core devices at tt on the schematic (per device, mean of the pair)")
-    print(f"{'pair':<15}{'copy':<6}{'gm uS':>9}{'id uA':>9}{'R kOhm':>9}{'G uS':>9}{'sigma VT mV':>13}"
+    print(f"{'pair':<15}{'copy':<6}{'gm uS':>9}{'id uA':>9}{'R kOhm':>9}{'G uS':>9}{'pair VT mV':>13}"
           f"{'referred mV':>13}")
     for copy in COPIES:
-        gm_in = sum(np.mean([points[copy][d]["gm"] for d in pair]) for _, pair, _, _ in PAIRS[:2])
+        gm_in = input_gm(points[copy])
         for label, pair, _, _ in PAIRS:
             gm = np.mean([points[copy][d]["gm"] for d in pair])
             current = np.mean([points[copy][d]["id"] for d in pair])
             resistance = np.mean([points[copy][d]["r"] for d in pair])
             model = geometry[pair[0]]["model"]
-            sigma = pelgrom_sigma(THRESHOLD[model], geometry[pair[0]]["w"], geometry[pair[0]]["l"])
+            sigma = pair_sigma(THRESHOLD[model], geometry[pair[0]]["w"], geometry[pair[0]]["l"])
             print(f"{label:<15}{copy:<6}{1e6 * gm:>9.3f}{1e6 * current:>9.3f}{1e-3 * resistance:>9.2f}"
                   f"{1e6 * degenerated_gm(gm, resistance):>9.3f}{1e3 * sigma:>13.3f}{1e3 * terms[copy][label]:>13.3f}")
         sweep = channel.gm(modes[COPIES.index(copy)])
@@ -456,36 +453,34 @@ def record_offset(records):
     print()
     print(f"rsil ratio sigma (unit {100 * unit_sigma():.4f}%): formula {100 * sigma_delta:.4f}%, "
           f"drawn units {100 * drawn_delta:.4f}%")
-    print(f"rsil ratio sigma with the kit's width term (unit {100 * unit_sigma(kit=True):.4f}%): "
-          f"{100 * kit_delta:.4f}%")
     print()
 
     print(f"Offset sigma in mV at tt, {SAMPLES} model samples (seed {SEED}), "
           f"{len(transistors['mid'])} transistor samples")
-    print(f"{'vcm V':<8}{'sigma_amp':>11}{'model':>9}{'drawn':>9}{'kit':>9}{'transistors':>13}{'ratio':>8}"
-          f"{'kit ratio':>11}")
+    print(f"{'vcm V':<8}{'sigma_amp':>11}{'model':>9}{'drawn':>9}{'transistors':>13}{'ratio':>8}")
     for index, (copy, vcm) in enumerate(zip(COPIES, modes)):
         amp = total_sigma(terms[copy])
-        model = math.hypot(amp, sigma_delta * (vcm - vref) / 21)
-        kit = math.hypot(total_sigma(kit_terms[copy]), kit_delta * (vcm - vref) / 21)
+        model = referred_sigma(amp, sigma_delta, vcm, vref)
         drawn = float(np.std(offsets[:, index], ddof=1))
-        line = f"{vcm:<8.3f}{1e3 * amp:>11.3f}{1e3 * model:>9.3f}{1e3 * drawn:>9.3f}{1e3 * kit:>9.3f}"
+        line = f"{vcm:<8.3f}{1e3 * amp:>11.3f}{1e3 * model:>9.3f}{1e3 * drawn:>9.3f}"
         if copy in transistors:
             measured = float(np.std(transistors[copy], ddof=1))
-            line += f"{measured:>13.3f}{1e3 * drawn / measured:>8.3f}{1e3 * kit / measured:>11.3f}"
+            line += f"{measured:>13.3f}{1e3 * drawn / measured:>8.3f}"
         print(line)
     for copy in ("mid", "vdd"):
         print(f"transistors {copy}: mean {np.mean(transistors[copy]):.3f} mV over {len(transistors[copy])} samples")
 
     print()
-    print("Share of sigma_amp squared by pair, model and kit")
-    print(f"{'pair':<15}" + "".join(f"{copy:>8}" for copy in COPIES)
-          + "".join(f"{'kit ' + copy:>10}" for copy in COPIES))
+    print("Share of sigma_amp squared by pair")
+    print(f"{'pair':<15}" + "".join(f"{copy:>8}" for copy in COPIES))
     for label in labels:
         shares = [terms[copy][label] ** 2 / total_sigma(terms[copy]) ** 2 for copy in COPIES]
-        kit_shares = [kit_terms[copy][label] ** 2 / total_sigma(kit_terms[copy]) ** 2 for copy in COPIES]
-        print(f"{label:<15}" + "".join(f"{100 * share:>7.1f}%" for share in shares)
-              + "".join(f"{100 * share:>9.1f}%" for share in kit_shares))
+        print(f"{label:<15}" + "".join(f"{100 * share:>7.1f}%" for share in shares))
+
+
+def referred_sigma(sigma_amp, sigma_delta, vcm, vref):
+    """Sigma of input_offset for independent vos_amp and delta."""
+    return math.hypot(input_offset(sigma_amp, 0.0, vcm, vref), input_offset(0.0, sigma_delta, vcm, vref))
 
 
 # ------------------------------------------------------------------------------
@@ -497,37 +492,15 @@ def off_times(first=OFF_RANGE[0], last=OFF_RANGE[1], per_decade=OFF_PER_DECADE):
     return list(np.logspace(math.log10(first), math.log10(last), count))
 
 
-def decay_capacitance(cc):
-    """Capacitance at OUT in power-down, the load and the Miller capacitor.
+def settle_after_enable(parameters, cc, bandwidth, band=enable_measure.BAND):
+    """t_start + |step|/slew + ln(|step|/band)/(2 pi f3dB), band 1% of the final OUT.
 
-    c_out is read with the output stage biased, and its excess over these
-    two goes once the stage is off (the transistors decay with 1.1 us, not
-    with the 1.5 us of c_out). o1 is held at VSS in power-down, so Cc stays.
+    The timer is cleared in power-down, so every enable runs the whole preset
+    and the loop starts from the preset's level whatever the off time.
     """
-    return OUT_LOAD + cc
-
-
-def step_after_off(off_time, parameters, cc):
-    """V_final - V_out(t_off), OUT having decayed toward INN while off."""
-    p = parameters
-    rest = p["vdd"] / 2 - SENSE / 2
-    start = off_decay(off_time, p["out_final"], rest, p["r_network"], decay_capacitance(cc))
-    return p["out_final"] - start
-
-
-def settle_after_off(off_time, parameters, cc, bandwidth):
-    """t_start + |V_final - V_out(t_off)|/slew + ln(100)/(2 pi f3dB)."""
-    step = step_after_off(off_time, parameters, cc)
+    step = parameters["out_final"] - parameters["out_start"]
     slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], cc)
-    return settling_time(parameters["t_start"], step, slew, bandwidth)
-
-
-def settle_in_band(off_time, parameters, cc, bandwidth, band=enable_measure.BAND):
-    """The same, with the linear part ending where the step falls inside the bench's band of 1% of OUT."""
-    step = step_after_off(off_time, parameters, cc)
-    slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], cc)
-    linear = max(0.0, math.log(max(abs(step), 1e-12) / (band * abs(parameters["out_final"]))))
-    return parameters["t_start"] + abs(step) / slew + linear / (2 * math.pi * bandwidth)
+    return settling_time(parameters["t_start"], step, slew, bandwidth, band * abs(parameters["out_final"]))
 
 
 def copy_name(off_time):
@@ -582,9 +555,9 @@ def record_settling(records):
     channel = build_channel(parameters)
     bandwidth = channel.bandwidth_hz(parameters["vdd"] / 2)
     grid = off_times()
-    model = [settle_after_off(off_time, parameters, channel.cc, bandwidth) for off_time in grid]
+    settle = settle_after_enable(parameters, channel.cc, bandwidth)
     write_csv(os.path.join(records, "settling.csv"), ("off_time_us", "model_settle_us"),
-              [(f"{1e6 * t:.4f}", f"{1e6 * s:.4f}") for t, s in zip(grid, model)])
+              [(f"{1e6 * t:.4f}", f"{1e6 * settle:.4f}") for t in grid])
 
     data = os.path.join(records, "enable_repeat", "spec", "enable_repeat", "tt", "enable_repeat.dat")
     table = read_table(data)
@@ -594,30 +567,21 @@ def record_settling(records):
               [(f"{1e6 * t:.4f}", f"{s:.4f}") for t, s in zip(OFF_TIMES, measured)])
 
     rest = parameters["vdd"] / 2 - SENSE / 2
-    capacitance = decay_capacitance(channel.cc)
-    slew_up = slew_rate(1.0, parameters["slew_push"], parameters["slew_pull"], channel.cc)
+    step = parameters["out_final"] - parameters["out_start"]
+    slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], channel.cc)
     print(f"Settling after re-enable at tt, 40 mV at mid-rail: t_start {1e6 * parameters['t_start']:.3f} us, "
-          f"slew {1e-6 * slew_up:.3f} V/us, f3dB {bandwidth / 1e3:.2f} kHz")
-    print(f"Power-down decay toward INN = {rest:.3f} V: (R1 + R2)(C_load + Cc) = "
-          f"{1e6 * parameters['r_network'] * capacitance:.3f} us "
-          f"(with c_out {1e6 * parameters['r_network'] * parameters['c_out']:.3f} us)")
+          f"step {step:.3f} V from the preset, slew {1e-6 * slew:.3f} V/us, f3dB {bandwidth / 1e3:.2f} kHz")
+    print(f"model settling {1e6 * settle:.3f} us at every off time")
+    print(f"Power-down decay of OUT toward INN = {rest:.3f} V on the transistors")
     for off_time in OFF_TIMES:
         tau = measured_decay(table, off_time, rest)
         if tau is not None:
-            print(f"  transistors, {1e6 * off_time:.0f} us off: {1e6 * tau:.3f} us")
+            print(f"  {1e6 * off_time:.0f} us off: time constant {1e6 * tau:.3f} us")
     print()
-    print(f"{'off us':>8}{'model us':>10}")
-    for off_time, settle in zip(grid, model):
-        print(f"{1e6 * off_time:>8.3f}{1e6 * settle:>10.3f}")
-    print()
-    # the band column ends the linear part inside 1% of OUT, as the bench does, not 1% of the step
-    print(f"{'off us':>8}{'model us':>10}{'transistors us':>16}{'difference us':>15}{'overshoot mV':>14}"
-          f"{'band model us':>15}")
-    for off_time, settle, excursion in zip(OFF_TIMES, measured, overshoot):
-        predicted = 1e6 * settle_after_off(off_time, parameters, channel.cc, bandwidth)
-        in_band = 1e6 * settle_in_band(off_time, parameters, channel.cc, bandwidth)
-        print(f"{1e6 * off_time:>8.1f}{predicted:>10.3f}{settle:>16.3f}{predicted - settle:>15.3f}{excursion:>14.1f}"
-              f"{in_band:>15.3f}")
+    print(f"{'off us':>8}{'model us':>10}{'transistors us':>16}{'difference us':>15}{'overshoot mV':>14}")
+    for off_time, measured_settle, excursion in zip(OFF_TIMES, measured, overshoot):
+        print(f"{1e6 * off_time:>8.1f}{1e6 * settle:>10.3f}{measured_settle:>16.3f}"
+              f"{1e6 * settle - measured_settle:>15.3f}{excursion:>14.1f}")
 
 
 # ------------------------------------------------------------------------------

@@ -182,9 +182,13 @@ class Channel:
 # Offset
 # ------------------------------------------------------------------------------
 
-def input_offset(vos_amp, ratio_mismatch, vcm, vref):
-    """Input-referred offset, vos_amp + delta (vcm - vref)/21."""
-    return vos_amp + ratio_mismatch * (vcm - vref) / 21
+def input_offset(vos_amp, ratio_mismatch, vcm, vref, gain=20.0):
+    """Offset referred to the shunt drop, vos_amp 21/20 + delta (vcm - vref)/21.
+
+    The op-amp's offset reaches OUT with the noise gain of 21 and is referred
+    back through the signal gain of 20.
+    """
+    return vos_amp * (1 + gain) / gain + ratio_mismatch * (vcm - vref) / (1 + gain)
 
 
 def ratio_mismatch_sigma(unit_sigma, units_feedback, units_input=1):
@@ -194,7 +198,7 @@ def ratio_mismatch_sigma(unit_sigma, units_feedback, units_input=1):
 
 
 def pelgrom_sigma(coefficient, width, length):
-    """One-sigma mismatch of a device pair's parameter, A/sqrt(W L)."""
+    """One-sigma of one device's parameter, A/sqrt(W L), as the kit draws it."""
     return coefficient / math.sqrt(width * length)
 
 
@@ -217,13 +221,6 @@ def settling_time(t_start, step, slew_rate, bandwidth, band):
         raise ModelError("slew rate, bandwidth and band must be positive")
     linear = math.log(abs(step) / band) / (2 * math.pi * bandwidth) if abs(step) > band else 0.0
     return t_start + abs(step) / slew_rate + linear
-
-
-def off_decay(off_time, enabled, rest, resistance, capacitance):
-    """OUT after off_time in power-down, decaying from enabled toward rest through R into C."""
-    if resistance <= 0 or capacitance <= 0:
-        raise ModelError("the decay needs a positive resistance and capacitance")
-    return rest + (enabled - rest) * math.exp(-off_time / (resistance * capacitance))
 
 
 def slew_rate(step, push, pull, cc):

@@ -142,9 +142,9 @@ def test_gain_error_follows_gm():
 
 def test_input_offset_known_answer():
     found = stirail_model.input_offset(1e-3, 2.1e-3, 3.6, VREF)
-    assert found == pytest.approx(1e-3 + 2.1e-3 * 2.1 / 21)
+    assert found == pytest.approx(1.05e-3 + 2.1e-3 * 2.1 / 21)
     below = stirail_model.input_offset(1e-3, 2.1e-3, 0.0, VREF)
-    assert below == pytest.approx(1e-3 - 2.1e-3 * 1.5 / 21)
+    assert below == pytest.approx(1.05e-3 - 2.1e-3 * 1.5 / 21)
 
 
 def test_ratio_mismatch_sigma():

@@ -197,20 +197,29 @@ def device_points(gm_n, gm_p, current=10e-6, resistance=20e3, gm_source=80e-6):
 def test_offset_terms_refer_through_the_input_gm():
     geometry = records.core_geometry()
     terms = records.offset_terms(device_points(16e-6, 0.0), geometry)["vdd"]
-    n_sigma = stirail_model.pelgrom_sigma(7e-9, 3.4e-6, 12e-6)
+    n_sigma = math.sqrt(2) * stirail_model.pelgrom_sigma(7e-9, 3.4e-6, 12e-6)
     assert terms["n pair"] == pytest.approx(n_sigma)
     assert terms["p pair"] == 0.0
-    top_sigma = stirail_model.pelgrom_sigma(4.5e-9, 25e-6, 2.5e-6)
-    assert terms["top sources"] == pytest.approx(80e-6 / (1 + 80e-6 * 20e3) * top_sigma / 16e-6)
+    # threshold, current factor and rppd terms of the degenerated top sources
+    gm, resistance, current = 80e-6, 20e3, 10e-6
+    degeneration = 1 + gm * resistance
+    threshold = math.sqrt(2) * stirail_model.pelgrom_sigma(4.5e-9, 25e-6, 2.5e-6)
+    factor = math.sqrt(2) * stirail_model.pelgrom_sigma(4e-9, 25e-6, 2.5e-6)
+    body = geometry["xres_top_in"]
+    spread = math.sqrt(2) * records.resistor_sigma(records.RPPD_SHEET, records.RPPD_BIAS, body["w"], body["l"])
+    expected = math.sqrt((gm / degeneration * threshold) ** 2 + (current * factor / degeneration) ** 2
+                         + (current * spread * gm * resistance / degeneration) ** 2) / 16e-6
+    assert terms["top sources"] == pytest.approx(expected)
 
 
-def test_kit_reading_carries_sqrt_two_on_the_threshold():
-    geometry = records.core_geometry()
-    points = device_points(8e-6, 8e-6)
-    model = records.offset_terms(points, geometry)["mid"]
-    kit = records.offset_terms(points, geometry, kit=True)["mid"]
-    assert kit["n pair"] == pytest.approx(math.sqrt(2) * model["n pair"])
-    assert kit["top sources"] > math.sqrt(2) * model["top sources"]
+def test_pair_threshold_carries_sqrt_two():
+    single = stirail_model.pelgrom_sigma(7e-9, 3.4e-6, 12e-6)
+    assert records.pair_sigma(7e-9, 3.4e-6, 12e-6) == pytest.approx(math.sqrt(2) * single)
+
+
+def test_referred_sigma_carries_the_noise_gain():
+    assert records.referred_sigma(1e-3, 0.0, VDD, VREF) == pytest.approx(1.05e-3)
+    assert records.referred_sigma(0.0, 0.01, 3.6, VREF) == pytest.approx(0.01 * 2.1 / 21)
 
 
 def devices_table(path, out_mid=1.5):
@@ -280,24 +289,26 @@ def test_no_samples_fail(tmp_path):
 # Settling
 # ------------------------------------------------------------------------------
 
-def settle(off_time, table, cc=0.55e-12, bandwidth=213e3):
-    return records.settle_after_off(off_time, table, cc, bandwidth)
+def settle(table, cc=0.55e-12, bandwidth=213e3):
+    return records.settle_after_enable(table, cc, bandwidth)
 
 
-def test_long_off_time_steps_from_the_shunt_minus_terminal():
+def linear(step, bandwidth=213e3, band=0.023):
+    return math.log(abs(step) / band) / (2 * math.pi * bandwidth)
+
+
+def test_settling_from_the_preset_level():
     table = parameters()
-    expected = 2e-6 + abs(2.3 - REST) / (4e-6 / 0.55e-12) + math.log(100) / (2 * math.pi * 213e3)
-    assert settle(1.0, table) == pytest.approx(expected, rel=1e-9)
-
-
-def test_short_off_time_leaves_only_start_and_settling():
-    assert settle(0.0, parameters()) == pytest.approx(2e-6 + math.log(100) / (2 * math.pi * 213e3), rel=1e-9)
+    step = table["out_final"] - table["out_start"]
+    expected = table["t_start"] + abs(step) / (table["slew_push"] / 0.55e-12) + linear(step)
+    assert settle(table) == pytest.approx(expected, rel=1e-9)
 
 
 def test_doubled_slew_current_halves_the_slew_term():
-    base = 2e-6 + math.log(100) / (2 * math.pi * 213e3)
-    single = settle(1.0, parameters()) - base
-    double = settle(1.0, parameters(slew_push=8e-6)) - base
+    table = parameters()
+    base = table["t_start"] + linear(table["out_final"] - table["out_start"])
+    single = settle(table) - base
+    double = settle(parameters(slew_push=2 * table["slew_push"])) - base
     assert double == pytest.approx(single / 2, rel=1e-9)
 
 
@@ -305,30 +316,9 @@ def test_step_direction_picks_the_current():
     assert stirail_model.slew_rate(0.5, 4e-6, 1e-6, 1e-12) == pytest.approx(4e6)
     assert stirail_model.slew_rate(-0.5, 4e-6, 1e-6, 1e-12) == pytest.approx(1e6)
     falling = parameters(out_final=0.7, slew_push=4e-6, slew_pull=1e-6)
-    base = 2e-6 + math.log(100) / (2 * math.pi * 213e3)
-    assert settle(1.0, falling) - base == pytest.approx(abs(0.7 - REST) / (1e-6 / 0.55e-12), rel=1e-9)
-
-
-def test_decay_runs_into_the_load_and_miller_capacitor():
-    tau = 105e3 * (10e-12 + 0.55e-12)
-    step = (2.3 - REST) * (1 - 1 / math.e)
-    base = 2e-6 + math.log(100) / (2 * math.pi * 213e3)
-    assert settle(tau, parameters()) - base == pytest.approx(step / (4e-6 / 0.55e-12), rel=1e-9)
-
-
-def test_band_of_out_shortens_the_linear_part():
-    step = 2.3 - REST
-    expected = 2e-6 + step / (4e-6 / 0.55e-12) + math.log(step / 0.023) / (2 * math.pi * 213e3)
-    assert records.settle_in_band(1.0, parameters(), 0.55e-12, 213e3) == pytest.approx(expected, rel=1e-9)
-    assert records.settle_in_band(0.0, parameters(), 0.55e-12, 213e3) == pytest.approx(2e-6)
-
-
-def test_off_decay_known_answer():
-    tau = 105e3 * 14e-12
-    assert stirail_model.off_decay(0.0, 2.3, REST, 105e3, 14e-12) == pytest.approx(2.3)
-    assert stirail_model.off_decay(tau, 2.3, REST, 105e3, 14e-12) == pytest.approx(REST + (2.3 - REST) / math.e)
-    with pytest.raises(ModelError):
-        stirail_model.off_decay(1e-6, 2.3, REST, 105e3, 0.0)
+    step = 0.7 - falling["out_start"]
+    base = falling["t_start"] + linear(step, band=0.007)
+    assert settle(falling) - base == pytest.approx(abs(step) / (1e-6 / 0.55e-12), rel=1e-9)
 
 
 def test_off_time_grid():
