@@ -356,10 +356,40 @@ def test_overshoot_without_edge_fails():
         enable.overshoot_mv(times, [0.0] * len(times), out, reference, plus, minus)
 
 
-def enable_table(tmp_path, case, names=("v(en_drive)", "v(out_mid)", "v(xch_mid.ref)", "v(xch_mid.inp)",
-                                        "v(xch_mid.inn)")):
+MID_NAMES    = ("v(en_drive)", "v(out_mid)", "v(xch_mid.ref)", "v(xch_mid.inp)", "v(xch_mid.inn)")
+REPEAT_NAMES = ("v(en_repeat)", "v(out_repeat)", "v(xch_repeat.ref)", "v(xch_repeat.inp)", "v(xch_repeat.inn)")
+
+
+def repeat_case(times, peak):
+    """EN high at 2 us, low at 13 us, high at 14 us; OUT passes 2.3 V by peak only after the first edge.
+
+    After the re-enable OUT approaches 2.3 V from 1.9 V with a 0.5 us time
+    constant, so it settles in 0.5 ln(0.4/0.023) = 1.43 us.
+    """
+    drive, out = [], []
+    for t in times:
+        drive.append(3.3 if 2e-6 <= t < 13e-6 or t >= 14e-6 else 0.0)
+        if t < 2e-6:
+            out.append(1.65)
+        elif t < 13e-6:
+            out.append(2.3 + peak if 2.5e-6 <= t < 3e-6 else 2.3)
+        elif t < 14e-6:
+            out.append(1.9)
+        else:
+            out.append(2.3 - 0.4 * math.exp(-(t - 14e-6) / 0.5e-6))
+    count = len(times)
+    return drive, out, [1.5] * count, [1.67] * count, [1.63] * count
+
+
+def enable_table(tmp_path, case, names=MID_NAMES, stop=56e-6):
+    """The mid copy's case, held at its last values to stop, beside a re-enabled copy."""
     times, *signals = case
-    return write_table(tmp_path / "enable.dat", ("time", times), list(zip(names, signals)))
+    step = times[1] - times[0]
+    extra = linear_times(stop, step)[len(times):]
+    times = times + extra
+    signals = [signal + [signal[-1]] * len(extra) for signal in signals]
+    columns = list(zip(names, signals)) + list(zip(REPEAT_NAMES, repeat_case(times, 0.5)))
+    return write_table(tmp_path / "enable.dat", ("time", times), columns)
 
 
 def test_enable_figures_from_table(tmp_path, capsys):
@@ -369,11 +399,21 @@ def test_enable_figures_from_table(tmp_path, capsys):
     assert float(printed["overshoot_mv"]) == pytest.approx(120, abs=0.5)
     # last exit from the 23 mV band at 6.80 us, edge at 4.995 us
     assert float(printed["settle_us"]) == pytest.approx(1.805, abs=0.01)
+    # the re-enabled copy is judged from its second edge, not its first
+    assert float(printed["overshoot_repeat_mv"]) == 0
+    assert float(printed["settle_repeat_us"]) == pytest.approx(1.43, abs=0.02)
+
+
+def test_enable_repeat_without_a_fall_fails(tmp_path):
+    times = linear_times(56e-6, 10e-9)
+    drive, out, reference, plus, minus = repeat_case(times, 0.0)
+    with pytest.raises(MeasureError, match="never falls"):
+        enable.after_fall(times, [3.3] * len(times), out, reference, plus, minus)
 
 
 def test_enable_missing_out_fails(tmp_path):
     case = overshoot_case(1.46, 2.3, 0.12)
-    enable_table(tmp_path, case[:2] + case[3:], ("v(en_drive)", "v(xch_mid.ref)", "v(xch_mid.inp)", "v(xch_mid.inn)"))
+    enable_table(tmp_path, case[:2] + case[3:], MID_NAMES[:1] + MID_NAMES[2:])
     with pytest.raises(MeasureError, match="v\\(out_mid\\) missing"):
         enable.measure(str(tmp_path))
 

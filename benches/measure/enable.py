@@ -72,10 +72,22 @@ def overshoot_mv(times, drive, out, reference, plus, minus):
     return 1e3 * max(0.0, excursion)
 
 
+def after_fall(times, drive, *signals):
+    """The data from EN's first fall on, so that the next rise is the re-enable."""
+    level = 0.5 * max(drive)
+    for index in range(1, len(times)):
+        if drive[index - 1] >= level > drive[index]:
+            return [times[index:], drive[index:]] + [signal[index:] for signal in signals]
+    raise MeasureError("EN never falls")
+
+
 def figures(table):
     times, out, reference, plus, minus = channel_columns(table, "mid")
     signals = (times, column(table, "v(en_drive)"), out, reference, plus, minus)
-    return [("settle_us", settle_us(*signals)), ("overshoot_mv", overshoot_mv(*signals))]
+    times, out, reference, plus, minus = channel_columns(table, "repeat")
+    repeat = after_fall(times, column(table, "v(en_repeat)"), out, reference, plus, minus)
+    return [("settle_us", settle_us(*signals)), ("overshoot_mv", overshoot_mv(*signals)),
+            ("settle_repeat_us", settle_us(*repeat)), ("overshoot_repeat_mv", overshoot_mv(*repeat))]
 
 
 def measure(folder):
