@@ -421,6 +421,24 @@ wide. Row gm_flat reads 7.47% at tt on the extracted core, with 16.26 uS for
 the p pair alone, 15.27 uS at mid-rail and 16.41 uS for the n pair alone.
 This is the second attempt at the row.
 
+1.9 Output swing to VDD after a short off time
+----------------------------------------------
+
+The model's settling record re-enables four channel copies after 1, 3, 10
+and 30 us off (records bench enable_repeat, tt). After 1 us off, OUT swung to
+VDD about 0.2 us after the edge and passed its final value by 995 mV. The
+preset timer (1.3 MOhm and 1.9 pF) had not discharged through its resistor,
+so the preset was skipped while o1 restarted from VSS, the case that the
+preset exists for. After 3 us off the channel settled in 1.87 us, helped by
+bias lines that had not yet discharged. An NMOS (xtimer_clear) now clears
+the timer in power-down, so every enable runs the whole preset. The records
+bench then gives 4.36 to 4.37 us at tt, 5.76 us at ss_cold and 3.21 us at
+ff_hot at every off time, with at most 33 mV of overshoot. The enable bench
+now also re-enables a second copy 1 us after it was disabled from a settled
+state, held by own rows settle_repeat and enable_repeat_overshoot. Without
+xtimer_clear that copy reads 995.4 mV at tt and fails enable_repeat_overshoot
+(one run on a copy of the project).
+
 2 Benches
 =========
 
