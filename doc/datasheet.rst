@@ -158,16 +158,17 @@ limit with its corner. A figure from a channel bench comes from the
 transistors, with the core simulated from its extracted layout (capacitance
 only) and the other blocks on their schematics. The model rows compare the
 model's bandwidth with that of the same transistor channel at the same
-corner. Every value comes from the CI run named in the table's first line.
+corner. Every value comes from the clean-clone CI run at commit f260f4e, and
+``doc/characteristics.py`` wrote the table from that run's values.
 
 .. include:: characteristics.rst
 
 The estimates below are records outside CI and are not rows of the
 specification. The noise comes from .noise on the schematic at tt (``make
-noise``), after a check in the same target that rsil and rppd resistors make
-thermal noise in ngspice (measured over 4kTR, 1.00006 and 1.00048). ngspice
-has no noise in transient, so the noise is an estimate from small-signal
-analysis at the mid-rail operating point.
+noise`` at commit f260f4e), after a check in the same target that the rsil
+and rppd resistors make thermal noise in ngspice (measured over 4kTR, 1.0001
+and 1.0005). ngspice has no noise in transient, so the noise is an estimate
+from small-signal analysis at the mid-rail operating point.
 
 .. list-table::
    :header-rows: 1
@@ -189,15 +190,49 @@ analysis at the mid-rail operating point.
      - 1.56 mV rms
      - make noise, tt, schematic
 
-The folded cascode's top sources and bottom mirror with their rppd resistors
-give about 85% of the output noise power in that run, and the input pairs
-about 13%. Flicker noise dominates below about 10 kHz.
+A one-off listing of ngspice's noise contributions at tt, which was not kept,
+gave the folded cascode's top sources and bottom mirror with their rppd
+resistors about 85% of the output noise power, and the input pairs about
+13%. Flicker noise dominates below about 10 kHz.
 
 5 Typical curves
 ================
 
 Each curve names the run and the view that made it. ``doc/plots.py`` drew
-them from the data of the CI run of Section 4 and of ``make records``.
+them from the data of the CI run of Section 4 and of ``make records`` at
+commit f89affa. The records are too long for CI and use the model, with the
+transistor figures beside them for comparison. Their results are summarised
+in the table below, failures included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Record
+     - Model
+     - Transistors, extracted core
+   * - bandwidth from 0 to VDD in 50 mV steps
+     - tt 209.6 to 229.4 kHz, ss_cold 176.1 to 199.5 kHz, ff_hot 254.8 to
+       276.6 kHz, the least at 1.10 V at every corner, greatest over least
+       1.09 to 1.13
+     - the model bench's three common modes at each corner, 4 to 7% above
+       the model (Section 8.3)
+   * - offset sigma at tt
+     - 2.90, 2.90 and 2.87 mV at 0 V, VDD/2 and VDD, 1000 samples
+     - 1.65 mV at VDD/2 and 3.24 mV at VDD, 30 samples, so the mid-rail
+       figure lies 43% below the model
+   * - settling at tt after 1 to 30 us off
+     - 4.53 us at every off time
+     - 4.37 us at every off time, no overshoot
+
+The offset model takes the kit's mismatch of each device of the core at its
+operating point on the schematic (a records bench), referred to the input
+through the total input gm. The top sources and the bottom mirror carry 92%
+of its variance at mid-rail. A sigma of 30 samples is itself uncertain by
+about 13%. Earlier runs of the same bench gave 3.08 mV at mid-rail on the
+schematic and 2.48 mV on the extracted core with another draw (Stirail design
+notes, Section 3.4), so the low mid-rail figure above is taken to come from
+the draw.
 
 .. image:: closed_loop_response.png
 
@@ -236,22 +271,25 @@ REF drives R4 and R3 in series to INP, so it carries (REF - INP)/105 kOhm,
 centres the -60 to +60 mV range on 0.3 to 2.7 V. REF also sets OUT for zero
 current, so an error in REF appears at OUT unchanged. The source resistance
 of REF adds to R4 alone, so each 10 Ohm there is a ratio error of 0.01%, which
-gives an offset of 0.01% of (vcm - REF)/21 (at most 1 uV).
+gives an offset of 0.01% of (vcm - REF)/21 (at most 10 uV).
 
 6.3 Duty cycling from EN
 ------------------------
 
-With EN low every bias line goes to its rail and OUT floats at the INN side
-of R2. OUT is valid once it has settled after the EN rising edge. The sign-off
-bounds that time at 10 us to 1% with 40 mV at mid-rail, and the enable bench
-gives 5.73 us at ss_cold, the slowest corner. After a short time in
-power-down, OUT has not yet discharged through the network, and the curve of
-settling against off time in Section 5 shows how the settling time changes.
+With EN low every bias line goes to its rail, the preset timer is cleared
+and OUT floats at the INN side of R2, toward which it decays with a time
+constant of about 1.1 us. OUT is valid once it has settled after the EN
+rising edge. The sign-off bounds that time at 10 us to 1% with 40 mV at
+mid-rail, both from a settled power-down (row settle) and 1 us after a
+settled channel was disabled (row settle_repeat). Because every enable runs
+the whole preset, the settling time does not depend on the time spent in
+power-down (4.37 us at tt after 1 to 30 us off, Section 5).
 
 The average supply current follows the duty cycle D as D idd + (1 - D) ipd.
 For a conversion every 1 ms with EN high for 12 us (10 us of settling and 2 us
-of sampling), D is 1.2%, and with the tt supply current of 138.2 uA and the
-greatest power-down current of 4.75 nA (ff_hot, 85 C) the average is 1.66 uA.
+of sampling), D is 1.2%. With the supply current of 138.2 uA at tt and the
+greatest power-down current of 4.75 nA (ff_hot, 85 C) from the CI run of
+Section 4, the average is 1.66 uA.
 
 7 Layout
 ========
@@ -261,7 +299,8 @@ a klayout.db script that places the kit's PCells in rows and joins them with
 straight wires. Each row has a substrate or n-well tie strip along it, Metal3
 tracks run in the channels between rows, and Metal4 trunks carry the nets and
 the labelled ports beside the rows. The core measures 27,605 um^2 with 1.41 pF
-of extracted wiring. The other blocks are not drawn.
+of extracted wiring (signoff's LVS and extraction figures in the CI run of
+Section 4). The other blocks are not drawn.
 
 The matching that the core needs is drawn as the table lists.
 
@@ -324,9 +363,11 @@ A0 = gm r_o1 gm2 r_out, so p1 is the same at every common mode. The output
 pole is p2 = gm2/C_out, where C_out is the capacitance at OUT with o1 held,
 which holds the 10 pF, the network, Cc and the output devices. The gain error
 is -1/(1 + beta A0). The input-referred offset is
-vos_amp + delta (vcm - REF)/21, where delta is the ratio error of R2/R1
-against R4/R3. The settling time after EN is t_start + |step|/slew +
-ln(|step|/band)/(2 pi f3dB), with a band of 1% of the final OUT.
+vos_amp 21/20 + delta (vcm - REF)/21, where vos_amp reaches OUT with the noise
+gain of 21 and delta is the ratio error of R2/R1 against R4/R3. Its records
+draw vos_amp from the kit's mismatch of each core device, which the kit draws
+per device, so that a pair's difference carries sqrt(2). The settling time after EN is t_start + abs(step)/slew +
+ln(abs(step)/band)/(2 pi f3dB), with a band of 1% of the final OUT.
 
 8.2 Parameters
 --------------
@@ -374,7 +415,8 @@ lists. The core in that netlist is the extracted layout.
 -------------
 
 The agreement of the model's bandwidth with the transistors' at each corner
-is given in the table below, from the model bench of the CI run of Section 4.
+is given in the table below, from the model bench of the clean-clone CI run at
+commit f260f4e (``doc/characteristics.py`` wrote the table).
 
 .. include:: agreement.rst
 
@@ -382,13 +424,14 @@ The model reads 4 to 7% low at every corner. The loop's phase at crossover
 is about 3 degrees further behind than its two poles give, because a
 pole-zero doublet of the core (its mirror) and the pole of the network at the
 op-amp inputs are not in T(s), so the model's loop is slightly damped and its
-bandwidth low. Under the extra-pair fault the model's ratios follow the
-transistors' to within 1%, so the model's own rows catch the fault.
+bandwidth low. Under the extra-pair fault the model's ratios (2.11 and 2.14 at
+tt) lie within 4% of the transistors' (2.20 and 2.22), so the model's own rows
+catch the fault.
 
 9 Verification
 ==============
 
-CI (``.ci/run``) installs pytest and KLayout's Python module, then runs
+CI (``.ci/run``) installs pytest, numpy and KLayout's Python module, then runs
 ``make test``. It runs the tests of the measurement scripts, the model, the
 rule script and the records, draws the core, measures the two own rules
 (LU.b and the wide-metal spacing), and runs ``signoff run`` whole on
@@ -396,10 +439,12 @@ rule script and the records, draws the core, measures the two own rules
 DRC, LVS and extraction of the core and row function on the extracted core.
 The second runs every bench of Section 4 at tt, ss_cold and ff_hot, the
 offset rows with 30 mismatch samples at each, and the faults. Only a run whose
-last line is SIGNOFF PASS is signed off.
+last line is SIGNOFF PASS is signed off. In the clean-clone CI run at commit
+f260f4e, which took 872 s on 8 cores, both ended in SIGNOFF PASS.
 
 The faults below are patches that signoff applies to a copy of the project.
-Each must fail the row that it names.
+Each must fail the row that it names, and the table gives the figure that
+caught it in that run.
 
 .. list-table::
    :header-rows: 1
@@ -410,14 +455,15 @@ Each must fail the row that it names.
      - Caught by
    * - startup_held_off_startup, _settle, _bw_mid
      - the start-up device held off
-     - rows startup, settle and bw_mid
+     - rows startup (1.23 uA at tt), settle (40 us, a dead channel) and
+       bw_mid (0 kHz)
    * - extra_pair_tail_4ib
      - the extra n pair's tail mirrored at 4Ib, in the schematic and the
        drawn row
-     - row bw_ratio_cm0 (transistors)
+     - row bw_ratio_cm0 on the transistors (1.96 to 2.28)
    * - extra_pair_tail_4ib_model
      - the same patch
-     - own row model_ratio_cm0 (model)
+     - own row model_ratio_cm0 on the model (1.94 to 2.14)
    * - core_finger_swapped
      - a finger of the main n pair swapped with the switch pair's in the
        drawn row
@@ -426,7 +472,7 @@ Each must fail the row that it names.
 Outside CI, ``make crossings`` runs the shortest benches at the crossings of
 process, passives, supply and temperature, ``make noise`` gives the estimates
 of Section 4, and ``make records`` gives the model's long records of
-Section 5. The pending list, ``signoff/pending``, holds what is not met yet,
-as the table lists.
+Section 5. The pending list, ``signoff/pending``, holds what is not yet
+built or bounded, as the table lists.
 
 .. include:: pending.rst

@@ -380,7 +380,7 @@ with the results below.
      - err_pct 0.062
 
 1.7 Dip of OUT at the enable edge
---------------------------------
+---------------------------------
 
 With the preset of Section 1.6, OUT still fell before it rose, from 1.74 V
 to 0.56 V at ff_hot (enable bench, extracted core). The preset closes at the
@@ -491,7 +491,7 @@ indexed. The figures are therefore computed by Python scripts under
 Each script has known-answer tests in ``tests/test_measure.py``.
 
 2.6 Test cases hidden by the ignore rule
----------------------------------------
+----------------------------------------
 
 The rule that keeps simulator data out of the repository (``*.dat``) also
 kept the bad-input cases of ``tests/cases`` out, and the tests that expect an
@@ -743,7 +743,7 @@ frequency sweep in every CI run.
 ---------------------------------
 
 With the extra-pair fault patch applied to a copy, the model bench at tt
-gives ratio_cm0 2.11 and ratio_vdd 2.14 against 2.11 and 2.13 on its
+gives ratio_cm0 2.11 and ratio_vdd 2.14 against 2.20 and 2.22 on its
 transistor channel, and the mid-rail bandwidth falls to 106.4 kHz (108.96 kHz
 on the transistors). Own row model_ratio_cm0 catches it.
 
@@ -755,7 +755,29 @@ of 1% of the step. The enable bench's band is 1% of OUT's final value, 23 mV
 at 2.3 V, while the loop starts only 0.5 to 0.8 V from it after the preset,
 so the estimate was 7.18 us at ss_cold against 5.73 us on the transistors
 (enable bench, last CI run). The linear term is now ln(abs(step)/band)
-time constants.
+time constants, and the model bench gives 5.88 us at ss_cold. In the
+records, the model gives 4.53 us at tt against 4.37 us on the transistors
+after every off time from 1 to 30 us.
+
+5.5 Mismatch coefficients of the offset model
+---------------------------------------------
+
+The first offset model took the kit's threshold coefficients (7 mV um for HV
+NMOS, 4.5 mV um for HV PMOS) as the sigma of a pair's difference, as the
+offset budget of the plan does. The kit's model files draw each device on
+its own with that sigma, so a pair's difference is sqrt(2) larger, and they
+also draw the current factor (0.5 and 0.4 % um) and the rppd sheet
+resistance (1.5 % um). A 300-device draw of the kit's threshold gave
+1.087 mV against 1.096 mV from the formula (a check run once). The kit's
+width term also raises one rsil unit from 0.088% to 0.134%, so the ratio
+error delta has a sigma of 0.195%. The op-amp's offset also reaches OUT with
+the noise gain of 21, not 20. With these terms the model gives 2.90 mV at
+mid-rail and 2.87 mV at VDD (make records, tt), where the top sources and the
+bottom mirror carry 92% of the variance at mid-rail and the n pair 34% at
+VDD. The offset bench on the extracted core gave 1.65 and 3.24 mV in the same
+records run (30 samples, default draw). The mid-rail figure is low against
+the model, but the schematic gave 3.08 mV there and a second draw 2.48 mV
+(Section 3.4), so the draw rather than the model is taken to explain it.
 
 6 Open figures
 ==============
@@ -768,12 +790,13 @@ pair alone lies 9.5% over mid-rail.
 7 CI
 ====
 
-On a clean clone with an empty HOME, ``.ci/run`` took 621 s of wall time on
-8 cores, with 168 tests passed. By the times that signoff printed for its
-checks, ``signoff run signoff/stirail_core.toml`` took about 37 s (DRC 6 s,
-LVS 1 s, the function row on the extracted core at three corners 24 s, the
-layout fault 5 s) and gave SIGNOFF PASS. ``signoff run signoff/stirail.toml``
-took about 565 s (spec 357 s, the four faults 208 s) and gave SIGNOFF OPEN,
-with rows model_cm0, model_mid and model_vdd open because no model bench
-exists yet. The lock check was not applicable in that clone, which had no
-shared lock beside it.
+On a clean clone of commit f260f4e with an empty HOME, ``.ci/run`` took
+872 s of wall time on 8 cores (71 min of CPU time), with 259 tests passed.
+By the times that signoff printed for its checks, ``signoff run
+signoff/stirail_core.toml`` took about 53 s (DRC 9 s, LVS 1 s, the function
+row on the extracted core at three corners 37 s, the layout fault 5 s) and
+gave SIGNOFF PASS. ``signoff run signoff/stirail.toml`` took about 784 s
+(spec 414 s, the five faults 370 s) and gave SIGNOFF PASS. The model bench
+and its fault added about 250 s to the run before the model, which took
+621 s. The lock check was not applicable in that clone, which had no shared
+lock beside it.

@@ -27,6 +27,13 @@ def titled(axes, text, run):
     axes.set_title(f"{text}\n{run}", fontsize=9)
 
 
+def finish(figure, axes, path, which="major", **legend):
+    axes.legend(**legend)
+    axes.grid(True, which=which, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def read_csv(path, *columns):
     if not os.path.isfile(path):
         sys.exit(f"missing data file {path}")
@@ -50,10 +57,8 @@ def plot_response(spec, path, run):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|OUT / vsense|")
     titled(axes, "Closed-loop response, OUT = 1.5 V (transistors, extracted core)", run)
-    axes.legend(fontsize=6, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, which="both", fontsize=6, ncol=3, loc="upper center",
+           bbox_to_anchor=(0.5, -0.2))
 
 
 def plot_transfer(spec, path, run):
@@ -76,10 +81,7 @@ def plot_transfer(spec, path, run):
     axes.set_xlabel("shunt drop (mV)")
     axes.set_ylabel("OUT - (REF + 20 vsense) (mV)")
     titled(axes, "Transfer error (transistors, extracted core)", run)
-    axes.legend(fontsize=6, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, fontsize=6, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
 
 
 def plot_gm(spec, path, run):
@@ -90,10 +92,7 @@ def plot_gm(spec, path, run):
     axes.set_xlabel("op-amp input common mode (V)")
     axes.set_ylabel("input gm (uS)")
     titled(axes, "Input-stage gm against common mode (transistors, extracted core)", run)
-    axes.legend(fontsize=7)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, fontsize=7)
 
 
 def gm_rows(path):
@@ -124,10 +123,7 @@ def plot_bandwidth(records, path, run):
     axes.set_xlabel("shunt common mode (V)")
     axes.set_ylabel("closed-loop -3 dB bandwidth (kHz)")
     titled(axes, "Bandwidth against common mode (model, and transistors with the extracted core)", run)
-    axes.legend(fontsize=6, ncol=3, loc="lower center")
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, fontsize=6, ncol=3, loc="lower center")
 
 
 def plot_enable(spec, path, run):
@@ -144,10 +140,7 @@ def plot_enable(spec, path, run):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     titled(axes, "Enable edge at 5 us, 40 mV at mid-rail (transistors, extracted core)", run)
-    axes.legend(fontsize=7)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, fontsize=7)
 
 
 def plot_offset(records, path, run):
@@ -161,10 +154,7 @@ def plot_offset(records, path, run):
     axes.set_xlabel("input-referred offset (mV)")
     axes.set_ylabel("samples")
     titled(axes, "Offset distribution at tt (model)", run)
-    axes.legend(fontsize=7)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, fontsize=7)
 
 
 def plot_settling(records, path, run):
@@ -182,10 +172,7 @@ def plot_settling(records, path, run):
     axes.set_xlabel("time in power-down before the EN edge (us)")
     axes.set_ylabel("settling to 1% (us)")
     titled(axes, "Settling against off time at tt, 40 mV at mid-rail", run)
-    axes.legend(fontsize=7)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, which="both", fontsize=7)
 
 
 if __name__ == "__main__":
