@@ -150,7 +150,7 @@ picture below was made by `doc/layout_picture.py` from the GDS that
 | Path | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: stirail_rnet, stirail_bias, stirail_core, stirail_out, stirail_en, and the levels stirail_amp and stirail |
-| benches/ | plain ngspice decks, one a bench, the shunt fixture, and the crossing corners (crossings.toml) |
+| benches/ | plain ngspice decks, one a bench, the shunt fixture, the crossing corners (crossings.toml) and the benches of the records outside CI (records.toml) |
 | benches/measure/ | Python scripts that compute each bench's figures from its data |
 | layout/ | the core's layout script, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
 | signoff/ | sign-off configurations of the channel and of the drawn core, the copies of the locked limits, and the pending list |
