@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import ac as ac_measure                                  # noqa: E402
 import gm as gm_measure                                  # noqa: E402
 from common import MeasureError, column, first_fall, read_table, value_at   # noqa: E402
-from stirail_model import Channel, ModelError, settling_time, slew_rate     # noqa: E402
+from stirail_model import Channel, ModelError, enable_settling, slew_rate   # noqa: E402
 
 DECKS = {
     "gm":       "benches/gm.sp",
@@ -35,7 +35,6 @@ IB_FLOOR       = 0.1e-6
 ADMITTANCE_HZ  = 1e6
 GM2_HZ         = 1e3
 START_SHARE    = 0.9
-SETTLE_BAND    = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -117,11 +116,17 @@ def gm_sweep(folder):
     return [row[1] for row in sweep], [row[2] for row in sweep], middle[2]
 
 
+def operating_point(folder, name, o1):
+    """o1 at the DC operating point of deck name, which must be live."""
+    table = read_table(os.path.join(folder, f"{name}_op.dat"))
+    reference, out, level, ib = last_row(table, ["v(ref_source)", "v(out)", o1, "ib"])
+    check_live(name, reference, out, ib)
+    return level
+
+
 def open_loop(folder, beta):
     """A0, and the frequency at which |A| falls through the noise gain 1/beta."""
-    operating = read_table(os.path.join(folder, "openloop_op.dat"))
-    reference, out, o1, ib = last_row(operating, ["v(ref_source)", "v(out)", "v(xamp.o1)", "ib"])
-    check_live("openloop", reference, out, ib)
+    operating_point(folder, "openloop", "v(xamp.o1)")
     table = read_table(os.path.join(folder, "openloop.dat"))
     frequencies = column(table, "frequency")
     magnitudes = [abs(value) for value in column(table, "v(out)")]
@@ -136,9 +141,7 @@ def open_loop(folder, beta):
 
 def output_stage(folder):
     """gm2, and R_out and C_out at OUT with the load and network, o1 held."""
-    operating = read_table(os.path.join(folder, "output_op.dat"))
-    reference, out, o1, ib = last_row(operating, ["v(ref_source)", "v(out)", "v(o1)", "ib"])
-    check_live("output", reference, out, ib)
+    o1 = operating_point(folder, "output", "v(o1)")
 
     table = read_table(os.path.join(folder, "output_gm.dat"))
     frequencies = column(table, "frequency")
@@ -159,9 +162,8 @@ def output_stage(folder):
 
 def network(folder):
     table = read_table(os.path.join(folder, "network.dat"))
-    beta, beta_plus, current, _ = last_row(table, ["v(minus_xn)", "v(plus_xp)", "minus_current",
-                                                   "plus_current"])
-    return beta, beta_plus, 1 / current
+    beta, beta_plus = last_row(table, ["v(minus_xn)", "v(plus_xp)"])
+    return beta, beta_plus
 
 
 def slew_current(folder):
@@ -238,7 +240,8 @@ def error_pct(model, transistors):
     return 100 * abs(model / transistors - 1)
 
 
-def figures(channel, transistors, vdd, timing):
+def figures(channel, transistors, parameters):
+    vdd = parameters["vdd"]
     modes = {"c0": 0.0, "mid": vdd / 2, "vdd": vdd}
     model = {mode: channel.bandwidth_hz(vcm) / 1e3 for mode, vcm in modes.items()}
     lines = []
@@ -255,11 +258,12 @@ def figures(channel, transistors, vdd, timing):
               ("gm_mid_us", 1e6 * channel.gm_mid),
               ("gm2_ms", 1e3 * channel.gm2)]
 
-    t_start, out_start, out_final = timing["t_start"], timing["out_start"], timing["out_final"]
-    step = out_final - out_start
-    slew = slew_rate(step, timing["rise_current"], timing["fall_current"], channel.cc)
-    settle = settling_time(t_start, step, slew, 1e3 * model["mid"], SETTLE_BAND * abs(out_final))
-    lines += [("t_start_us", 1e6 * t_start),
+    p = parameters
+    step = p["out_final"] - p["out_start"]
+    slew = slew_rate(step, p["slew_push"], p["slew_pull"], channel.cc)
+    settle = enable_settling(p["t_start"], p["out_start"], p["out_final"], p["slew_push"], p["slew_pull"],
+                             channel.cc, 1e3 * model["mid"])
+    lines += [("t_start_us", 1e6 * p["t_start"]),
               ("slew_v_per_us", 1e-6 * slew),
               ("settle_us", 1e6 * settle)]
     return lines
@@ -269,7 +273,7 @@ def run(folder, header, netlist, vdd, vref):
     for name in ("gm", "openloop", "output", "network"):
         simulate(name, folder, header, netlist)
     sweep_vcm, sweep_gm, gm_mid = gm_sweep(folder)
-    beta, beta_plus, r_network = network(folder)
+    beta, beta_plus = network(folder)
     a0, crossover, crossover_gain = open_loop(folder, beta)
     gm2, r_out, c_out, o1 = output_stage(folder)
 
@@ -279,19 +283,14 @@ def run(folder, header, netlist, vdd, vref):
     push, pull = slew_current(folder)
     t_start, out_start, out_final = start(folder)
 
-    channel = Channel(sweep_vcm, sweep_gm, gm_mid, crossover, crossover_gain, a0, gm2, r_out, c_out,
-                      beta, beta_plus, vref)
     # inp high pulls o1 down, so OUT rises on the push current
-    timing = {"t_start": t_start, "out_start": out_start, "out_final": out_final,
-              "rise_current": push, "fall_current": pull}
-    lines = figures(channel, transistor_bandwidths(folder), vdd, timing)
-
     parameters = {"vdd": vdd, "vref": vref, "sweep_vcm": sweep_vcm, "sweep_gm": sweep_gm,
-                  "gm_mid": gm_mid, "crossover_hz": crossover,
-                  "crossover_gain": crossover_gain, "a0_mid": a0, "gm2": gm2, "r_out": r_out,
-                  "c_out": c_out, "beta": beta, "beta_plus": beta_plus, "r_network": r_network,
-                  "o1_level": o1, "slew_push": push, "slew_pull": pull, "t_start": t_start,
-                  "out_start": out_start, "out_final": out_final, "figures": dict(lines)}
+                  "gm_mid": gm_mid, "crossover_hz": crossover, "crossover_gain": crossover_gain,
+                  "a0_mid": a0, "gm2": gm2, "r_out": r_out, "c_out": c_out, "beta": beta,
+                  "beta_plus": beta_plus, "o1_level": o1, "slew_push": push, "slew_pull": pull,
+                  "t_start": t_start, "out_start": out_start, "out_final": out_final}
+    lines = figures(Channel.from_parameters(parameters), transistor_bandwidths(folder), parameters)
+    parameters["figures"] = dict(lines)
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump(parameters, handle, indent=1)
     return lines

@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import enable as enable_measure                                              # noqa: E402
 from common import MeasureError, column, emit, ideal_out, is_live, read_table, value_at  # noqa: E402
 from stirail_model import (Channel, ModelError, degenerated_gm, input_offset,  # noqa: E402
-                           pelgrom_sigma, ratio_mismatch_sigma, settling_time, slew_rate)
+                           enable_settling, pelgrom_sigma, ratio_mismatch_sigma, slew_rate)
 
 RECORDS   = os.path.join(ROOT, "build", "records")
 CORE      = os.path.join(ROOT, "blocks", "stirail_core.spice")
@@ -39,7 +39,7 @@ OFF_RANGE      = (0.2e-6, 100e-6)
 OFF_PER_DECADE = 10
 
 PARAMETERS = ("vdd", "vref", "sweep_vcm", "sweep_gm", "gm_mid", "crossover_hz", "crossover_gain",
-              "a0_mid", "gm2", "r_out", "c_out", "beta", "beta_plus", "r_network", "slew_push",
+              "a0_mid", "gm2", "r_out", "c_out", "beta", "beta_plus", "slew_push",
               "slew_pull", "t_start", "out_start", "out_final")
 
 # ------------------------------------------------------------------------------
@@ -121,13 +121,6 @@ def load_parameters(path):
     return parameters
 
 
-def build_channel(parameters):
-    """The Channel exactly as model/bench.py builds it."""
-    p = parameters
-    return Channel(p["sweep_vcm"], p["sweep_gm"], p["gm_mid"], p["crossover_hz"], p["crossover_gain"],
-                   p["a0_mid"], p["gm2"], p["r_out"], p["c_out"], p["beta"], p["beta_plus"], p["vref"])
-
-
 def figure(parameters, name, path):
     figures = parameters.get("figures")
     if not isinstance(figures, dict) or not isinstance(figures.get(name), (int, float)):
@@ -162,7 +155,7 @@ def record_bandwidth(records):
         path = parameters_path(records, corner)
         parameters = load_parameters(path)
         vdd = parameters["vdd"]
-        modes, bandwidths = bandwidth_curve(build_channel(parameters), vdd)
+        modes, bandwidths = bandwidth_curve(Channel.from_parameters(parameters), vdd)
         model_rows += [(corner, f"{vcm:.3f}", f"{bw:.4f}") for vcm, bw in zip(modes, bandwidths)]
         for vcm, name in ((0.0, "cm0"), (vdd / 2, "mid"), (vdd, "vdd")):
             measured = figure(parameters, f"transistor_bw_{name}_khz", path)
@@ -401,7 +394,7 @@ def transistor_offsets(folder):
 def record_offset(records):
     parameters = load_parameters(parameters_path(records, "tt"))
     vdd, vref = parameters["vdd"], parameters["vref"]
-    channel = build_channel(parameters)
+    channel = Channel.from_parameters(parameters)
     modes = [0.0, vdd / 2, vdd]
     geometry = core_geometry()
     devices = os.path.join(records, "core_devices", "spec", "core_devices", "tt", "core_devices.dat")
@@ -492,35 +485,16 @@ def off_times(first=OFF_RANGE[0], last=OFF_RANGE[1], per_decade=OFF_PER_DECADE):
     return list(np.logspace(math.log10(first), math.log10(last), count))
 
 
-def settle_after_enable(parameters, cc, bandwidth, band=enable_measure.BAND):
-    """t_start + |step|/slew + ln(|step|/band)/(2 pi f3dB), band 1% of the final OUT.
-
-    The timer is cleared in power-down, so every enable runs the whole preset
-    and the loop starts from the preset's level whatever the off time.
-    """
-    step = parameters["out_final"] - parameters["out_start"]
-    slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], cc)
-    return settling_time(parameters["t_start"], step, slew, bandwidth, band * abs(parameters["out_final"]))
-
-
 def copy_name(off_time):
     return f"off{round(off_time * 1e6):d}"
 
 
 def repeat_signals(table, off_time):
-    """Time, EN, OUT, REF and shunt terminals of one copy from the middle of its off time.
-
-    Cut there, the first rising edge the enable script finds is the second one.
-    """
+    """Time, EN, OUT, REF and shunt terminals of one copy from EN's fall on."""
     copy = copy_name(off_time)
-    times = column(table, "time")
-    cut = DISABLE_TIME + off_time / 2
-    keep = [index for index, time in enumerate(times) if time >= cut]
-    if not keep:
-        raise RecordError(f"the data end before {1e6 * cut:.1f} us")
     names = ("time", f"v(en_{copy})", f"v(out_{copy})", f"v(xch_{copy}.ref)", f"v(xch_{copy}.inp)",
              f"v(xch_{copy}.inn)")
-    return [[column(table, name)[index] for index in keep] for name in names]
+    return enable_measure.after_fall(*(column(table, name) for name in names))
 
 
 def repeat_settle_us(table, off_time):
@@ -552,10 +526,13 @@ def record_repeat(folder):
 
 def record_settling(records):
     parameters = load_parameters(parameters_path(records, "tt"))
-    channel = build_channel(parameters)
+    channel = Channel.from_parameters(parameters)
     bandwidth = channel.bandwidth_hz(parameters["vdd"] / 2)
     grid = off_times()
-    settle = settle_after_enable(parameters, channel.cc, bandwidth)
+    # The timer is cleared in power-down, so every enable runs the whole
+    # preset and the loop starts from the preset's level whatever the off time.
+    settle = enable_settling(parameters["t_start"], parameters["out_start"], parameters["out_final"],
+                             parameters["slew_push"], parameters["slew_pull"], channel.cc, bandwidth)
     write_csv(os.path.join(records, "settling.csv"), ("off_time_us", "model_settle_us"),
               [(f"{1e6 * t:.4f}", f"{1e6 * settle:.4f}") for t in grid])
 

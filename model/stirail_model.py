@@ -9,6 +9,9 @@ import numpy as np
 
 END_TOLERANCE = 1e-3
 
+# settling band of the enable rows, a share of OUT's final value
+SETTLE_BAND   = 0.01
+
 
 class ModelError(Exception):
     pass
@@ -152,6 +155,12 @@ class Channel:
         self.cc = miller_capacitance(gm_mid, self.gbw_mid)
         self.r_o1 = first_stage_resistance(a0_mid, gm_mid, gm2, r_out)
 
+    @classmethod
+    def from_parameters(cls, p):
+        """The channel from the block results that the model bench records."""
+        return cls(p["sweep_vcm"], p["sweep_gm"], p["gm_mid"], p["crossover_hz"], p["crossover_gain"],
+                   p["a0_mid"], p["gm2"], p["r_out"], p["c_out"], p["beta"], p["beta_plus"], p["vref"])
+
     def scaled(self, **changes):
         """A copy with some parameters multiplied, for sensitivity studies."""
         other = object.__new__(Channel)
@@ -221,6 +230,13 @@ def settling_time(t_start, step, slew_rate, bandwidth, band):
         raise ModelError("slew rate, bandwidth and band must be positive")
     linear = math.log(abs(step) / band) / (2 * math.pi * bandwidth) if abs(step) > band else 0.0
     return t_start + abs(step) / slew_rate + linear
+
+
+def enable_settling(t_start, out_start, out_final, push, pull, cc, bandwidth):
+    """Settling after the EN edge, from OUT at the preset's release to 1% of its final value."""
+    step = out_final - out_start
+    slew = slew_rate(step, push, pull, cc)
+    return settling_time(t_start, step, slew, bandwidth, SETTLE_BAND * abs(out_final))
 
 
 def slew_rate(step, push, pull, cc):

@@ -167,6 +167,41 @@ def test_settling_with_double_slew_halves_the_slew_term():
     assert fast == pytest.approx(slow / 2, rel=1e-6)
 
 
+def linear(step, bandwidth=213e3, band=0.023):
+    return math.log(abs(step) / band) / (2 * math.pi * bandwidth)
+
+
+def test_enable_settling_from_the_preset_level():
+    step = 2.3 - 1.63
+    expected = 2e-6 + step / (4e-6 / 0.55e-12) + linear(step)
+    found = stirail_model.enable_settling(2e-6, 1.63, 2.3, 4e-6, 1e-6, 0.55e-12, 213e3)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_enable_settling_with_double_push_halves_the_slew_term():
+    base = 2e-6 + linear(2.3 - 1.63)
+    single = stirail_model.enable_settling(2e-6, 1.63, 2.3, 4e-6, 1e-6, 0.55e-12, 213e3) - base
+    double = stirail_model.enable_settling(2e-6, 1.63, 2.3, 8e-6, 1e-6, 0.55e-12, 213e3) - base
+    assert double == pytest.approx(single / 2, rel=1e-9)
+
+
+def test_enable_settling_of_a_fall_uses_the_pull_current():
+    # a 1 us slew on the pull current, and a band of 1% of 0.7 V
+    step = 0.7 - 1.63
+    found = stirail_model.enable_settling(2e-6, 1.63, 0.7, 4e-6, 1e-6, 0.55e-12, 213e3)
+    expected = 2e-6 + abs(step) / (1e-6 / 0.55e-12) + linear(step, band=0.007)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_channel_from_parameters():
+    vcm, gm = sweep(15e-6, 15e-6, 15e-6)
+    parameters = {"sweep_vcm": vcm, "sweep_gm": gm, "gm_mid": 15e-6, "crossover_hz": 200e3,
+                  "crossover_gain": 21.0, "a0_mid": 1e6, "gm2": 1.0, "r_out": 1e5, "c_out": 1e-12,
+                  "beta": BETA, "beta_plus": BETA, "vref": VREF}
+    assert Channel.from_parameters(parameters).bandwidth_hz(VDD / 2) == pytest.approx(
+        channel().bandwidth_hz(VDD / 2), rel=1e-12)
+
+
 # ------------------------------------------------------------------------------
 # Bench readers
 # ------------------------------------------------------------------------------

@@ -38,7 +38,7 @@ def parameters(gm_low=15e-6, gm_mid=15e-6, gm_high=15e-6, vdd=VDD, **changes):
     middle = (vdd / 2) * (1 - BETA) + VREF * BETA
     table = {"vdd": vdd, "vref": VREF, "sweep_vcm": [low, middle, high], "sweep_gm": [gm_low, gm_mid, gm_high],
              "gm_mid": gm_mid, "crossover_hz": 200e3, "crossover_gain": 21.0, "a0_mid": 5e5, "gm2": 1e-3,
-             "r_out": 6e4, "c_out": 14e-12, "beta": BETA, "beta_plus": BETA, "r_network": 105e3,
+             "r_out": 6e4, "c_out": 14e-12, "beta": BETA, "beta_plus": BETA,
              "o1_level": 1.63, "slew_push": 4e-6, "slew_pull": 4e-6, "t_start": 2e-6, "out_start": 1.63,
              "out_final": 2.3,
              "figures": {"transistor_bw_cm0_khz": 240.0, "transistor_bw_mid_khz": 226.0,
@@ -66,7 +66,7 @@ def read_csv(path):
 
 def test_parameters_round_trip(tmp_path):
     path = write_parameters(tmp_path, "tt", parameters())
-    assert records.load_parameters(path)["r_network"] == 105e3
+    assert records.load_parameters(path)["a0_mid"] == 5e5
 
 
 def test_missing_parameters_fail(tmp_path):
@@ -112,13 +112,13 @@ def test_common_modes_end_at_vdd_exactly():
 
 
 def test_flat_gm_gives_flat_bandwidth():
-    channel = records.build_channel(parameters())
+    channel = stirail_model.Channel.from_parameters(parameters())
     modes, bandwidths = records.bandwidth_curve(channel, VDD)
     assert records.flatness(modes, bandwidths)[-1] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_gm_dip_sets_the_least_bandwidth():
-    channel = records.build_channel(parameters(gm_mid=10e-6, gm_low=15e-6, gm_high=15e-6))
+    channel = stirail_model.Channel.from_parameters(parameters(gm_mid=10e-6, gm_low=15e-6, gm_high=15e-6))
     least, at_least, greatest, at_greatest, ratio = records.flatness(*records.bandwidth_curve(channel, VDD))
     assert at_least == pytest.approx(VDD / 2, abs=0.026)
     assert at_greatest in (0.0, VDD)
@@ -289,36 +289,9 @@ def test_no_samples_fail(tmp_path):
 # Settling
 # ------------------------------------------------------------------------------
 
-def settle(table, cc=0.55e-12, bandwidth=213e3):
-    return records.settle_after_enable(table, cc, bandwidth)
-
-
-def linear(step, bandwidth=213e3, band=0.023):
-    return math.log(abs(step) / band) / (2 * math.pi * bandwidth)
-
-
-def test_settling_from_the_preset_level():
-    table = parameters()
-    step = table["out_final"] - table["out_start"]
-    expected = table["t_start"] + abs(step) / (table["slew_push"] / 0.55e-12) + linear(step)
-    assert settle(table) == pytest.approx(expected, rel=1e-9)
-
-
-def test_doubled_slew_current_halves_the_slew_term():
-    table = parameters()
-    base = table["t_start"] + linear(table["out_final"] - table["out_start"])
-    single = settle(table) - base
-    double = settle(parameters(slew_push=2 * table["slew_push"])) - base
-    assert double == pytest.approx(single / 2, rel=1e-9)
-
-
 def test_step_direction_picks_the_current():
     assert stirail_model.slew_rate(0.5, 4e-6, 1e-6, 1e-12) == pytest.approx(4e6)
     assert stirail_model.slew_rate(-0.5, 4e-6, 1e-6, 1e-12) == pytest.approx(1e6)
-    falling = parameters(out_final=0.7, slew_push=4e-6, slew_pull=1e-6)
-    step = 0.7 - falling["out_start"]
-    base = falling["t_start"] + linear(step, band=0.007)
-    assert settle(falling) - base == pytest.approx(abs(step) / (1e-6 / 0.55e-12), rel=1e-9)
 
 
 def test_off_time_grid():

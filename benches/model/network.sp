@@ -1,6 +1,6 @@
 Stirail rsil network feedback factors
 * ==============================================================================
-* network.sp    Feedback factors and load of the rsil network
+* network.sp    Feedback factors of the rsil network
 * ==============================================================================
 * One copy is driven at OUT and one at REF, each with every other terminal at
 * 0 V. xn then reads R1/(R1 + R2) and xp reads R3/(R3 + R4).
@@ -15,9 +15,7 @@ xplus           0 0 drive_ref 0   plus_xp  plus_xn  0           stirail_rnet
 set wr_singlescale
 set wr_vecnames
 op
-let minus_current = -vdrive_out#branch
-let plus_current  = -vdrive_ref#branch
-wrdata network.dat v(minus_xn) v(plus_xp) minus_current plus_current
+wrdata network.dat v(minus_xn) v(plus_xp)
 .endc
 
 .end
