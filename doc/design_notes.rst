@@ -799,4 +799,7 @@ gave SIGNOFF PASS. ``signoff run signoff/stirail.toml`` took about 784 s
 (spec 414 s, the five faults 370 s) and gave SIGNOFF PASS. The model bench
 and its fault added about 250 s to the run before the model, which took
 621 s. The lock check was not applicable in that clone, which had no shared
-lock beside it.
+lock beside it. A second clean-clone run at commit 3c02c26, after the model bench
+and the records were refactored without a change to any figure, took 912 s
+with 261 tests passed and gave the same values in every row and SIGNOFF PASS
+on both configurations.
