@@ -8,7 +8,7 @@ CROSSING := benches/crossings.toml
 RECORDS  := benches/records.toml
 GDS      := build/gds/stirail_core.gds
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES  := ac loop enable offset supply powerdown gm function startup
+BENCHES  := ac loop enable offset supply powerdown gm function startup reject cmstep
 CORNERS  := tt ss_cold ff_hot
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -17,7 +17,7 @@ BENCH    ?= function
 CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
-        record-offset record-settling clean
+        record-offset record-settling record-reject clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -112,6 +112,14 @@ record-offset: layout
 record-settling: layout
 	signoff sim $(RECORDS) enable_repeat --corner tt --out build/records/enable_repeat
 	$(PYTHON) model/records.py settling
+
+# The channel's CMRR with the rsil ratio mismatch: 30 mismatch samples of the
+# reject bench at tt, against the model's typical and 3-sigma figures. The
+# row that draws the samples is in benches/records.toml. Results go to
+# build/records.
+record-reject: layout
+	signoff sim $(RECORDS) reject --corner tt --samples 30 -j 2 --out build/records/reject
+	$(PYTHON) model/records.py reject
 
 clean:
 	rm -rf build

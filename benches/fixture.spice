@@ -39,3 +39,27 @@ cload     OUT         0     10p
 xnet      INP INN REF OUT xp xn 0          stirail_rnet
 xamp      VDD 0 xp xn AMP_OUT EN           stirail_amp
 .ends channel_open
+
+* ----------------------------------------------------------------------------
+* Closed channel with the bus brought out
+* ----------------------------------------------------------------------------
+* The bench's own source drives BUS, which reaches the shunt's centre tap
+* through the same 0.1 Ohm, so that the common mode can step or carry AC.
+
+.subckt shunt_bus INP INN LOAD_P LOAD_N BUS
+rbus      BUS      centre   0.1
+rshunt_p  LOAD_P   centre   5m
+rshunt_n  centre   LOAD_N   5m
+
+* sense traces
+rtrace_p  LOAD_P   INP      1
+rtrace_n  LOAD_N   INN      1
+.ends shunt_bus
+
+.subckt channel_bus VDD OUT EN_DRIVE REF_SOURCE BUS LOAD_P LOAD_N
+xshunt    INP INN LOAD_P LOAD_N BUS        shunt_bus
+rref      REF_SOURCE  REF   10
+ren       EN_DRIVE    EN    1k
+cload     OUT         0     10p
+xdut      VDD 0 INP INN REF OUT EN         stirail
+.ends channel_bus

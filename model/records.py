@@ -1,5 +1,5 @@
 # ==============================================================================
-# records.py    Model records: bandwidth, offset and settling
+# records.py    Model records: bandwidth, offset, settling and CMRR
 # ==============================================================================
 
 import argparse
@@ -19,8 +19,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import enable as enable_measure                                              # noqa: E402
 from common import MeasureError, column, emit, ideal_out, is_live, read_table, value_at  # noqa: E402
-from stirail_model import (Channel, ModelError, degenerated_gm, input_offset,  # noqa: E402
-                           enable_settling, pelgrom_sigma, ratio_mismatch_sigma, slew_rate)
+from stirail_model import (MEDIAN_NORMAL, Channel, ModelError, channel_cmrr_at_sigma,  # noqa: E402
+                           degenerated_gm, enable_settling, input_offset, pelgrom_sigma,
+                           ratio_mismatch_sigma, slew_rate)
 
 RECORDS   = os.path.join(ROOT, "build", "records")
 CORE      = os.path.join(ROOT, "blocks", "stirail_core.spice")
@@ -562,6 +563,77 @@ def record_settling(records):
 
 
 # ------------------------------------------------------------------------------
+# Record 4: channel CMRR under mismatch
+# ------------------------------------------------------------------------------
+
+REJECT_MODES = ("cm0", "mid", "vdd")
+
+
+def transistor_cm_errors(folder):
+    """Signed input-referred common-mode error (ppm, 1 kHz) of every sample of the reject bench.
+
+    A sample with a copy that never started fails the record.
+    """
+    samples = sorted(glob.glob(os.path.join(folder, "*_sample_*")),
+                     key=lambda path: int(path.rsplit("_", 1)[-1]))
+    if len(samples) < 2:
+        raise RecordError(f"no mismatch samples in {folder}; run the reject bench with --samples 30")
+    values = {mode: [] for mode in REJECT_MODES}
+    for sample in samples:
+        path = os.path.join(sample, "post.log")
+        if not os.path.isfile(path):
+            raise RecordError(f"missing {path}")
+        with open(path) as handle:
+            found = dict(re.findall(r"^(\S+) = (\S+)\s*$", handle.read(), re.MULTILINE))
+        for mode in REJECT_MODES:
+            try:
+                error = float(found[f"cm_error_{mode}_1k_ppm"])
+                rejection = float(found[f"opamp_cmrr_{mode}_1k_db"])
+            except (KeyError, ValueError):
+                raise RecordError(f"{path} has no readable cm_error_{mode}_1k_ppm and opamp_cmrr_{mode}_1k_db")
+            if rejection <= 0:
+                raise RecordError(f"{path}: copy {mode} never started")
+            values[mode].append(error)
+    return values
+
+
+def error_cmrr_db(error_ppm):
+    """Channel CMRR from the input-referred common-mode error, 20 log10(1/|error|)."""
+    return 20 * math.log10(1e6 / abs(error_ppm))
+
+
+def record_reject(records):
+    sigma_delta = ratio_mismatch_sigma(unit_sigma(), UNITS_FEEDBACK, UNITS_INPUT)
+    model_typical = channel_cmrr_at_sigma(sigma_delta, MEDIAN_NORMAL)
+    model_3sigma = channel_cmrr_at_sigma(sigma_delta, 3)
+    errors = transistor_cm_errors(os.path.join(records, "reject", "spec", "reject"))
+    count = len(errors["mid"])
+
+    # delta = -21 x the input-referred error, so the error's sigma is sigma_delta/21
+    model_error_sigma = 1e6 * sigma_delta / (1 + 20)
+
+    print(f"Channel CMRR at 1 kHz under rsil mismatch, tt, {count} transistor samples of the reject bench")
+    print(f"model: ratio sigma {100 * sigma_delta:.4f}%, error sigma {model_error_sigma:.2f} ppm, "
+          f"median part {model_typical:.2f} dB, 3 sigma {model_3sigma:.2f} dB")
+    print()
+    print(f"{'mode':<6}{'samples':>8}{'mean ppm':>10}{'sigma ppm':>11}{'ratio sigma %':>15}"
+          f"{'median dB':>11}{'3 sigma dB':>12}{'worst dB':>10}")
+    rows = []
+    for mode in REJECT_MODES:
+        values = np.asarray(errors[mode])
+        mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+        median = float(np.median([error_cmrr_db(value) for value in values]))
+        three = error_cmrr_db(abs(mean) + 3 * sigma)
+        worst = error_cmrr_db(float(np.max(np.abs(values))))
+        print(f"{mode:<6}{len(values):>8}{mean:>10.2f}{sigma:>11.2f}{100 * 21e-6 * sigma:>15.4f}"
+              f"{median:>11.2f}{three:>12.2f}{worst:>10.2f}")
+        rows += [(mode, sample, f"{value:.4f}") for sample, value in enumerate(values)]
+    print(f"{'model':<6}{'':>8}{0.0:>10.2f}{model_error_sigma:>11.2f}{100 * sigma_delta:>15.4f}"
+          f"{model_typical:>11.2f}{model_3sigma:>12.2f}")
+    write_csv(os.path.join(records, "reject.csv"), ("mode", "sample", "cm_error_ppm"), rows)
+
+
+# ------------------------------------------------------------------------------
 # Output and commands
 # ------------------------------------------------------------------------------
 
@@ -575,7 +647,7 @@ def write_csv(path, header, rows):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Model records outside CI")
-    parser.add_argument("record", choices=("bandwidth", "offset", "settling", "devices", "repeat"))
+    parser.add_argument("record", choices=("bandwidth", "offset", "settling", "devices", "repeat", "reject"))
     parser.add_argument("--records", default=RECORDS, help="records folder (build/records)")
     options = parser.parse_args(arguments)
     try:
@@ -585,8 +657,8 @@ def main(arguments=None):
                 raise RecordError("SIGNOFF_DIR is not set")
             {"devices": record_devices, "repeat": record_repeat}[options.record](folder)
         else:
-            {"bandwidth": record_bandwidth, "offset": record_offset,
-             "settling": record_settling}[options.record](options.records)
+            {"bandwidth": record_bandwidth, "offset": record_offset, "settling": record_settling,
+             "reject": record_reject}[options.record](options.records)
     except (RecordError, MeasureError, ModelError) as problem:
         print(f"Error: {problem}")
         sys.exit(1)

@@ -217,6 +217,43 @@ def degenerated_gm(gm, resistance):
 
 
 # ------------------------------------------------------------------------------
+# Common-mode rejection of the network
+# ------------------------------------------------------------------------------
+
+# median of |x| for a normal x of unit sigma
+MEDIAN_NORMAL = 0.6745
+
+
+def common_mode_gain(ratio_minus, ratio_plus):
+    """dOUT/dVcm of an ideal op-amp in the network, (R4/R3 - R2/R1)/(1 + R4/R3).
+
+    ratio_minus is R2/R1 and ratio_plus is R4/R3.
+    """
+    return (ratio_plus - ratio_minus) / (1 + ratio_plus)
+
+
+def ratio_error(ratio_minus, ratio_plus):
+    """delta = (R2/R1)/(R4/R3) - 1."""
+    return ratio_minus / ratio_plus - 1
+
+
+def channel_cmrr_db(delta, gain=20.0):
+    """Channel CMRR from the ratio error alone, 20 log10((1 + G)/|delta|).
+
+    With R2/R1 = R4/R3 (1 + delta) the common-mode gain is -G delta/(1 + G)
+    to first order, and it is referred to the input through the signal gain G.
+    """
+    if delta == 0:
+        raise ModelError("a ratio error of 0 gives no finite CMRR")
+    return 20 * math.log10((1 + gain) / abs(delta))
+
+
+def channel_cmrr_at_sigma(sigma_delta, sigmas, gain=20.0):
+    """Channel CMRR of the part whose |delta| is this many sigmas."""
+    return channel_cmrr_db(sigmas * sigma_delta, gain)
+
+
+# ------------------------------------------------------------------------------
 # Settling after the enable edge
 # ------------------------------------------------------------------------------
 

@@ -1,0 +1,72 @@
+# ==============================================================================
+# reject.py    Op-amp common-mode and channel supply rejection
+# ==============================================================================
+
+import math
+import os
+
+from common import GAIN, MeasureError, column, emit, is_live, main, read_table
+
+MODES       = ("cm0", "mid", "vdd")
+COPIES      = {"cm0": "c0", "mid": "mid", "vdd": "vdd"}
+FREQUENCIES = ((1e3, "1k"), (100e3, "100k"))
+
+# a copy that never started reads 0 dB, and an input error of 1 (the whole
+# drive reaches OUT with the signal gain)
+DEAD_DB        = 0.0
+DEAD_ERROR_PPM = 1e6
+
+
+def response_at(frequencies, response, frequency):
+    """The AC point at exactly this frequency (within 0.1%)."""
+    for index, value in enumerate(frequencies):
+        if abs(value / frequency - 1) < 1e-3:
+            return response[index]
+    raise MeasureError(f"no AC point at {frequency:g} Hz")
+
+
+def rejection_db(response):
+    """20 log10(20/|dOUT/dV|): the drive referred to the input through the signal gain."""
+    magnitude = abs(response)
+    if not magnitude > 0:
+        raise MeasureError("a response of 0 at OUT; the AC drive is not connected")
+    return 20 * math.log10(GAIN / magnitude)
+
+
+def input_error_ppm(response):
+    """Signed in-phase part of dOUT/dV referred to the input, in ppm."""
+    return 1e6 * response.real / GAIN
+
+
+def started(start, copy):
+    """OUT at the end of the start-up transient lies within 48 mV of REF + 20 vsense."""
+    return is_live(*(column(start, f"v({name})")[-1]
+                     for name in (f"out_{copy}", f"xch_{copy}.ref", f"xch_{copy}.inp", f"xch_{copy}.inn")))
+
+
+def figures(table, start):
+    frequencies = column(table, "frequency")
+    lines = []
+    for kind, name in (("cm", "opamp_cmrr"), ("ps", "psrr")):
+        for mode in MODES:
+            copy = f"{kind}_{COPIES[mode]}"
+            response = column(table, f"v(out_{copy})")
+            live = started(start, copy)
+            for frequency, label in FREQUENCIES:
+                value = response_at(frequencies, response, frequency)
+                lines.append((f"{name}_{mode}_{label}_db", rejection_db(value) if live else DEAD_DB))
+            if kind == "cm":
+                value = response_at(frequencies, response, FREQUENCIES[0][0])
+                lines.append((f"cm_error_{mode}_1k_ppm", input_error_ppm(value) if live else DEAD_ERROR_PPM))
+    return lines
+
+
+def measure(folder):
+    table = read_table(os.path.join(folder, "reject.dat"))
+    start = read_table(os.path.join(folder, "reject_start.dat"))
+    for name, value in figures(table, start):
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,58 @@
+Stirail common-mode and supply rejection at three common modes
+* ==============================================================================
+* reject.sp    Op-amp common-mode rejection and channel supply rejection
+* ==============================================================================
+* Six copies at vsense 0, each on its own supply. The cm copies carry AC 1 on
+* the bus source, so v(out) is dOUT/dVcm; the ps copies carry it on the supply,
+* so v(out) is dOUT/dVDD. The network is nominal, so the cm copies measure the
+* op-amp's rejection (and the 10 Ohm of the REF source, about 106 dB).
+*
+* A DC operating point finds the running bias even with a broken start-up,
+* so a transient first starts every copy from VDD = 0 with EN low, and a copy
+* whose OUT then misses REF misses its figure.
+
+.include fixture.spice
+.include ../blocks/stirail.spice
+.include ../blocks/stirail_amp.spice
+
+vref_source ref_source  0  {vref}
+ven         en_drive    0  dc {vdd}  pulse(0 {vdd} 5u 10n 10n 1 2)
+
+* common-mode drive
+vsupply_cm_c0   vdd_cm_c0   0  dc {vdd}        pwl(0 0 1u 0 2u {vdd})
+vsupply_cm_mid  vdd_cm_mid  0  dc {vdd}        pwl(0 0 1u 0 2u {vdd})
+vsupply_cm_vdd  vdd_cm_vdd  0  dc {vdd}        pwl(0 0 1u 0 2u {vdd})
+vbus_cm_c0      bus_cm_c0   0  dc 0        ac 1
+vbus_cm_mid     bus_cm_mid  0  dc {vdd/2}  ac 1
+vbus_cm_vdd     bus_cm_vdd  0  dc {vdd}    ac 1
+
+xch_cm_c0   vdd_cm_c0  out_cm_c0  en_drive ref_source bus_cm_c0  lp_cm_c0  ln_cm_c0  channel_bus
+xch_cm_mid  vdd_cm_mid out_cm_mid en_drive ref_source bus_cm_mid lp_cm_mid ln_cm_mid channel_bus
+xch_cm_vdd  vdd_cm_vdd out_cm_vdd en_drive ref_source bus_cm_vdd lp_cm_vdd ln_cm_vdd channel_bus
+
+* supply drive
+vsupply_ps_c0   vdd_ps_c0   0  dc {vdd} ac 1  pwl(0 0 1u 0 2u {vdd})
+vsupply_ps_mid  vdd_ps_mid  0  dc {vdd} ac 1  pwl(0 0 1u 0 2u {vdd})
+vsupply_ps_vdd  vdd_ps_vdd  0  dc {vdd} ac 1  pwl(0 0 1u 0 2u {vdd})
+
+xch_ps_c0   vdd_ps_c0  out_ps_c0  en_drive ref_source lp_ps_c0  ln_ps_c0  channel vcm=0
+xch_ps_mid  vdd_ps_mid out_ps_mid en_drive ref_source lp_ps_mid ln_ps_mid channel vcm={vdd/2}
+xch_ps_vdd  vdd_ps_vdd out_ps_vdd en_drive ref_source lp_ps_vdd ln_ps_vdd channel vcm={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out_cm_c0 out_cm_mid out_cm_vdd out_ps_c0 out_ps_mid out_ps_vdd
+save xch_cm_c0.ref xch_cm_c0.inp xch_cm_c0.inn xch_cm_mid.ref xch_cm_mid.inp xch_cm_mid.inn xch_cm_vdd.ref xch_cm_vdd.inp xch_cm_vdd.inn
+save xch_ps_c0.ref xch_ps_c0.inp xch_ps_c0.inn xch_ps_mid.ref xch_ps_mid.inp xch_ps_mid.inn xch_ps_vdd.ref xch_ps_vdd.inp xch_ps_vdd.inn
+
+* start from power-down, for the live check in benches/measure/reject.py
+tran 10n 40u 0 50n
+wrdata reject_start.dat v(out_cm_c0) v(xch_cm_c0.ref) v(xch_cm_c0.inp) v(xch_cm_c0.inn) v(out_cm_mid) v(xch_cm_mid.ref) v(xch_cm_mid.inp) v(xch_cm_mid.inn) v(out_cm_vdd) v(xch_cm_vdd.ref) v(xch_cm_vdd.inp) v(xch_cm_vdd.inn) v(out_ps_c0) v(xch_ps_c0.ref) v(xch_ps_c0.inp) v(xch_ps_c0.inn) v(out_ps_mid) v(xch_ps_mid.ref) v(xch_ps_mid.inp) v(xch_ps_mid.inn) v(out_ps_vdd) v(xch_ps_vdd.ref) v(xch_ps_vdd.inp) v(xch_ps_vdd.inn)
+
+* responses for benches/measure/reject.py
+ac dec 1 1k 100k
+wrdata reject.dat v(out_cm_c0) v(out_cm_mid) v(out_cm_vdd) v(out_ps_c0) v(out_ps_mid) v(out_ps_vdd)
+.endc
+
+.end

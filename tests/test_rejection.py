@@ -1,0 +1,332 @@
+# ==============================================================================
+# test_rejection.py    Known answers for common-mode step and rejection
+# ==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEASURE = os.path.join(ROOT, "benches", "measure")
+CASES   = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, MEASURE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import cmstep          # noqa: E402
+import common          # noqa: E402
+import records         # noqa: E402
+import reject          # noqa: E402
+import stirail_model   # noqa: E402
+
+from common import MeasureError          # noqa: E402
+from records import RecordError          # noqa: E402
+from stirail_model import ModelError     # noqa: E402
+from test_measure import write_table     # noqa: E402
+
+VDD   = 3.3
+REF   = 1.5
+SENSE = 0.04
+RISE  = 25.05e-6
+FALL  = 45.05e-6
+
+
+# ------------------------------------------------------------------------------
+# Common-mode step
+# ------------------------------------------------------------------------------
+
+def bus_level(time):
+    """0 V, up to VDD from 25 to 25.1 us, down again from 45 to 45.1 us."""
+    if time < 25e-6:
+        return 0.0
+    if time < 25.1e-6:
+        return VDD * (time - 25e-6) / 0.1e-6
+    if time < 45e-6:
+        return VDD
+    if time < 45.1e-6:
+        return VDD * (45.1e-6 - time) / 0.1e-6
+    return 0.0
+
+
+def decay(start, amplitude, tau):
+    return lambda time: amplitude * math.exp(-(time - start) / tau) if time >= start else 0.0
+
+
+def pulse(start, stop, amplitude):
+    return lambda time: amplitude if start <= time < stop else 0.0
+
+
+def step_table(path, terms=(), shift=0.0, out=None):
+    """The cmstep bench's columns: OUT at REF + 20 x 40 mV plus the terms.
+
+    shift moves OUT after the rising step until the falling one, so that the
+    rise's final value differs from OUT before it. out replaces OUT whole.
+    """
+    times = [index * 10e-9 for index in range(6501)]
+    bus = [bus_level(time) for time in times]
+    level = REF + 20 * SENSE
+    if out is None:
+        out = [level + (shift if RISE <= time < FALL else 0.0) + sum(term(time) for term in terms)
+               for time in times]
+    columns = [("v(bus)", bus), ("v(out_step)", out), ("v(xch_step.ref)", [REF] * len(times)),
+               ("v(xch_step.inp)", [value + SENSE / 2 for value in bus]),
+               ("v(xch_step.inn)", [value - SENSE / 2 for value in bus])]
+    return write_table(path, ("time", times), columns)
+
+
+def step_figures(tmp_path, **options):
+    return dict(cmstep.figures(common.read_table(str(step_table(tmp_path / "cmstep.dat", **options)))))
+
+
+def test_step_deviation_and_recovery_each_direction(tmp_path):
+    # 150 mV decaying with 0.5 us reaches 24 mV after 0.5 ln(150/24) = 0.916 us,
+    # and -90 mV with 1 us after ln(90/24) = 1.322 us.
+    figures = step_figures(tmp_path, terms=(decay(RISE, 0.150, 0.5e-6), decay(FALL, -0.090, 1e-6)), shift=0.002)
+    assert figures["rise_deviation_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["rise_recovery_us"] == pytest.approx(0.5 * math.log(150 / 24), abs=0.02)
+    assert figures["fall_deviation_mv"] == pytest.approx(90, abs=0.5)
+    assert figures["fall_recovery_us"] == pytest.approx(math.log(90 / 24), abs=0.02)
+
+
+def test_step_final_value_is_the_level_end(tmp_path):
+    # OUT moves 30 mV for the high level: 30 mV off before the edge, so the
+    # rise reads 30 mV and recovers at once, and the fall does the same.
+    figures = step_figures(tmp_path, shift=0.030)
+    assert figures["rise_deviation_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["fall_deviation_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["rise_recovery_us"] == pytest.approx(0, abs=0.02)
+    assert figures["fall_recovery_us"] == pytest.approx(0, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.050, -0.120), (-0.050, 0.120), (0.120, -0.050), (-0.120, 0.050)])
+def test_step_deviation_is_the_larger_of_either_sign(tmp_path, first, second):
+    terms = (pulse(RISE, RISE + 0.45e-6, first), pulse(RISE + 0.45e-6, RISE + 0.95e-6, second))
+    figures = step_figures(tmp_path, terms=terms)
+    assert figures["rise_deviation_mv"] == pytest.approx(120, abs=0.1)
+    assert figures["rise_recovery_us"] == pytest.approx(0.95, abs=0.02)
+    assert figures["fall_deviation_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_step_recovery_takes_the_last_exit(tmp_path):
+    terms = (decay(FALL, -0.2, 0.2e-6), pulse(FALL + 2e-6, FALL + 2.5e-6, 0.030))
+    figures = step_figures(tmp_path, terms=terms)
+    assert figures["fall_recovery_us"] == pytest.approx(2.5, abs=0.02)
+    assert figures["rise_recovery_us"] == pytest.approx(0, abs=0.02)
+
+
+def test_step_dead_channel_reads_the_whole_window(tmp_path):
+    figures = step_figures(tmp_path, out=[0.3] * 6501)
+    assert figures["rise_recovery_us"] == pytest.approx(1e6 * (FALL - cmstep.GUARD - RISE), abs=0.01)
+    assert figures["fall_recovery_us"] == pytest.approx(65 - 45.05, abs=0.01)
+    assert figures["rise_deviation_mv"] == cmstep.DEAD_DEVIATION_MV
+    assert figures["fall_deviation_mv"] == cmstep.DEAD_DEVIATION_MV
+
+
+def test_step_channel_stuck_after_the_rise_fails_both(tmp_path):
+    level = REF + 20 * SENSE
+    out = [level if index * 10e-9 < RISE else 2.9 for index in range(6501)]
+    figures = step_figures(tmp_path, out=out)
+    assert figures["rise_recovery_us"] > 19 and figures["fall_recovery_us"] > 19
+
+
+def test_step_channel_off_by_more_than_48_mv_is_dead(tmp_path):
+    figures = step_figures(tmp_path, terms=(lambda time: 0.049,))
+    assert figures["rise_recovery_us"] > 19
+    figures = step_figures(tmp_path, terms=(lambda time: 0.047,))
+    assert figures["rise_recovery_us"] == pytest.approx(0, abs=0.02)
+
+
+def test_step_bus_that_never_falls_fails(tmp_path):
+    path = step_table(tmp_path / "cmstep.dat")
+    table = common.read_table(str(path))
+    table["v(bus)"] = [VDD if time >= 25e-6 else 0.0 for time in table["time"]]
+    with pytest.raises(MeasureError, match="never steps back down"):
+        cmstep.figures(table)
+
+
+def test_step_missing_bus_fails(tmp_path):
+    table = common.read_table(str(step_table(tmp_path / "cmstep.dat")))
+    del table["v(bus)"]
+    with pytest.raises(MeasureError, match="v\\(bus\\)"):
+        cmstep.figures(table)
+
+
+def test_step_garbled_table_fails():
+    with pytest.raises(MeasureError, match="unreadable number"):
+        common.read_table(os.path.join(CASES, "cmstep_garbled.dat"))
+
+
+def test_step_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(MEASURE, "cmstep.py")], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0 and result.stdout.startswith("Error: missing data file")
+
+
+# ------------------------------------------------------------------------------
+# Rejection
+# ------------------------------------------------------------------------------
+
+FREQUENCIES = [1e3, 1e4, 1e5]
+
+# dOUT/dV at 1 kHz; at 100 kHz each is 100 times larger
+RESPONSES = {"cm_c0": 2e-4, "cm_mid": 4e-4, "cm_vdd": -4e-4 + 3e-4j,
+             "ps_c0": 2e-3, "ps_mid": 1e-3, "ps_vdd": 4e-3}
+
+
+def reject_tables(tmp_path, responses=RESPONSES, unstarted=(), frequencies=FREQUENCIES):
+    columns = [(f"v(out_{copy})", [complex(value) * (f / 1e3 if f > 1e3 else 1) for f in frequencies])
+               for copy, value in responses.items()]
+    start = []
+    for copy in responses:
+        out = 1.56 if copy in unstarted else REF
+        start += [(f"v(out_{copy})", [0.0, out]), (f"v(xch_{copy}.ref)", [REF, REF]),
+                  (f"v(xch_{copy}.inp)", [1.0, 1.0]), (f"v(xch_{copy}.inn)", [1.0, 1.0])]
+    write_table(tmp_path / "reject.dat", ("frequency", frequencies), columns)
+    write_table(tmp_path / "reject_start.dat", ("time", [0.0, 40e-6]), start)
+    return tmp_path
+
+
+def reject_figures(tmp_path, **options):
+    folder = reject_tables(tmp_path, **options)
+    lines = reject.figures(common.read_table(str(folder / "reject.dat")),
+                           common.read_table(str(folder / "reject_start.dat")))
+    assert len(lines) == 15
+    return dict(lines)
+
+
+def test_rejection_known_answers(tmp_path):
+    figures = reject_figures(tmp_path)
+    assert figures["opamp_cmrr_cm0_1k_db"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["opamp_cmrr_mid_1k_db"] == pytest.approx(100.0 - 20 * math.log10(2), abs=1e-6)
+    assert figures["opamp_cmrr_vdd_1k_db"] == pytest.approx(20 * math.log10(20 / 5e-4), abs=1e-6)
+    assert figures["opamp_cmrr_cm0_100k_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["psrr_cm0_1k_db"] == pytest.approx(80.0, abs=1e-6)
+    assert figures["psrr_mid_1k_db"] == pytest.approx(86.0206, abs=1e-4)
+    assert figures["psrr_vdd_1k_db"] == pytest.approx(73.9794, abs=1e-4)
+    assert figures["psrr_vdd_100k_db"] == pytest.approx(33.9794, abs=1e-4)
+
+
+def test_rejection_signed_error(tmp_path):
+    figures = reject_figures(tmp_path)
+    assert figures["cm_error_cm0_1k_ppm"] == pytest.approx(10.0)
+    assert figures["cm_error_mid_1k_ppm"] == pytest.approx(20.0)
+    assert figures["cm_error_vdd_1k_ppm"] == pytest.approx(-20.0)
+
+
+def test_rejection_dead_copy_reads_zero(tmp_path):
+    figures = reject_figures(tmp_path, unstarted=("cm_mid", "ps_vdd"))
+    assert figures["opamp_cmrr_mid_1k_db"] == 0 and figures["opamp_cmrr_mid_100k_db"] == 0
+    assert figures["cm_error_mid_1k_ppm"] == reject.DEAD_ERROR_PPM
+    assert figures["psrr_vdd_1k_db"] == 0 and figures["psrr_vdd_100k_db"] == 0
+    assert figures["opamp_cmrr_cm0_1k_db"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["psrr_mid_1k_db"] == pytest.approx(86.0206, abs=1e-4)
+
+
+def test_rejection_without_the_frequency_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no AC point at 100000"):
+        reject_figures(tmp_path, frequencies=[1e3, 1e4, 5e4])
+
+
+def test_rejection_of_a_zero_response_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not connected"):
+        reject_figures(tmp_path, responses=dict(RESPONSES, ps_mid=0.0))
+
+
+def test_rejection_missing_start_column_fails(tmp_path):
+    folder = reject_tables(tmp_path)
+    start = common.read_table(str(folder / "reject_start.dat"))
+    del start["v(xch_ps_c0.inn)"]
+    with pytest.raises(MeasureError, match="xch_ps_c0.inn"):
+        reject.figures(common.read_table(str(folder / "reject.dat")), start)
+
+
+def test_rejection_garbled_table_fails():
+    with pytest.raises(MeasureError, match="2 fields, header has 3"):
+        common.read_table(os.path.join(CASES, "reject_short_row.dat"))
+
+
+def test_rejection_missing_file_fails(tmp_path):
+    folder = reject_tables(tmp_path)
+    os.remove(folder / "reject_start.dat")
+    result = subprocess.run([sys.executable, os.path.join(MEASURE, "reject.py")], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    assert result.returncode != 0 and result.stdout.startswith("Error: missing data file")
+
+
+# ------------------------------------------------------------------------------
+# Channel CMRR from ratio mismatch
+# ------------------------------------------------------------------------------
+
+def test_channel_cmrr_known_answer():
+    assert stirail_model.channel_cmrr_db(1e-3) == pytest.approx(20 * math.log10(21000))
+    assert stirail_model.channel_cmrr_db(-1e-3) == pytest.approx(86.4444, abs=1e-4)
+    assert stirail_model.channel_cmrr_db(2e-3) == pytest.approx(86.4444 - 6.0206, abs=1e-4)
+
+
+def test_channel_cmrr_matches_the_network():
+    # R2/R1 0.1% above R4/R3 = 20: the common-mode gain is -0.02/21
+    gain = stirail_model.common_mode_gain(20.02, 20.0)
+    assert gain == pytest.approx(-0.02 / 21)
+    delta = stirail_model.ratio_error(20.02, 20.0)
+    assert delta == pytest.approx(1e-3)
+    assert 20 * math.log10(20 / abs(gain)) == pytest.approx(stirail_model.channel_cmrr_db(delta), abs=1e-6)
+
+
+def test_channel_cmrr_at_typical_and_three_sigma():
+    sigma = 0.00195
+    assert stirail_model.channel_cmrr_at_sigma(sigma, stirail_model.MEDIAN_NORMAL) == pytest.approx(84.06, abs=0.01)
+    assert stirail_model.channel_cmrr_at_sigma(sigma, 3) == pytest.approx(71.10, abs=0.01)
+
+
+def test_channel_cmrr_without_error_fails():
+    with pytest.raises(ModelError):
+        stirail_model.channel_cmrr_db(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch record
+# ------------------------------------------------------------------------------
+
+def reject_samples(folder, count=3, dead=None, broken=None):
+    for sample in range(1, count + 1):
+        run = folder / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        text = ""
+        for index, mode in enumerate(records.REJECT_MODES):
+            error = 10.0 * sample * (-1) ** index
+            rejection = 0.0 if (sample, mode) == dead else 20 * math.log10(1e6 / abs(error))
+            text += f"opamp_cmrr_{mode}_1k_db = {rejection:.6g}\n"
+            if (sample, mode) != broken:
+                text += f"cm_error_{mode}_1k_ppm = {error:.6g}\n"
+        (run / "post.log").write_text(text)
+    return folder
+
+
+def test_record_reads_signed_errors_in_sample_order(tmp_path):
+    values = records.transistor_cm_errors(str(reject_samples(tmp_path, count=11)))
+    assert values["cm0"][:3] == pytest.approx([10.0, 20.0, 30.0])
+    assert values["mid"][10] == pytest.approx(-110.0)
+
+
+def test_record_with_a_dead_copy_fails(tmp_path):
+    with pytest.raises(RecordError, match="copy vdd never started"):
+        records.transistor_cm_errors(str(reject_samples(tmp_path, dead=(2, "vdd"))))
+
+
+def test_record_without_a_figure_fails(tmp_path):
+    with pytest.raises(RecordError, match="cm_error_mid_1k_ppm"):
+        records.transistor_cm_errors(str(reject_samples(tmp_path, broken=(3, "mid"))))
+
+
+def test_record_without_samples_fails(tmp_path):
+    with pytest.raises(RecordError, match="no mismatch samples"):
+        records.transistor_cm_errors(str(tmp_path))
+
+
+def test_error_to_cmrr():
+    assert records.error_cmrr_db(100.0) == pytest.approx(80.0)
+    assert records.error_cmrr_db(-200.0) == pytest.approx(80.0 - 6.0206, abs=1e-4)
+    assert np.isclose(records.error_cmrr_db(1e6 / 21000), stirail_model.channel_cmrr_db(1e-3))
