@@ -9,7 +9,9 @@ Stirail common-mode and supply rejection at three common modes
 *
 * A DC operating point finds the running bias even with a broken start-up,
 * so a transient first starts every copy from VDD = 0 with EN low, and a copy
-* whose OUT then misses REF misses its figure.
+* whose OUT then misses REF + 20 vsense misses its figure. The cm copies'
+* load steps to 40 mV at 30 us in the transient alone, so that OUT's step
+* marks a running loop for the mismatch record, where the offset moves OUT.
 
 .include fixture.spice
 .include ../blocks/stirail.spice
@@ -29,6 +31,9 @@ vbus_cm_vdd     bus_cm_vdd  0  dc {vdd}    ac 1
 xch_cm_c0   vdd_cm_c0  out_cm_c0  en_drive ref_source bus_cm_c0  lp_cm_c0  ln_cm_c0  channel_bus
 xch_cm_mid  vdd_cm_mid out_cm_mid en_drive ref_source bus_cm_mid lp_cm_mid ln_cm_mid channel_bus
 xch_cm_vdd  vdd_cm_vdd out_cm_vdd en_drive ref_source bus_cm_vdd lp_cm_vdd ln_cm_vdd channel_bus
+iload_cm_c0     ln_cm_c0    lp_cm_c0   dc 0  pwl(0 0 30u 0 30.1u 4)
+iload_cm_mid    ln_cm_mid   lp_cm_mid  dc 0  pwl(0 0 30u 0 30.1u 4)
+iload_cm_vdd    ln_cm_vdd   lp_cm_vdd  dc 0  pwl(0 0 30u 0 30.1u 4)
 
 * supply drive
 vsupply_ps_c0   vdd_ps_c0   0  dc {vdd} ac 1  pwl(0 0 1u 0 2u {vdd})

@@ -18,6 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import enable as enable_measure                                              # noqa: E402
+import reject as reject_measure                                              # noqa: E402
 from common import MeasureError, column, emit, ideal_out, is_live, read_table, value_at  # noqa: E402
 from stirail_model import (MEDIAN_NORMAL, Channel, ModelError, channel_cmrr_at_sigma,  # noqa: E402
                            degenerated_gm, enable_settling, input_offset, pelgrom_sigma,
@@ -586,12 +587,12 @@ def transistor_cm_errors(folder):
         with open(path) as handle:
             found = dict(re.findall(r"^(\S+) = (\S+)\s*$", handle.read(), re.MULTILINE))
         for mode in REJECT_MODES:
+            name = f"cm_error_{mode}_1k_ppm"
             try:
-                error = float(found[f"cm_error_{mode}_1k_ppm"])
-                rejection = float(found[f"opamp_cmrr_{mode}_1k_db"])
+                error = float(found[name])
             except (KeyError, ValueError):
-                raise RecordError(f"{path} has no readable cm_error_{mode}_1k_ppm and opamp_cmrr_{mode}_1k_db")
-            if rejection <= 0:
+                raise RecordError(f"{path} has no readable {name}")
+            if abs(error) >= reject_measure.DEAD_ERROR_PPM:
                 raise RecordError(f"{path}: copy {mode} never started")
             values[mode].append(error)
     return values

@@ -176,16 +176,27 @@ RESPONSES = {"cm_c0": 2e-4, "cm_mid": 4e-4, "cm_vdd": -4e-4 + 3e-4j,
              "ps_c0": 2e-3, "ps_mid": 1e-3, "ps_vdd": 4e-3}
 
 
-def reject_tables(tmp_path, responses=RESPONSES, unstarted=(), frequencies=FREQUENCIES):
+def reject_tables(tmp_path, responses=RESPONSES, unstarted=(), off_step=(), frequencies=FREQUENCIES):
+    """The reject bench's tables.
+
+    The cm copies' load steps vsense from 0 to 40 mV after 29.9 us. Unstarted
+    copies end 60 mV above REF + 20 vsense, and off_step ones pass the step
+    at -0.5 through the network.
+    """
     columns = [(f"v(out_{copy})", [complex(value) * (f / 1e3 if f > 1e3 else 1) for f in frequencies])
                for copy, value in responses.items()]
+    times = [0.0, 29.9e-6, 40e-6]
     start = []
     for copy in responses:
-        out = 1.56 if copy in unstarted else REF
-        start += [(f"v(out_{copy})", [0.0, out]), (f"v(xch_{copy}.ref)", [REF, REF]),
-                  (f"v(xch_{copy}.inp)", [1.0, 1.0]), (f"v(xch_{copy}.inn)", [1.0, 1.0])]
+        sense = [0.0, 0.0, SENSE] if copy.startswith("cm_") else [0.0, 0.0, 0.0]
+        gain = -0.5 if copy in off_step else 20.0
+        error = 0.06 if copy in unstarted else 0.0
+        start += [(f"v(out_{copy})", [REF + error + gain * value for value in sense]),
+                  (f"v(xch_{copy}.ref)", [REF] * 3),
+                  (f"v(xch_{copy}.inp)", [1.0 + value / 2 for value in sense]),
+                  (f"v(xch_{copy}.inn)", [1.0 - value / 2 for value in sense])]
     write_table(tmp_path / "reject.dat", ("frequency", frequencies), columns)
-    write_table(tmp_path / "reject_start.dat", ("time", [0.0, 40e-6]), start)
+    write_table(tmp_path / "reject_start.dat", ("time", times), start)
     return tmp_path
 
 
@@ -217,12 +228,42 @@ def test_rejection_signed_error(tmp_path):
 
 
 def test_rejection_dead_copy_reads_zero(tmp_path):
-    figures = reject_figures(tmp_path, unstarted=("cm_mid", "ps_vdd"))
+    figures = reject_figures(tmp_path, unstarted=("cm_mid", "ps_vdd"), off_step=("cm_mid",))
     assert figures["opamp_cmrr_mid_1k_db"] == 0 and figures["opamp_cmrr_mid_100k_db"] == 0
     assert figures["cm_error_mid_1k_ppm"] == reject.DEAD_ERROR_PPM
     assert figures["psrr_vdd_1k_db"] == 0 and figures["psrr_vdd_100k_db"] == 0
     assert figures["opamp_cmrr_cm0_1k_db"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["cm_error_vdd_1k_ppm"] == pytest.approx(-20.0)
     assert figures["psrr_mid_1k_db"] == pytest.approx(86.0206, abs=1e-4)
+
+
+def test_rejection_offset_copy_keeps_its_signed_error(tmp_path):
+    # OUT 60 mV off with the bias running: an offset under mismatch
+    figures = reject_figures(tmp_path, unstarted=("cm_c0",))
+    assert figures["opamp_cmrr_cm0_1k_db"] == 0
+    assert figures["cm_error_cm0_1k_ppm"] == pytest.approx(10.0)
+
+
+def test_rejection_copy_off_the_step_has_no_signed_error(tmp_path):
+    figures = reject_figures(tmp_path, off_step=("cm_vdd",))
+    assert figures["cm_error_vdd_1k_ppm"] == reject.DEAD_ERROR_PPM
+    assert figures["cm_error_mid_1k_ppm"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("gain, tracks", [(19.7, True), (20.3, True), (19.5, False), (20.5, False)])
+def test_rejection_step_gain_band(tmp_path, gain, tracks):
+    folder = reject_tables(tmp_path)
+    start = common.read_table(str(folder / "reject_start.dat"))
+    start["v(out_cm_mid)"][-1] = REF + gain * SENSE
+    assert reject.tracking(start, "cm_mid") is tracks
+
+
+def test_rejection_without_the_load_step_fails(tmp_path):
+    folder = reject_tables(tmp_path)
+    start = common.read_table(str(folder / "reject_start.dat"))
+    start["v(xch_cm_c0.inp)"][-1] = start["v(xch_cm_c0.inn)"][-1]
+    with pytest.raises(MeasureError, match="load step"):
+        reject.tracking(start, "cm_c0")
 
 
 def test_rejection_without_the_frequency_fails(tmp_path):
@@ -296,9 +337,8 @@ def reject_samples(folder, count=3, dead=None, broken=None):
         run.mkdir(parents=True)
         text = ""
         for index, mode in enumerate(records.REJECT_MODES):
-            error = 10.0 * sample * (-1) ** index
-            rejection = 0.0 if (sample, mode) == dead else 20 * math.log10(1e6 / abs(error))
-            text += f"opamp_cmrr_{mode}_1k_db = {rejection:.6g}\n"
+            error = 1e6 if (sample, mode) == dead else 10.0 * sample * (-1) ** index
+            text += f"opamp_cmrr_{mode}_1k_db = 0\n"
             if (sample, mode) != broken:
                 text += f"cm_error_{mode}_1k_ppm = {error:.6g}\n"
         (run / "post.log").write_text(text)

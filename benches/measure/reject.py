@@ -5,7 +5,7 @@
 import math
 import os
 
-from common import GAIN, MeasureError, column, emit, is_live, main, read_table
+from common import GAIN, MeasureError, column, emit, is_live, main, read_table, value_at
 
 MODES       = ("cm0", "mid", "vdd")
 COPIES      = {"cm0": "c0", "mid": "mid", "vdd": "vdd"}
@@ -15,6 +15,11 @@ FREQUENCIES = ((1e3, "1k"), (100e3, "100k"))
 # drive reaches OUT with the signal gain)
 DEAD_DB        = 0.0
 DEAD_ERROR_PPM = 1e6
+
+# the cm copies' load step, 0 to 40 mV at 30 us, and the gain band that
+# marks a running loop
+BEFORE_STEP = 29.9e-6
+GAIN_BAND   = 0.02
 
 
 def response_at(frequencies, response, frequency):
@@ -44,6 +49,24 @@ def started(start, copy):
                      for name in (f"out_{copy}", f"xch_{copy}.ref", f"xch_{copy}.inp", f"xch_{copy}.inn")))
 
 
+def tracking(start, copy):
+    """OUT's step across the load step is 20 times vsense's, within 2%.
+
+    Under mismatch the offset moves OUT by 21 times the op-amp's offset, often
+    beyond 48 mV, so the signed error that the mismatch record reads is kept
+    wherever the loop runs, and a copy whose loop does not follow the step
+    reads the failing error.
+    """
+    times = column(start, "time")
+    out, plus, minus = (column(start, f"v({name})") for name in (f"out_{copy}", f"xch_{copy}.inp", f"xch_{copy}.inn"))
+    sense = [high - low for high, low in zip(plus, minus)]
+    step = sense[-1] - value_at(times, sense, BEFORE_STEP)
+    if abs(step) < 1e-3:
+        raise MeasureError(f"copy {copy}: the load step moves vsense by {1e3 * step:.3f} mV")
+    gain = (out[-1] - value_at(times, out, BEFORE_STEP)) / step
+    return abs(gain / GAIN - 1) <= GAIN_BAND
+
+
 def figures(table, start):
     frequencies = column(table, "frequency")
     lines = []
@@ -57,7 +80,8 @@ def figures(table, start):
                 lines.append((f"{name}_{mode}_{label}_db", rejection_db(value) if live else DEAD_DB))
             if kind == "cm":
                 value = response_at(frequencies, response, FREQUENCIES[0][0])
-                lines.append((f"cm_error_{mode}_1k_ppm", input_error_ppm(value) if live else DEAD_ERROR_PPM))
+                lines.append((f"cm_error_{mode}_1k_ppm",
+                              input_error_ppm(value) if tracking(start, copy) else DEAD_ERROR_PPM))
     return lines
 
 
