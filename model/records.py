@@ -600,6 +600,8 @@ def transistor_cm_errors(folder):
 
 def error_cmrr_db(error_ppm):
     """Channel CMRR from the input-referred common-mode error, 20 log10(1/|error|)."""
+    if error_ppm == 0:
+        raise RecordError("a common-mode error of 0 gives no finite CMRR")
     return 20 * math.log10(1e6 / abs(error_ppm))
 
 

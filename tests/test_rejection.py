@@ -370,3 +370,5 @@ def test_error_to_cmrr():
     assert records.error_cmrr_db(100.0) == pytest.approx(80.0)
     assert records.error_cmrr_db(-200.0) == pytest.approx(80.0 - 6.0206, abs=1e-4)
     assert np.isclose(records.error_cmrr_db(1e6 / 21000), stirail_model.channel_cmrr_db(1e-3))
+    with pytest.raises(RecordError):
+        records.error_cmrr_db(0.0)
