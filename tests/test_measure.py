@@ -356,15 +356,69 @@ def test_overshoot_without_edge_fails():
         enable.overshoot_mv(times, [0.0] * len(times), out, reference, plus, minus)
 
 
+def dip_case(start, final, depth):
+    """OUT moves from start away from final by depth at 5.5 us, is back at 6 us and reaches final at 7 us."""
+    times, drive, _, reference, plus, minus = enable_case(final, 1e-6)
+    far = start - depth if final > start else start + depth
+    out = []
+    for t in times:
+        if t < 5e-6:
+            out.append(start)
+        elif t < 5.5e-6:
+            out.append(start + (far - start) * (t - 5e-6) / 0.5e-6)
+        elif t < 6e-6:
+            out.append(far + (start - far) * (t - 5.5e-6) / 0.5e-6)
+        elif t < 7e-6:
+            out.append(start + (final - start) * (t - 6e-6) / 1e-6)
+        else:
+            out.append(final)
+    return times, drive, out, reference, plus, minus
+
+
+def test_dip_rising():
+    assert enable.dip_mv(*dip_case(1.74, 2.3, 0.256)) == pytest.approx(256, abs=0.5)
+
+
+def test_dip_falling():
+    assert enable.dip_mv(*dip_case(2.99, 2.3, 0.15)) == pytest.approx(150, abs=0.5)
+
+
+def test_dip_is_not_overshoot():
+    assert enable.dip_mv(*overshoot_case(1.46, 2.3, 0.12)) == 0
+    assert enable.dip_mv(*overshoot_case(2.99, 2.3, 0.2)) == 0
+    assert enable.overshoot_mv(*dip_case(1.74, 2.3, 0.256)) == 0
+
+
+def test_monotonic_approach_has_no_dip():
+    assert enable.dip_mv(*enable_case(2.3, 1e-6)) == 0
+
+
+def test_dip_counts_after_the_edge_only():
+    times, drive, out, reference, plus, minus = dip_case(1.74, 2.3, 0.256)
+    out = [0.5 if t < 4e-6 else value for t, value in zip(times, out)]
+    assert enable.dip_mv(times, drive, out, reference, plus, minus) == pytest.approx(256, abs=0.5)
+
+
+def test_dead_channel_dip_fails():
+    assert enable.dip_mv(*enable_case(1.63, 1e-9)) == 2400
+
+
+def test_dip_without_edge_fails():
+    times, drive, out, reference, plus, minus = dip_case(1.74, 2.3, 0.256)
+    with pytest.raises(MeasureError):
+        enable.dip_mv(times, [0.0] * len(times), out, reference, plus, minus)
+
+
 MID_NAMES    = ("v(en_drive)", "v(out_mid)", "v(xch_mid.ref)", "v(xch_mid.inp)", "v(xch_mid.inn)")
 REPEAT_NAMES = ("v(en_repeat)", "v(out_repeat)", "v(xch_repeat.ref)", "v(xch_repeat.inp)", "v(xch_repeat.inn)")
 
 
-def repeat_case(times, peak):
+def repeat_case(times, peak, dip=0.0):
     """EN high at 2 us, low at 13 us, high at 14 us; OUT passes 2.3 V by peak only after the first edge.
 
     After the re-enable OUT approaches 2.3 V from 1.9 V with a 0.5 us time
-    constant, so it settles in 0.5 ln(0.4/0.023) = 1.43 us.
+    constant, so it settles in 0.5 ln(0.4/0.023) = 1.43 us. From 14.1 to
+    14.3 us it is held dip below 1.9 V.
     """
     drive, out = [], []
     for t in times:
@@ -375,20 +429,22 @@ def repeat_case(times, peak):
             out.append(2.3 + peak if 2.5e-6 <= t < 3e-6 else 2.3)
         elif t < 14e-6:
             out.append(1.9)
+        elif dip and 14.1e-6 <= t < 14.3e-6:
+            out.append(1.9 - dip)
         else:
             out.append(2.3 - 0.4 * math.exp(-(t - 14e-6) / 0.5e-6))
     count = len(times)
     return drive, out, [1.5] * count, [1.67] * count, [1.63] * count
 
 
-def enable_table(tmp_path, case, names=MID_NAMES, stop=56e-6):
+def enable_table(tmp_path, case, names=MID_NAMES, stop=56e-6, repeat_dip=0.0):
     """The mid copy's case, held at its last values to stop, beside a re-enabled copy."""
     times, *signals = case
     step = times[1] - times[0]
     extra = linear_times(stop, step)[len(times):]
     times = times + extra
     signals = [signal + [signal[-1]] * len(extra) for signal in signals]
-    columns = list(zip(names, signals)) + list(zip(REPEAT_NAMES, repeat_case(times, 0.5)))
+    columns = list(zip(names, signals)) + list(zip(REPEAT_NAMES, repeat_case(times, 0.5, repeat_dip)))
     return write_table(tmp_path / "enable.dat", ("time", times), columns)
 
 
@@ -402,6 +458,18 @@ def test_enable_figures_from_table(tmp_path, capsys):
     # the re-enabled copy is judged from its second edge, not its first
     assert float(printed["overshoot_repeat_mv"]) == 0
     assert float(printed["settle_repeat_us"]) == pytest.approx(1.43, abs=0.02)
+    assert float(printed["dip_mv"]) == 0
+    assert float(printed["dip_repeat_mv"]) == 0
+
+
+def test_enable_dip_figures_from_table(tmp_path, capsys):
+    enable_table(tmp_path, dip_case(1.74, 2.3, 0.256), repeat_dip=0.18)
+    enable.measure(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dip_mv"]) == pytest.approx(256, abs=0.5)
+    assert float(printed["dip_repeat_mv"]) == pytest.approx(180, abs=0.5)
+    assert float(printed["overshoot_mv"]) == 0
+    assert float(printed["overshoot_repeat_mv"]) == 0
 
 
 def test_enable_repeat_without_a_fall_fails(tmp_path):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# enable.py    Settling time and overshoot after the enable edge
+# enable.py    Settling, overshoot and dip after the enable edge
 # ==============================================================================
 
 import os
@@ -9,8 +9,8 @@ from common import MeasureError, channel_columns, column, emit, is_live, main, r
 BAND   = 0.01
 WINDOW = 40e-6
 
-# overshoot of a dead channel, the full output span
-DEAD_OVERSHOOT_MV = 2400.0
+# overshoot and dip of a dead channel, the full output span
+DEAD_EXCURSION_MV = 2400.0
 
 
 def rising_edge(times, drive):
@@ -63,12 +63,31 @@ def overshoot_mv(times, drive, out, reference, plus, minus):
     """
     edge, end, final, live = final_state(times, drive, out, reference, plus, minus)
     if not live:
-        return DEAD_OVERSHOOT_MV
+        return DEAD_EXCURSION_MV
     after = [value for time, value in zip(times, out) if edge <= time <= end]
     if value_at(times, out, edge) <= final:
         excursion = max(after) - final
     else:
         excursion = final - min(after)
+    return 1e3 * max(0.0, excursion)
+
+
+def dip_mv(times, drive, out, reference, plus, minus):
+    """Largest excursion of OUT against the direction of travel after the edge.
+
+    The excursion is taken from OUT at the edge, away from the final value,
+    so that a monotonic approach reads 0. A dead channel reads the full
+    span, so that it fails the row.
+    """
+    edge, end, final, live = final_state(times, drive, out, reference, plus, minus)
+    if not live:
+        return DEAD_EXCURSION_MV
+    after = [value for time, value in zip(times, out) if edge <= time <= end]
+    start = value_at(times, out, edge)
+    if start <= final:
+        excursion = start - min(after)
+    else:
+        excursion = max(after) - start
     return 1e3 * max(0.0, excursion)
 
 
@@ -87,7 +106,9 @@ def figures(table):
     times, out, reference, plus, minus = channel_columns(table, "repeat")
     repeat = after_fall(times, column(table, "v(en_repeat)"), out, reference, plus, minus)
     return [("settle_us", settle_us(*signals)), ("overshoot_mv", overshoot_mv(*signals)),
-            ("settle_repeat_us", settle_us(*repeat)), ("overshoot_repeat_mv", overshoot_mv(*repeat))]
+            ("dip_mv", dip_mv(*signals)),
+            ("settle_repeat_us", settle_us(*repeat)), ("overshoot_repeat_mv", overshoot_mv(*repeat)),
+            ("dip_repeat_mv", dip_mv(*repeat))]
 
 
 def measure(folder):
