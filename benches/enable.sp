@@ -4,9 +4,9 @@ Stirail settling after the enable edge
 * ==============================================================================
 * VDD ramps up from 0 V with EN low, so the transient starts in a settled
 * power-down. EN rises at 5 us. A second copy is enabled at 2 us, disabled at
-* 13 us and enabled again at 14 us, after the preset timer has charged, so
-* that it starts after 1 us off. The run ends just after 54 us, so that OUT
-* 40 us after the later edge is inside the data.
+* 13 us, once settled, and enabled again at 14 us, so that it starts after
+* 1 us off. The run ends just after 54 us, so that OUT 40 us after the later
+* edge is inside the data.
 
 .include fixture.spice
 .include ../blocks/stirail.spice

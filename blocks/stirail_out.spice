@@ -22,28 +22,31 @@ xoff_o1  o1  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
 * Start-up preset
 * ==============================================================================
 
-* For a timer's length after the enable edge, o1 is tied to out. The stage
-* then biases itself where the driver sinks the source current, so o1 is
-* released at its working level and the loop moves out to its final value
-* without the swing to VDD that a release from VSS gave.
+* Until a delay after ready runs out, o1 is tied to out. The stage then
+* biases itself where the driver sinks the source current, so o1 is released
+* at its working level and the loop moves out to its final value without the
+* swing to VDD that a release from VSS gave. A release at ready itself frees
+* o1 while ptop, pcas and ncas still charge, so the delay lets them settle.
 
-* timer, 1.3 MOhm and 1.9 pF, so the preset outlasts the bias start-up
-xres_timer  enable  timer  VSS  rhigh     w=0.5u  l=450u
-xcap_timer  timer   VSS    cap_cmim       w=36u   l=36u
+* delay ramp, a 0.25 Ib copy of pbias into 0.54 pF, so the delay follows
+* the bias current like the lines it waits for; l=2u for VDD across it in
+* power-down
+xdelay_src    delay  pbias  VDD  VDD  sg13_hv_pmos  w=2.5u  l=2u
+xdelay_cap    delay  VSS    cap_cmim  w=19u  l=19u
 
-* clears the timer in power-down, so that an enable after a short off time
-* gets the whole preset and OUT does not swing to VDD
-xtimer_clear  timer  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
+* clears the ramp in power-down and while ready is low, so that every enable,
+* also after a short off time, gets the whole delay
+xdelay_clear  delay  hold   VSS  VSS  sg13_hv_nmos  w=1u   l=1u
 
-* first inverter, threshold near VDD/2; l=2u limits its current while timer ramps
-xtimer_n  timer_b  timer  VSS  VSS  sg13_hv_nmos  w=1u  l=2u
-xtimer_p  timer_b  timer  VDD  VDD  sg13_hv_pmos  w=3u  l=2u
+* threshold inverter, near VDD/2; l=2u limits its current while delay ramps
+xdelay_n  delay_b  delay  VSS  VSS  sg13_hv_nmos  w=1u  l=2u
+xdelay_p  delay_b  delay  VDD  VDD  sg13_hv_pmos  w=3u  l=2u
 
-* release gate, low only while enabled and the timer runs
+* release gate, low only while enabled and the delay runs
 * l=1u because VDD lies across it in power-down
-xrelease_na  release      timer_b  release_mid  VSS  sg13_hv_nmos  w=1u  l=1u
+xrelease_na  release      delay_b  release_mid  VSS  sg13_hv_nmos  w=1u  l=1u
 xrelease_nb  release_mid  enable   VSS          VSS  sg13_hv_nmos  w=1u  l=1u
-xrelease_pa  release      timer_b  VDD          VDD  sg13_hv_pmos  w=2u  l=1u
+xrelease_pa  release      delay_b  VDD          VDD  sg13_hv_pmos  w=2u  l=1u
 xrelease_pb  release      enable   VDD          VDD  sg13_hv_pmos  w=2u  l=1u
 
 * Preset switch, wide so that the core's start-up current drops little across
@@ -73,5 +76,6 @@ xhold    drive  hold  VSS  VSS  sg13_hv_nmos  w=1u  l=1u
 
 * wire loads
 xwire_drive  drive  VSS  cparasitic  c=10f
+xwire_delay  delay  VSS  cparasitic  c=10f
 
 .ends stirail_out

@@ -529,7 +529,7 @@ def record_settling(records):
     channel = Channel.from_parameters(parameters)
     bandwidth = channel.bandwidth_hz(parameters["vdd"] / 2)
     grid = off_times()
-    # The timer is cleared in power-down, so every enable runs the whole
+    # The preset delay is cleared in power-down, so every enable runs the whole
     # preset and the loop starts from the preset's level whatever the off time.
     settle = enable_settling(parameters["t_start"], parameters["out_start"], parameters["out_final"],
                              parameters["slew_push"], parameters["slew_pull"], channel.cc, bandwidth)
