@@ -29,8 +29,8 @@ xoff_o1  o1  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
 * o1 while ptop, pcas and ncas still charge, so the delay lets them settle.
 
 * delay ramp, a 0.25 Ib copy of pbias into 0.54 pF, so the delay follows
-* the bias current like the lines it waits for; l=2u for VDD across it in
-* power-down
+* the bias current, start-up pulse included, like the lines it waits for;
+* l=2u for VDD across it in power-down
 xdelay_src    delay  pbias  VDD  VDD  sg13_hv_pmos  w=2.5u  l=2u
 xdelay_cap    delay  VSS    cap_cmim  w=19u  l=19u
 
