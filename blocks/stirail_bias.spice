@@ -37,10 +37,11 @@ xstart_switch  start_top  enable_b  VDD        VDD  sg13_hv_pmos  w=1u    l=1u
 xstart_sense   start      nbias     VSS        VSS  sg13_hv_nmos  w=10u   l=2u    ng=2
 * holds start low in power-down
 xstart_clear   start      enable_b  VSS        VSS  sg13_hv_nmos  w=1u    l=1u
-* w=1.5u pulls pbias down fast enough that nbias runs soon after ready. At
+* w=1.25u pulls pbias down fast enough that nbias runs soon after ready. At
 * w=1u the driver, freed at ready, pulled OUT down by 256 mV at ff_hot while
-* nbias still lagged. l=1u because VDD lies across it in power-down.
-xstartup       pbias      start     VSS        VSS  sg13_hv_nmos  w=1.5u  l=1u
+* nbias still lagged, and wider devices raise the start-up pulse that OUT
+* shows at ss_cold. l=1u because VDD lies across it in power-down.
+xstartup       pbias      start     VSS        VSS  sg13_hv_nmos  w=1.25u l=1u
 
 * ==============================================================================
 * Line branches
