@@ -22,11 +22,12 @@ xoff_o1  o1  enable_b  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  ng=1
 * Start-up preset
 * ==============================================================================
 
-* Until a delay after ready runs out, o1 is tied to out. The stage then
-* biases itself where the driver sinks the source current, so o1 is released
-* at its working level and the loop moves out to its final value without the
-* swing to VDD that a release from VSS gave. A release at ready itself frees
-* o1 while ptop, pcas and ncas still charge, so the delay lets them settle.
+* From the enable edge until a delay after ready runs out, o1 is tied to out.
+* The stage then biases itself where the driver sinks the source current, so
+* o1 is released at its working level and the loop moves out to its final
+* value without the swing to VDD that a release from VSS gave. A release at
+* ready itself frees o1 while ptop, pcas and ncas still charge, so the delay
+* lets them settle.
 
 * delay ramp, a 0.25 Ib copy of pbias into 0.54 pF, so the delay follows
 * the bias current, start-up pulse included, like the lines it waits for;
