@@ -113,5 +113,21 @@ record-settling: layout
 	signoff sim $(RECORDS) enable_repeat --corner tt --out build/records/enable_repeat
 	$(PYTHON) model/records.py settling
 
+# Offset over 200 mismatch samples on the extracted core at tt and ff_hot,
+# each corner in its own run folder, then each sigma with its one-sided 90%
+# upper bound. The two corners may run as make jobs (make -j 2); OFFSET_JOBS
+# sets the cores of each. Results go to build/records/offset_long_CORNER.
+.PHONY: offset-long
+OFFSET_LONG    := tt ff_hot
+OFFSET_SAMPLES ?= 200
+OFFSET_JOBS    ?= 1
+
+offset-long: $(OFFSET_LONG:%=offset-long-%)
+	$(PYTHON) benches/measure/offset_long.py $(foreach corner,$(OFFSET_LONG),$(corner)=build/records/offset_long_$(corner))
+
+offset-long-%: layout
+	signoff sim $(CONFIG) offset --corner $* --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	    --out build/records/offset_long_$*
+
 clean:
 	rm -rf build

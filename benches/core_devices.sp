@@ -1,6 +1,6 @@
 Stirail core devices at the channel operating point, three common modes
 * ==============================================================================
-* core_devices.sp    gm, gds and id of the core's matched devices
+* core_devices.sp    Operating points of the core's matched devices
 * ==============================================================================
 * Three channel copies at shunt common modes 0, VDD/2 and VDD with no load
 * current. The run needs --schematic, because the devices of the drawn core
@@ -36,6 +36,18 @@ save @n.xch_c0.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[gm] @n.xch_c0.xdut.xamp.xco
 save @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gm] @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gds] @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[ids]
 save @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gm] @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gds] @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[ids]
 save @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gm] @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gds] @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[ids]
+save @n.xch_c0.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vdss]
+save @n.xch_c0.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vdss]
 
 * copy mid: pins, degeneration nodes, devices
 save out_mid xch_mid.ref xch_mid.inp xch_mid.inn
@@ -49,6 +61,18 @@ save @n.xch_mid.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[gm] @n.xch_mid.xdut.xamp.x
 save @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gm] @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gds] @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[ids]
 save @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gm] @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gds] @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[ids]
 save @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gm] @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gds] @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[ids]
+save @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vdss]
+save @n.xch_mid.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vdss]
 
 * copy vdd: pins, degeneration nodes, devices
 save out_vdd xch_vdd.ref xch_vdd.inp xch_vdd.inn
@@ -62,6 +86,18 @@ save @n.xch_vdd.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[gm] @n.xch_vdd.xdut.xamp.x
 save @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gm] @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gds] @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[ids]
 save @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gm] @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gds] @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[ids]
 save @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gm] @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gds] @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[ids]
+save @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vdss]
+save @n.xch_vdd.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vdss]
 
 tran 10n 40u 0 50n
 
@@ -77,6 +113,18 @@ wrdata core_devices.dat v(vdd_node)
 + @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gm] @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gds] @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[ids]
 + @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gm] @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gds] @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[ids]
 + @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gm] @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gds] @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[ids]
++ @n.xch_c0.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vds] @n.xch_c0.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vdss]
++ @n.xch_c0.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vds] @n.xch_c0.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vdss]
 + v(out_mid) v(xch_mid.ref) v(xch_mid.inp) v(xch_mid.inn)
 + v(xch_mid.xdut.xamp.xcore.top_res_in) v(xch_mid.xdut.xamp.xcore.top_res_out) v(xch_mid.xdut.xamp.xcore.mirror_res_in) v(xch_mid.xdut.xamp.xcore.mirror_res_out)
 + @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[gm] @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[gds] @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[ids]
@@ -87,6 +135,18 @@ wrdata core_devices.dat v(vdd_node)
 + @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gm] @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gds] @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[ids]
 + @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gm] @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gds] @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[ids]
 + @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gm] @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gds] @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[ids]
++ @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vds] @n.xch_mid.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vdss]
++ @n.xch_mid.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vds] @n.xch_mid.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vdss]
 + v(out_vdd) v(xch_vdd.ref) v(xch_vdd.inp) v(xch_vdd.inn)
 + v(xch_vdd.xdut.xamp.xcore.top_res_in) v(xch_vdd.xdut.xamp.xcore.top_res_out) v(xch_vdd.xdut.xamp.xcore.mirror_res_in) v(xch_vdd.xdut.xamp.xcore.mirror_res_out)
 + @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[gm] @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[gds] @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[ids]
@@ -97,6 +157,18 @@ wrdata core_devices.dat v(vdd_node)
 + @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gm] @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[gds] @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[ids]
 + @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gm] @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[gds] @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[ids]
 + @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gm] @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[gds] @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[ids]
++ @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xn_inp.nsg13_hv_nmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xn_inn.nsg13_hv_nmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xtop_in.nsg13_hv_pmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xtop_out.nsg13_hv_pmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_p_in.nsg13_hv_pmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_p_out.nsg13_hv_pmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xp_inp.nsg13_hv_pmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vds] @n.xch_vdd.xdut.xamp.xcore.xp_inn.nsg13_hv_pmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xmirror_in.nsg13_hv_nmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xmirror_out.nsg13_hv_nmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_n_in.nsg13_hv_nmos[vdss]
++ @n.xch_vdd.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vds] @n.xch_vdd.xdut.xamp.xcore.xcas_n_out.nsg13_hv_nmos[vdss]
 .endc
 
 .end

@@ -44,22 +44,33 @@ xstartup       pbias      start     VSS        VSS  sg13_hv_nmos  w=1u    l=1u
 * Line branches
 * ==============================================================================
 
-* ptop, 1/5 replica of the top source
+* ptop, 1/5 replica of a top source and its rppd
 xres_ptop_1  VDD      ptop_r1   VSS       rppd  w=0.5u        l=38.5u
 xres_ptop_2  ptop_r1  ptop_r2   VSS       rppd  w=0.5u        l=38.5u
 xres_ptop_3  ptop_r2  ptop_r3   VSS       rppd  w=0.5u        l=38.5u
 xres_ptop_4  ptop_r3  ptop_r4   VSS       rppd  w=0.5u        l=38.5u
 xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=38.5u
-xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=5u     l=2.5u
+xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=20u    l=5u
 xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=5u     l=2u
 
 * ncas, Vgs + 0.75 V
 xncas_p  ncas  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
 xncas_n  ncas  ncas   VSS  VSS  sg13_hv_nmos  w=1u   l=13u
 
-* pcas, Vsg + 1.0 V
+* pcas, the ptop branch with 8 rppd segments in place of 5
+* pcas sits 3/5 of the top-source drop below ptop, so the fold node follows
+* the top sources' own drop over the corners, and they keep 0.09 to 0.15 V
+* over VDSsat while the n pair gets the rest at a VDD common mode.
+xres_pcas_1  VDD      pcas_r1   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_2  pcas_r1  pcas_r2   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_3  pcas_r2  pcas_r3   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_4  pcas_r3  pcas_r4   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_5  pcas_r4  pcas_r5   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_6  pcas_r5  pcas_r6   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_7  pcas_r6  pcas_r7   VSS  rppd  w=0.5u  l=38.5u
+xres_pcas_8  pcas_r7  pcas_res  VSS  rppd  w=0.5u  l=38.5u
+xpcas_p  pcas  pcas   pcas_res  VDD  sg13_hv_pmos  w=20u  l=5u
 xpcas_n  pcas  nbias  VSS  VSS  sg13_hv_nmos  w=5u  l=2u
-xpcas_p  pcas  pcas   VDD  VDD  sg13_hv_pmos  w=1u  l=5.5u
 
 * ==============================================================================
 * Power-down switches

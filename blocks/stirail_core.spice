@@ -45,13 +45,14 @@ xtail_switch_p  switch_p        pbias   VDD         VDD     sg13_hv_pmos    w=30
 * Summing cascode
 * ==============================================================================
 
-* top sources 5Ib, 0.25 V on rppd
-* The degeneration resistors are 2 um wide, because rppd mismatch is set by
-* its width error: 0.46% at 0.5 um against 0.09% at 2 um for the same value.
-xres_top_in     VDD             top_res_in      VSS     rppd    w=2u        l=154u
-xres_top_out    VDD             top_res_out     VSS     rppd    w=2u        l=154u
-xtop_in         fold_top_in     ptop    top_res_in  VDD     sg13_hv_pmos    w=25u       l=2.5u      ng=5
-xtop_out        fold_top_out    ptop    top_res_out VDD     sg13_hv_pmos    w=25u       l=2.5u      ng=5
+* top sources 5Ib, 0.25 V on rppd, WL 500 um^2, VDSsat 0.15 to 0.23 V
+* The degeneration resistors are wide, because rppd mismatch is set mostly by
+* its width error (0.46% at 0.5 um against 0.09% at 2 um for the same value).
+* 6 um by 460 um, drawn as four 115 um segments, gives about 0.03%.
+xres_top_in     VDD             top_res_in      VSS     rppd    w=6u        l=460u
+xres_top_out    VDD             top_res_out     VSS     rppd    w=6u        l=460u
+xtop_in         fold_top_in     ptop    top_res_in  VDD     sg13_hv_pmos    w=100u      l=5u        ng=10
+xtop_out        fold_top_out    ptop    top_res_out VDD     sg13_hv_pmos    w=100u      l=5u        ng=10
 
 * p cascodes 3Ib to 5Ib
 xcas_p_in       mirror          pcas    fold_top_in     VDD     sg13_hv_pmos    w=40u       l=0.5u      ng=4
@@ -61,10 +62,12 @@ xcas_p_out      o1              pcas    fold_top_out    VDD     sg13_hv_pmos    
 xcas_n_in       mirror          ncas    fold_bottom_in  VSS     sg13_hv_nmos    w=40u       l=1u        ng=8
 xcas_n_out      o1              ncas    fold_bottom_out VSS     sg13_hv_nmos    w=40u       l=1u        ng=8
 
-* bottom mirror 5Ib, Vov 0.2 V, 0.15 V on rppd, WL 280 um^2
-xmirror_in      fold_bottom_in  mirror  mirror_res_in   VSS     sg13_hv_nmos    w=40u       l=7u        ng=4
-xmirror_out     fold_bottom_out mirror  mirror_res_out  VSS     sg13_hv_nmos    w=40u       l=7u        ng=4
-xres_mirror_in  mirror_res_in   VSS     VSS     rppd    w=2u        l=92u
-xres_mirror_out mirror_res_out  VSS     VSS     rppd    w=2u        l=92u
+* bottom mirror 5Ib, 0.19 V on rppd, WL 560 um^2
+* More area widens the bandwidth at VDD against mid-rail, so WL 1120 um^2
+* gave ratio_vdd 1.155 at tt on the schematic.
+xmirror_in      fold_bottom_in  mirror  mirror_res_in   VSS     sg13_hv_nmos    w=80u       l=7u        ng=4
+xmirror_out     fold_bottom_out mirror  mirror_res_out  VSS     sg13_hv_nmos    w=80u       l=7u        ng=4
+xres_mirror_in  mirror_res_in   VSS     VSS     rppd    w=4u        l=230u
+xres_mirror_out mirror_res_out  VSS     VSS     rppd    w=4u        l=230u
 
 .ends stirail_core

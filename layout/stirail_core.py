@@ -82,11 +82,11 @@ TOP = {"A": ("xtop_in",  ("top_res_in",  "ptop", "fold_top_in")),
 
 # kind, unit size (w, l, ng for MOS, w, l for rppd), units
 ROWS = [
-    ("rppd", (2, 46), [("xres_mirror_in", ("mirror_res_in", "mirror_in_middle"))]),
-    ("rppd", (2, 46), [("xres_mirror_out", ("mirror_res_out", "mirror_out_middle"))]),
-    ("rppd", (2, 46), [("xres_mirror_out", ("VSS", "mirror_out_middle"))]),
-    ("rppd", (2, 46), [("xres_mirror_in", ("VSS", "mirror_in_middle"))]),
-    ("nmos", (10, 7, 1),   dummy("VSS") + mos("ABBAABBA", MIRROR) + dummy("VSS")),
+    ("rppd", (4, 115), [("xres_mirror_in", ("mirror_res_in", "mirror_in_middle"))]),
+    ("rppd", (4, 115), [("xres_mirror_out", ("mirror_res_out", "mirror_out_middle"))]),
+    ("rppd", (4, 115), [("xres_mirror_out", ("VSS", "mirror_out_middle"))]),
+    ("rppd", (4, 115), [("xres_mirror_in", ("VSS", "mirror_in_middle"))]),
+    ("nmos", (20, 7, 1),   dummy("VSS") + mos("ABBAABBA", MIRROR) + dummy("VSS")),
     ("nmos", (20, 1, 4),   mos("ABBA", CASCODE_N)),
     ("nmos", (1.7, 12, 1), dummy("VSS") + mos("CEACEBEC", INPUT_N) + dummy("VSS")),
     ("nmos", (1.7, 12, 1), dummy("VSS") + mos("CEBECAEC", INPUT_N) + dummy("VSS")),
@@ -95,11 +95,15 @@ ROWS = [
     ("pmos", (7, 12, 1),   dummy("VDD") + mos("CEACEBEC", INPUT_P) + dummy("VDD")),
     ("pmos", (7, 12, 1),   dummy("VDD") + mos("CEBECAEC", INPUT_P) + dummy("VDD")),
     ("pmos", (20, 0.5, 2), mos("ABBA", CASCODE_P)),
-    ("pmos", (2.5, 2.5, 1), dummy("VDD") + mos("ABBAABBAABBAABBAABBA", TOP) + dummy("VDD")),
-    ("rppd", (2, 77), [("xres_top_in", ("top_res_in", "top_in_middle"))]),
-    ("rppd", (2, 77), [("xres_top_out", ("top_res_out", "top_out_middle"))]),
-    ("rppd", (2, 77), [("xres_top_out", ("VDD", "top_out_middle"))]),
-    ("rppd", (2, 77), [("xres_top_in", ("VDD", "top_in_middle"))]),
+    ("pmos", (10, 5, 1),  dummy("VDD") + mos("ABBAABBAABBAABBAABBA", TOP) + dummy("VDD")),
+    ("rppd", (6, 115), [("xres_top_in", ("top_res_in", "top_in_1"))]),
+    ("rppd", (6, 115), [("xres_top_out", ("top_res_out", "top_out_1"))]),
+    ("rppd", (6, 115), [("xres_top_out", ("top_out_2", "top_out_1"))]),
+    ("rppd", (6, 115), [("xres_top_in", ("top_in_2", "top_in_1"))]),
+    ("rppd", (6, 115), [("xres_top_in", ("top_in_2", "top_in_3"))]),
+    ("rppd", (6, 115), [("xres_top_out", ("top_out_2", "top_out_3"))]),
+    ("rppd", (6, 115), [("xres_top_out", ("VDD", "top_out_3"))]),
+    ("rppd", (6, 115), [("xres_top_in", ("VDD", "top_in_3"))]),
 ]
 
 LEFT_NETS = ["inp", "inn", "VSS", "VDD"]

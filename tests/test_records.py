@@ -181,8 +181,8 @@ def test_core_geometry_reads_total_widths():
     geometry = records.core_geometry()
     assert geometry["xn_inp"] == {"model": "sg13_hv_nmos", "w": pytest.approx(3.4e-6), "l": pytest.approx(12e-6),
                                   "ng": 2}
-    assert geometry["xtop_in"]["w"] == pytest.approx(25e-6)
-    assert geometry["xres_top_in"]["l"] == pytest.approx(154e-6)
+    assert geometry["xtop_in"]["w"] == pytest.approx(100e-6)
+    assert geometry["xres_top_in"]["l"] == pytest.approx(460e-6)
 
 
 def device_points(gm_n, gm_p, current=10e-6, resistance=20e3, gm_source=80e-6):
@@ -203,8 +203,8 @@ def test_offset_terms_refer_through_the_input_gm():
     # threshold, current factor and rppd terms of the degenerated top sources
     gm, resistance, current = 80e-6, 20e3, 10e-6
     degeneration = 1 + gm * resistance
-    threshold = math.sqrt(2) * stirail_model.pelgrom_sigma(4.5e-9, 25e-6, 2.5e-6)
-    factor = math.sqrt(2) * stirail_model.pelgrom_sigma(4e-9, 25e-6, 2.5e-6)
+    threshold = math.sqrt(2) * stirail_model.pelgrom_sigma(4.5e-9, 100e-6, 5e-6)
+    factor = math.sqrt(2) * stirail_model.pelgrom_sigma(4e-9, 100e-6, 5e-6)
     body = geometry["xres_top_in"]
     spread = math.sqrt(2) * records.resistor_sigma(records.RPPD_SHEET, records.RPPD_BIAS, body["w"], body["l"])
     expected = math.sqrt((gm / degeneration * threshold) ** 2 + (current * factor / degeneration) ** 2
