@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import sys
+import tempfile
 
 import numpy as np
 
@@ -28,6 +29,26 @@ HEADROOM_DEVICES = (("n pair", ("xn_inp", "xn_inn"), "nmos"),
 
 def devices_path(folder, corner):
     return os.path.join(folder, "spec", "core_devices", corner, "core_devices.dat")
+
+
+def run_geometry(folder, corner):
+    """Core geometry from the schematic that the run simulated, not the one in blocks/."""
+    path = os.path.join(folder, "spec", "core_devices", corner, "cells.spice")
+    if not os.path.isfile(path):
+        raise RecordError(f"missing {path}")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt stirail_core "))
+        end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends stirail_core"))
+    except StopIteration:
+        raise RecordError(f"{path} holds no stirail_core")
+    with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
+        handle.write("\n".join(lines[start:end + 1]) + "\n")
+    try:
+        return core_geometry(handle.name)
+    finally:
+        os.remove(handle.name)
 
 
 def headroom(table, copy, devices, kind):
@@ -64,14 +85,13 @@ def corner_figures(table, geometry):
 
 
 def report(folder, corners):
-    geometry = core_geometry()
     worst = 0.0
     print(f"Model offset sigma and core headroom from {folder} (schematic operating points)")
     print(f"{'corner':<9}{'copy':<6}{'sigma mV':>10}{'n pair':>8}{'p pair':>8}{'top':>7}{'mirror':>8}"
           f"{'gm_in uS':>10}{'n gm/gds':>10}")
     for corner in corners:
         table = read_table(devices_path(folder, corner))
-        figures = corner_figures(table, geometry)
+        figures = corner_figures(table, run_geometry(folder, corner))
         for copy in COPIES:
             entry = figures[copy]
             shares = "".join(f"{100 * entry['shares'][label]:>{width}.1f}"

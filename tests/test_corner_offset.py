@@ -55,3 +55,25 @@ def test_command_fails_on_a_missing_run(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "Error:" in result.stdout
+
+
+def write_cells(tmp_path, text):
+    folder = tmp_path / "spec" / "core_devices" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+    return str(tmp_path)
+
+
+def test_geometry_comes_from_the_simulated_schematic(tmp_path):
+    with open(os.path.join(ROOT, "blocks", "stirail_core.spice")) as handle:
+        core = handle.read().replace("w=100u      l=5u        ng=10", "w=25u       l=2.5u      ng=5")
+    bias = ".subckt stirail_bias VDD VSS\nxtop_in a b c VDD sg13_hv_pmos w=1u l=1u\n.ends stirail_bias\n"
+    geometry = corner_offset.run_geometry(write_cells(tmp_path, bias + core), "tt")
+    assert geometry["xtop_in"]["w"] == pytest.approx(25e-6)
+    assert geometry["xtop_in"]["l"] == pytest.approx(2.5e-6)
+
+
+def test_geometry_without_the_core_fails(tmp_path):
+    folder = write_cells(tmp_path, ".subckt stirail_bias VDD VSS\n.ends stirail_bias\n")
+    with pytest.raises(corner_offset.RecordError):
+        corner_offset.run_geometry(folder, "tt")
