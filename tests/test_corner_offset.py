@@ -68,7 +68,7 @@ def test_geometry_comes_from_the_simulated_schematic(tmp_path):
     with open(os.path.join(ROOT, "blocks", "stirail_core.spice")) as handle:
         core = handle.read().replace("w=100u      l=5u        ng=10", "w=25u       l=2.5u      ng=5")
     bias = ".subckt stirail_bias VDD VSS\nxtop_in a b c VDD sg13_hv_pmos w=1u l=1u\n.ends stirail_bias\n"
-    geometry = corner_offset.run_geometry(write_cells(tmp_path, bias + core), "tt")
+    geometry = corner_offset.run_geometry(write_cells(tmp_path, core + bias), "tt")
     assert geometry["xtop_in"]["w"] == pytest.approx(25e-6)
     assert geometry["xtop_in"]["l"] == pytest.approx(2.5e-6)
 
