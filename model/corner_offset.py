@@ -3,12 +3,9 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import sys
 import tempfile
-
-import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
