@@ -17,7 +17,7 @@ BENCH    ?= function
 CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
-        record-offset record-settling record-reject clean
+        record-offset record-settling record-reject offset-long clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -120,6 +120,21 @@ record-settling: layout
 record-reject: layout
 	signoff sim $(RECORDS) reject --corner tt --samples 30 -j 2 --out build/records/reject
 	$(PYTHON) model/records.py reject
+
+# Offset over 200 mismatch samples on the extracted core at tt and ff_hot,
+# each corner in its own run folder, then each sigma with its one-sided 90%
+# upper bound. The two corners may run as make jobs (make -j 2); OFFSET_JOBS
+# sets the cores of each. Results go to build/records/offset_long_CORNER.
+OFFSET_LONG    := tt ff_hot
+OFFSET_SAMPLES ?= 200
+OFFSET_JOBS    ?= 1
+
+offset-long: $(OFFSET_LONG:%=offset-long-%)
+	$(PYTHON) benches/measure/offset_long.py $(foreach corner,$(OFFSET_LONG),$(corner)=build/records/offset_long_$(corner))
+
+offset-long-%: layout
+	signoff sim $(CONFIG) offset --corner $* --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	    --out build/records/offset_long_$*
 
 clean:
 	rm -rf build
