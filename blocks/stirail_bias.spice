@@ -47,20 +47,23 @@ xstartup       pbias      start     VSS        VSS  sg13_hv_nmos  w=1.25u l=1u
 * Line branches
 * ==============================================================================
 
-* ptop, 1/5 replica of a top source and its rppd
-xres_ptop_1  VDD      ptop_r1   VSS       rppd  w=0.5u        l=38.5u
-xres_ptop_2  ptop_r1  ptop_r2   VSS       rppd  w=0.5u        l=38.5u
-xres_ptop_3  ptop_r2  ptop_r3   VSS       rppd  w=0.5u        l=38.5u
-xres_ptop_4  ptop_r3  ptop_r4   VSS       rppd  w=0.5u        l=38.5u
-xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=38.5u
-xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=20u    l=5u
-xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=5u     l=2u
+* ptop, 2/5 replica of a top source and its rppd
+* 2 Ib rather than Ib, because the line drives 1000 um^2 of top-source gate.
+* At Ib it settled so slowly after the enable edge that the preset let go
+* first, and OUT dipped by 312 mV at ff_hot.
+xres_ptop_1  VDD      ptop_r1   VSS       rppd  w=0.5u        l=19.25u
+xres_ptop_2  ptop_r1  ptop_r2   VSS       rppd  w=0.5u        l=19.25u
+xres_ptop_3  ptop_r2  ptop_r3   VSS       rppd  w=0.5u        l=19.25u
+xres_ptop_4  ptop_r3  ptop_r4   VSS       rppd  w=0.5u        l=19.25u
+xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=19.25u
+xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=40u    l=5u
+xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=10u    l=2u
 
 * ncas, Vgs + 0.75 V
 xncas_p  ncas  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
 xncas_n  ncas  ncas   VSS  VSS  sg13_hv_nmos  w=1u   l=13u
 
-* pcas, the ptop branch with 8 rppd segments in place of 5
+* pcas, a 1/5 replica of a top source with 8/5 of its rppd
 * pcas sits 3/5 of the top-source drop below ptop, so the fold node follows
 * the top sources' own drop over the corners, and they keep 0.09 to 0.15 V
 * over VDSsat while the n pair gets the rest at a VDD common mode.
