@@ -238,3 +238,136 @@ schematic, and are not repeated in CI.
      - Least bandwidth 274 kHz, ratios 0.965 to 1.113. The n pair has
        vds of 0.68 to 0.73 V against a saturation voltage of 0.545 V, and
        each top source drops 0.89 V.
+
+5 Review of the drawn core and the model
+========================================
+
+The channel with its core drawn and extracted was read as netlists and
+waveforms, its benches were run one at a time, and device operating points
+were read on the schematic at the worst corner. Every locked row held at
+the three corners. The findings below were repaired in the circuit or given
+a bench, except CR-6 and CR-9, which belong to the output stage's own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-4
+     - Offset bench, 30 samples. vos_vdd read 3.42 mV at ff_hot in one CI
+       run, and a 30-sample sigma has a spread of about 13%. The top sources
+       and the bottom mirror carried about 92% of the model's variance at
+       mid-rail.
+     - serious
+     - Top sources of 100u/5u with 6 um rppd, bottom mirror of 80u/7u with
+       4 um rppd, core drawn again (design notes, Sections 1.14 and 3.5).
+       The model's sigma is at most 2.15 mV at 0, mid-rail and VDD at every
+       corner.
+     - Rows vos_mid and vos_vdd, and ``make offset-long``, 200 samples at
+       tt and ff_hot on the extracted core with each sigma's 90% upper
+       bound (design notes, Section 5.6).
+   * - CR-5
+     - Enable bench, ss_cold: settling 5.77 us, set by an RC timer of rhigh
+       and cap_cmim. A dip of up to 256 mV against the direction of travel
+       at ff_hot was bounded by no row.
+     - moderate
+     - The preset lets go on a delay that starts at ready, a 0.25 Ib copy
+       of pbias into 0.54 pF, cleared while ready is low (design notes,
+       Section 1.10). The ptop line runs at 2 Ib (Section 1.16).
+     - Own rows settle_fast (at most 4 us), enable_dip and
+       enable_repeat_dip (at most 240 mV) at every corner, beside settle,
+       enable_overshoot, settle_repeat and enable_repeat_overshoot.
+       enable_repeat_dip is missed at ff_hot and stands in the pending list.
+   * - CR-6
+     - Supply bench, tt: 138.2 uA, of which the class-A source is about
+       75 uA, sized for the coldest corner.
+     - minor
+     - Open. It belongs to the work on the output stage, which also sizes
+       ready and the preset's delay for a new source.
+     - Not yet covered.
+   * - CR-7
+     - No bench moved the shunt's common mode, so the glitch at OUT and its
+       recovery were not known.
+     - moderate
+     - None was needed in the circuit. The cmstep bench steps the common
+       mode from 0 to VDD and back in 100 ns with 40 mV across the shunt.
+     - Own rows cm_step_rise_recovery and cm_step_fall_recovery (at most
+       3 us) at every corner. The deviation is printed and recorded (design
+       notes, Section 2.12).
+   * - CR-8
+     - ff_hot, common mode VDD, schematic: the main n pair had VDS 0.88 V
+       against VDSsat 0.63 V and gm/gds 155.
+     - moderate
+     - pcas from a replica of a top source and its rppd, so the fold node
+       follows the top sources' own drop. At the same point VDS is 1.11 V
+       and gm/gds 373 (design notes, Section 1.13).
+     - The core_devices record on the schematic at three corners, before
+       and after. The reject bench with own rows opamp_cmrr_*_1k and
+       psrr_*_1k (at least 80 dB) at every corner, and fault
+       startup_held_off_opamp_cmrr_mid.
+   * - CR-9
+     - Startup bench with VDD at 0 V: 10 to 14 uA flow from the shunt and
+       REF into VDD.
+     - minor
+     - Open. It belongs to the work on the output stage. The item stays in
+       the pending list.
+     - Not yet covered.
+
+5.1 Reading of the planned repairs
+----------------------------------
+
+A reading of the repairs above against the netlists and the design notes
+found the cases below before they were built. Each is covered as the table
+says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - A preset released at ready frees o1 with the driver while ptop, pcas
+       and ncas still charge.
+     - serious
+     - A delay from ready that scales as 1/Ib, cleared in power-down.
+     - Rows enable_overshoot, enable_dip, settle and settle_fast. A release
+       0.1 us after ready gave a dip of 1508 mV at tt (design notes,
+       Section 1.10, attempt 1).
+   * - R-2
+     - A lower overdrive or a lower fold node gives the n pair no headroom.
+     - serious
+     - A higher fold node, and the offset gain from area.
+     - The core_devices record (design notes, Section 1.13).
+   * - R-3
+     - An ac rejection bench passes a channel that never starts.
+     - serious
+     - The reject bench first starts the channel in a transient from
+       VDD = 0, and a copy that has not started reads 0 dB.
+     - Fault startup_held_off_opamp_cmrr_mid.
+   * - R-4
+     - An output source on its own bias escapes the hold and the release.
+     - serious
+     - Not built here, because the source keeps pbias.
+     - To be covered with CR-6.
+   * - R-5
+     - A nominal network measures the op-amp's CMRR, not the channel's.
+     - serious
+     - The rows are named opamp_cmrr. The channel's CMRR, 20 log10(21 /
+       abs(delta)) with delta the relative error of R2/R1 against R4/R3, is
+       84.1 dB for the median part and 71.1 dB at 3 sigma from the model.
+     - ``make record-reject``, 30 samples at tt (design notes, Section
+       5.7). The 3-sigma figure is under 80 dB, which the network's drawing
+       must mend.
+   * - R-6
+     - A back-powering bound of 20 uA cannot be met.
+     - target
+     - The own row is to be set at 40 uA.
+     - To be covered with CR-9.

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import ac as ac_measure                                  # noqa: E402
 import gm as gm_measure                                  # noqa: E402
-from common import MeasureError, column, first_fall, read_table, value_at   # noqa: E402
+from common import MeasureError, column, first_fall, phase_degrees, read_table, value_at   # noqa: E402
 from stirail_model import Channel, ModelError, enable_settling, slew_rate   # noqa: E402
 
 DECKS = {
@@ -125,18 +125,34 @@ def operating_point(folder, name, o1):
 
 
 def open_loop(folder, beta):
-    """A0, and the frequency at which |A| falls through the noise gain 1/beta."""
+    """A0, the frequency at which |A| falls through the noise gain 1/beta, and A's phase lag there."""
     operating_point(folder, "openloop", "v(xamp.o1)")
     table = read_table(os.path.join(folder, "openloop.dat"))
     frequencies = column(table, "frequency")
-    magnitudes = [abs(value) for value in column(table, "v(out)")]
+    gains = column(table, "v(out)")
+    magnitudes = [abs(value) for value in gains]
     a0 = magnitudes[0]
     if a0 <= 1 or magnitudes[1] > a0 * 1.01:
         raise MeasureError(f"openloop: the gain at {frequencies[0]:g} Hz is no flat DC gain")
     crossover = first_fall(frequencies, magnitudes, 1 / beta)
     if crossover is None:
         raise MeasureError(f"openloop: the gain never falls through {1 / beta:.4g}")
-    return a0, crossover, 1 / beta
+    return a0, crossover, 1 / beta, phase_lag(frequencies, gains, crossover)
+
+
+def phase_lag(frequencies, gains, frequency):
+    """Phase lag (deg) of A at frequency, unwrapped from the lowest frequency.
+
+    A is positive at DC, so the lag counts from 0.
+    """
+    lags, previous = [], 0.0
+    for value in gains:
+        lag = -phase_degrees(value)
+        lag += 360 * round((previous - lag) / 360)
+        lags.append(lag)
+        previous = lag
+    logs = [math.log(value) for value in frequencies]
+    return value_at(logs, lags, math.log(frequency))
 
 
 def output_stage(folder):
@@ -255,6 +271,7 @@ def figures(channel, transistors, parameters):
               ("gbw_mhz", channel.gbw_mid / (2 * math.pi * 1e6)),
               ("cc_pf", 1e12 * channel.cc),
               ("p2_mhz", channel.p2 / (2 * math.pi * 1e6)),
+              ("p2_output_mhz", channel.p2_output / (2 * math.pi * 1e6)),
               ("gm_mid_us", 1e6 * channel.gm_mid),
               ("gm2_ms", 1e3 * channel.gm2)]
 
@@ -274,7 +291,7 @@ def run(folder, header, netlist, vdd, vref):
         simulate(name, folder, header, netlist)
     sweep_vcm, sweep_gm, gm_mid = gm_sweep(folder)
     beta, beta_plus = network(folder)
-    a0, crossover, crossover_gain = open_loop(folder, beta)
+    a0, crossover, crossover_gain, crossover_lag = open_loop(folder, beta)
     gm2, r_out, c_out, o1 = output_stage(folder)
 
     simulate("slew", folder, header, netlist, params={"o1_level": o1})
@@ -286,6 +303,7 @@ def run(folder, header, netlist, vdd, vref):
     # inp high pulls o1 down, so OUT rises on the push current
     parameters = {"vdd": vdd, "vref": vref, "sweep_vcm": sweep_vcm, "sweep_gm": sweep_gm,
                   "gm_mid": gm_mid, "crossover_hz": crossover, "crossover_gain": crossover_gain,
+                  "crossover_lag": crossover_lag,
                   "a0_mid": a0, "gm2": gm2, "r_out": r_out, "c_out": c_out, "beta": beta,
                   "beta_plus": beta_plus, "o1_level": o1, "slew_push": push, "slew_pull": pull,
                   "t_start": t_start, "out_start": out_start, "out_final": out_final}

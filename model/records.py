@@ -41,7 +41,7 @@ OFF_RANGE      = (0.2e-6, 100e-6)
 OFF_PER_DECADE = 10
 
 PARAMETERS = ("vdd", "vref", "sweep_vcm", "sweep_gm", "gm_mid", "crossover_hz", "crossover_gain",
-              "a0_mid", "gm2", "r_out", "c_out", "beta", "beta_plus", "slew_push",
+              "crossover_lag", "a0_mid", "gm2", "r_out", "c_out", "beta", "beta_plus", "slew_push",
               "slew_pull", "t_start", "out_start", "out_final")
 
 # ------------------------------------------------------------------------------

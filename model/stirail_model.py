@@ -9,6 +9,9 @@ import numpy as np
 
 END_TOLERANCE = 1e-3
 
+# refits of p2 and A0 p1, which converge in two because p1 lies far below
+PHASE_REFITS  = 4
+
 # settling band of the enable rows, a share of OUT's final value
 SETTLE_BAND   = 0.01
 
@@ -67,6 +70,20 @@ def gain_bandwidth(frequency, magnitude, a0, p2):
         raise ModelError("the open-loop gain at that frequency is no lower than A0")
     p1 = omega / math.sqrt(square)
     return a0 * p1
+
+
+def excess_pole(frequency, lag_degrees, p1):
+    """p2 (rad/s) that gives the simulated phase lag of A at frequency.
+
+    lag = atan(omega/p1) + atan(omega/p2), so p2 = omega/tan(lag - atan(omega/p1)).
+    The core's doublets and the output stage together lag the loop by more
+    than the output pole alone, and that lag sets the closed loop's peak.
+    """
+    omega = 2 * math.pi * frequency
+    excess = math.radians(lag_degrees) - math.atan(omega / p1)
+    if not 0 < excess < math.pi / 2:
+        raise ModelError(f"a phase lag of {lag_degrees:.3f} deg leaves no second pole beyond p1")
+    return omega / math.tan(excess)
 
 
 def miller_capacitance(gm, gbw):
@@ -133,7 +150,7 @@ class Channel:
     """Loop parameters from the block simulations of one corner."""
 
     def __init__(self, sweep_vcm, sweep_gm, gm_mid, crossover_hz, crossover_gain, a0_mid, gm2,
-                 r_out, c_out, beta, beta_plus, vref):
+                 r_out, c_out, beta, beta_plus, vref, crossover_lag=None):
         self.sweep_vcm = sweep_vcm
         self.sweep_gm = sweep_gm
         self.gm_mid = gm_mid
@@ -150,8 +167,15 @@ class Channel:
         if not 0 < beta < 1 or not 0 < beta_plus < 1:
             raise ModelError("feedback factors must lie between 0 and 1")
 
-        self.p2 = output_pole(gm2, c_out)
+        self.p2_output = output_pole(gm2, c_out)
+        self.p2 = self.p2_output
         self.gbw_mid = gain_bandwidth(crossover_hz, crossover_gain, a0_mid, self.p2)
+
+        # p2 from the open loop's phase at the crossover, where it is known
+        if crossover_lag is not None:
+            for _ in range(PHASE_REFITS):
+                self.p2 = excess_pole(crossover_hz, crossover_lag, self.gbw_mid / a0_mid)
+                self.gbw_mid = gain_bandwidth(crossover_hz, crossover_gain, a0_mid, self.p2)
         self.cc = miller_capacitance(gm_mid, self.gbw_mid)
         self.r_o1 = first_stage_resistance(a0_mid, gm_mid, gm2, r_out)
 
@@ -159,7 +183,8 @@ class Channel:
     def from_parameters(cls, p):
         """The channel from the block results that the model bench records."""
         return cls(p["sweep_vcm"], p["sweep_gm"], p["gm_mid"], p["crossover_hz"], p["crossover_gain"],
-                   p["a0_mid"], p["gm2"], p["r_out"], p["c_out"], p["beta"], p["beta_plus"], p["vref"])
+                   p["a0_mid"], p["gm2"], p["r_out"], p["c_out"], p["beta"], p["beta_plus"], p["vref"],
+                   p["crossover_lag"])
 
     def scaled(self, **changes):
         """A copy with some parameters multiplied, for sensitivity studies."""

@@ -193,13 +193,56 @@ def test_enable_settling_of_a_fall_uses_the_pull_current():
     assert found == pytest.approx(expected, rel=1e-9)
 
 
+def lag_degrees(frequency, *poles):
+    omega = 2 * math.pi * frequency
+    return math.degrees(sum(math.atan(omega / pole) for pole in poles))
+
+
 def test_channel_from_parameters():
     vcm, gm = sweep(15e-6, 15e-6, 15e-6)
+    reference = channel()
+    lag = lag_degrees(200e3, reference.gbw_mid / 1e6, reference.p2)
     parameters = {"sweep_vcm": vcm, "sweep_gm": gm, "gm_mid": 15e-6, "crossover_hz": 200e3,
-                  "crossover_gain": 21.0, "a0_mid": 1e6, "gm2": 1.0, "r_out": 1e5, "c_out": 1e-12,
-                  "beta": BETA, "beta_plus": BETA, "vref": VREF}
+                  "crossover_gain": 21.0, "crossover_lag": lag, "a0_mid": 1e6, "gm2": 1.0,
+                  "r_out": 1e5, "c_out": 1e-12, "beta": BETA, "beta_plus": BETA, "vref": VREF}
     assert Channel.from_parameters(parameters).bandwidth_hz(VDD / 2) == pytest.approx(
-        channel().bandwidth_hz(VDD / 2), rel=1e-12)
+        reference.bandwidth_hz(VDD / 2), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Second pole from the phase at the crossover
+# ------------------------------------------------------------------------------
+
+def test_excess_pole_known_answer():
+    p1, p2 = 2 * math.pi * 40.0, 2 * math.pi * 5e6
+    lag = lag_degrees(250e3, p1, p2)
+    assert stirail_model.excess_pole(250e3, lag, p1) == pytest.approx(p2, rel=1e-9)
+    # one more degree of lag brings p2 down to about 1.95 MHz
+    assert stirail_model.excess_pole(250e3, lag + 1, p1) == pytest.approx(
+        2 * math.pi * 250e3 / math.tan(math.atan(0.05) + math.radians(1)), rel=1e-9)
+
+
+def test_excess_pole_needs_lag_beyond_the_main_pole():
+    p1 = 2 * math.pi * 40.0
+    with pytest.raises(ModelError):
+        stirail_model.excess_pole(250e3, lag_degrees(250e3, p1) - 0.01, p1)
+    with pytest.raises(ModelError):
+        stirail_model.excess_pole(250e3, 185.0, p1)
+
+
+def test_phase_lag_sets_p2_and_raises_the_bandwidth():
+    # The same crossover with twice the lag beyond 90 deg halves p2 near the
+    # crossover, and the closed loop peaks to a wider bandwidth.
+    vcm, gm = sweep(15e-6, 15e-6, 15e-6)
+    far = Channel(vcm, gm, 15e-6, 200e3, 1 / BETA, 1e6, 1.0, 1e5, 1e-12, BETA, BETA, VREF)
+    found = []
+    for excess in (3.0, 6.0):
+        model = Channel(vcm, gm, 15e-6, 200e3, 1 / BETA, 1e6, 1.0, 1e5, 1e-12, BETA, BETA, VREF,
+                        crossover_lag=90.0 + excess)
+        assert model.p2 == pytest.approx(2 * math.pi * 200e3 / math.tan(math.radians(excess)), rel=0.01)
+        found.append(model.bandwidth_hz(VDD / 2))
+    assert found[0] > far.bandwidth_hz(VDD / 2)
+    assert found[1] > found[0]
 
 
 # ------------------------------------------------------------------------------
@@ -211,7 +254,7 @@ def write(folder, name, text):
         handle.write(text)
 
 
-def open_loop_files(folder, a0=1e5, pole_hz=40.0, out=1.5):
+def open_loop_files(folder, a0=1e5, pole_hz=40.0, out=1.5, second_hz=None):
     write(folder, "openloop_op.dat",
           " ref_source v(ref_source) v(out) v(xamp.o1) ib\n"
           f" 1.5 1.5 {out} 1.6 2.4e-6\n")
@@ -219,16 +262,27 @@ def open_loop_files(folder, a0=1e5, pole_hz=40.0, out=1.5):
     for index in range(0, 121):
         frequency = 10 ** (-3 + index * 0.1)
         value = a0 / complex(1, frequency / pole_hz)
+        if second_hz:
+            value /= complex(1, frequency / second_hz)
         lines.append(f" {frequency:.9e} {value.real:.9e} {value.imag:.9e}")
     write(folder, "openloop.dat", "\n".join(lines) + "\n")
 
 
 def test_open_loop_crossover_known_answer(tmp_path):
     open_loop_files(tmp_path)
-    a0, crossover, gain = bench.open_loop(str(tmp_path), BETA)
+    a0, crossover, gain, lag = bench.open_loop(str(tmp_path), BETA)
     assert a0 == pytest.approx(1e5, rel=1e-6)
     assert gain == pytest.approx(21)
     assert crossover == pytest.approx(40.0 * math.sqrt((1e5 / 21) ** 2 - 1), rel=0.01)
+    assert lag == pytest.approx(lag_degrees(crossover, 2 * math.pi * 40.0), abs=0.01)
+
+
+def test_open_loop_phase_lag_of_two_poles(tmp_path):
+    open_loop_files(tmp_path, second_hz=2e6)
+    _, crossover, _, lag = bench.open_loop(str(tmp_path), BETA)
+    expected = lag_degrees(crossover, 2 * math.pi * 40.0, 2 * math.pi * 2e6)
+    assert lag == pytest.approx(expected, abs=0.05)
+    assert lag - 90 == pytest.approx(math.degrees(math.atan(crossover / 2e6)), abs=0.05)
 
 
 def test_open_loop_with_out_off_ref_fails(tmp_path):

@@ -37,7 +37,8 @@ def parameters(gm_low=15e-6, gm_mid=15e-6, gm_high=15e-6, vdd=VDD, **changes):
     high = vdd * (1 - BETA) + VREF * BETA
     middle = (vdd / 2) * (1 - BETA) + VREF * BETA
     table = {"vdd": vdd, "vref": VREF, "sweep_vcm": [low, middle, high], "sweep_gm": [gm_low, gm_mid, gm_high],
-             "gm_mid": gm_mid, "crossover_hz": 200e3, "crossover_gain": 21.0, "a0_mid": 5e5, "gm2": 1e-3,
+             "gm_mid": gm_mid, "crossover_hz": 200e3, "crossover_gain": 21.0, "crossover_lag": 91.0,
+             "a0_mid": 5e5, "gm2": 1e-3,
              "r_out": 6e4, "c_out": 14e-12, "beta": BETA, "beta_plus": BETA,
              "o1_level": 1.63, "slew_push": 4e-6, "slew_pull": 4e-6, "t_start": 2e-6, "out_start": 1.63,
              "out_final": 2.3,

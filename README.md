@@ -14,9 +14,10 @@ n and p current-switch pairs steer 3Ib of each tail away where both main pairs
 conduct, so the closed-loop bandwidth holds across the common-mode range. A
 summing folded cascode, a Miller-compensated common-source output behind an
 NMOS level shift, a beta-multiplier bias with a static start-up, and
-power-down from EN complete it. After each enable edge a timed preset holds
-the output stage at its own working point, so OUT approaches its final value
-without a swing to a rail.
+power-down from EN complete it. After each enable edge a preset holds the
+output stage at its own working point until a delay, charged from a copy of
+the bias current once the bias is ready, has run out, so OUT approaches its
+final value without a swing to a rail.
 
 The channel has three views. The transistors are hand-written SPICE blocks,
 the input and summing core is also drawn and extracted, and a Python model
@@ -135,9 +136,10 @@ as the table lists.
 | main p pair and p switch pair | the same, with 7 um fingers |
 | n and p tails with their switch tails | interdigitated, TSTSTST, with dummies |
 | n and p cascodes | ABBA, symmetric about the row's axis |
-| top sources | twenty units interdigitated ABBA, with dummies |
-| top-source and bottom-mirror rppd | each resistor two series segments, ABBA in four rows |
-| bottom mirror | ABBAABBA, with dummies |
+| top sources | twenty units of 10 by 5 um interdigitated ABBA, with dummies |
+| top-source rppd | each resistor four series segments of 6 by 115 um, ABBAABBA in eight rows |
+| bottom-mirror rppd | each resistor two series segments of 4 by 115 um, ABBA in four rows |
+| bottom mirror | units of 20 by 7 um, ABBAABBA, with dummies |
 
 The core measures 27,605 um^2 (signoff's LVS figure in the same CI run). The
 picture below was made by `doc/layout_picture.py` from the GDS that
@@ -151,10 +153,10 @@ picture below was made by `doc/layout_picture.py` from the GDS that
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: stirail_rnet, stirail_bias, stirail_core, stirail_out, stirail_en, and the levels stirail_amp and stirail |
 | benches/ | plain ngspice decks, one a bench, the shunt fixture, the crossing corners (crossings.toml) and the benches of the records outside CI (records.toml) |
-| benches/measure/ | Python scripts that compute each bench's figures from its data |
+| benches/measure/ | Python scripts that compute each bench's figures from its data, and offset_long.py, the long offset record's sigmas and bounds |
 | layout/ | the core's layout script, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
 | signoff/ | sign-off configurations of the channel and of the drawn core, the copies of the locked limits, and the pending list |
-| model/ | the channel model (stirail_model.py), its command bench (bench.py) and its long records (records.py) |
+| model/ | the channel model (stirail_model.py), its command bench (bench.py), its long records (records.py) and the offset model at each corner (corner_offset.py) |
 | benches/model/ | the block decks that the model bench runs |
 | tests/ | tests of the measurement scripts, the model, the records, the datasheet tables and rules.py (test inputs in tests/cases), and fault patches in tests/faults |
 | doc/ | datasheet, design review, design notes, and the curves, tables and layout picture with their generators |
@@ -179,9 +181,12 @@ writes build/gds/stirail_core.gds), measures its rules (`make rules`), then
 runs `signoff run` whole on signoff/stirail_core.toml and on
 signoff/stirail.toml, and prints `signoff/pending`. `make bench BENCH=ac
 CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings`
-runs the crossing corners, `make noise` the noise estimate and `make records`
+runs the crossing corners, `make noise` the noise estimate, `make records`
 the model's long records (offset over 1000 samples, bandwidth against common
-mode, settling against off time).
+mode, settling against off time), `make offset-long` the offset bench over
+200 mismatch samples at tt and ff_hot with each sigma's 90% upper bound,
+and `make record-reject` the channel's CMRR over 30 mismatch samples of the
+reject bench against the model.
 
 The channel has no logic beyond the two transistor inverters of its enable
 buffer, so no synthesis or place-and-route flow applies.
