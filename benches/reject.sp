@@ -12,6 +12,9 @@ Stirail common-mode and supply rejection at three common modes
 * whose OUT then misses REF + 20 vsense misses its figure. The cm copies'
 * load steps to 40 mV at 30 us in the transient alone, so that OUT's step
 * marks a running loop for the mismatch record, where the offset moves OUT.
+* Under mismatch the operating point can also find a railed output that the
+* transient never reaches, so a copy whose OUT there is not the started
+* level misses its figures as well.
 
 .include fixture.spice
 .include ../blocks/stirail.spice
@@ -54,6 +57,10 @@ save xch_ps_c0.ref xch_ps_c0.inp xch_ps_c0.inn xch_ps_mid.ref xch_ps_mid.inp xch
 * start from power-down, for the live check in benches/measure/reject.py
 tran 10n 40u 0 50n
 wrdata reject_start.dat v(out_cm_c0) v(xch_cm_c0.ref) v(xch_cm_c0.inp) v(xch_cm_c0.inn) v(out_cm_mid) v(xch_cm_mid.ref) v(xch_cm_mid.inp) v(xch_cm_mid.inn) v(out_cm_vdd) v(xch_cm_vdd.ref) v(xch_cm_vdd.inp) v(xch_cm_vdd.inn) v(out_ps_c0) v(xch_ps_c0.ref) v(xch_ps_c0.inp) v(xch_ps_c0.inn) v(out_ps_mid) v(xch_ps_mid.ref) v(xch_ps_mid.inp) v(xch_ps_mid.inn) v(out_ps_vdd) v(xch_ps_vdd.ref) v(xch_ps_vdd.inp) v(xch_ps_vdd.inn)
+
+* operating point of the AC analysis, which must be the started state
+op
+wrdata reject_op.dat v(out_cm_c0) v(out_cm_mid) v(out_cm_vdd) v(out_ps_c0) v(out_ps_mid) v(out_ps_vdd)
 
 * responses for benches/measure/reject.py
 ac dec 1 1k 100k

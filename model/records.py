@@ -573,13 +573,17 @@ REJECT_MODES = ("cm0", "mid", "vdd")
 def transistor_cm_errors(folder):
     """Signed input-referred common-mode error (ppm, 1 kHz) of every sample of the reject bench.
 
-    A sample with a copy that never started fails the record.
+    A copy whose AC operating point is not the state that the transient
+    reached (OUT more than 10 mV away) is left out and counted, because its
+    response belongs to another state. Any other copy that reads the
+    failing error never started, and fails the record.
     """
     samples = sorted(glob.glob(os.path.join(folder, "*_sample_*")),
                      key=lambda path: int(path.rsplit("_", 1)[-1]))
     if len(samples) < 2:
         raise RecordError(f"no mismatch samples in {folder}; run the reject bench with --samples 30")
     values = {mode: [] for mode in REJECT_MODES}
+    left_out = {mode: [] for mode in REJECT_MODES}
     for sample in samples:
         path = os.path.join(sample, "post.log")
         if not os.path.isfile(path):
@@ -592,10 +596,17 @@ def transistor_cm_errors(folder):
                 error = float(found[name])
             except (KeyError, ValueError):
                 raise RecordError(f"{path} has no readable {name}")
+            try:
+                shift = float(found[f"operating_shift_{mode}_mv"])
+            except (KeyError, ValueError):
+                raise RecordError(f"{path} has no readable operating_shift_{mode}_mv")
+            if abs(shift) > 1e3 * reject_measure.OPERATING_BAND:
+                left_out[mode].append(os.path.basename(sample))
+                continue
             if abs(error) >= reject_measure.DEAD_ERROR_PPM:
                 raise RecordError(f"{path}: copy {mode} never started")
             values[mode].append(error)
-    return values
+    return values, left_out
 
 
 def error_cmrr_db(error_ppm):
@@ -609,8 +620,8 @@ def record_reject(records):
     sigma_delta = ratio_mismatch_sigma(unit_sigma(), UNITS_FEEDBACK, UNITS_INPUT)
     model_typical = channel_cmrr_at_sigma(sigma_delta, MEDIAN_NORMAL)
     model_3sigma = channel_cmrr_at_sigma(sigma_delta, 3)
-    errors = transistor_cm_errors(os.path.join(records, "reject", "spec", "reject"))
-    count = len(errors["mid"])
+    errors, left_out = transistor_cm_errors(os.path.join(records, "reject", "spec", "reject"))
+    count = max(len(errors[mode]) + len(left_out[mode]) for mode in REJECT_MODES)
 
     # delta = -21 x the input-referred error, so the error's sigma is sigma_delta/21
     model_error_sigma = 1e6 * sigma_delta / (1 + 20)
@@ -633,6 +644,10 @@ def record_reject(records):
         rows += [(mode, sample, f"{value:.4f}") for sample, value in enumerate(values)]
     print(f"{'model':<6}{'':>8}{0.0:>10.2f}{model_error_sigma:>11.2f}{100 * sigma_delta:>15.4f}"
           f"{model_typical:>11.2f}{model_3sigma:>12.2f}")
+    for mode in REJECT_MODES:
+        if left_out[mode]:
+            print(f"left out at {mode}: {', '.join(left_out[mode])}, whose AC operating point is not the "
+                  f"started state")
     write_csv(os.path.join(records, "reject.csv"), ("mode", "sample", "cm_error_ppm"), rows)
 
 

@@ -176,13 +176,16 @@ RESPONSES = {"cm_c0": 2e-4, "cm_mid": 4e-4, "cm_vdd": -4e-4 + 3e-4j,
              "ps_c0": 2e-3, "ps_mid": 1e-3, "ps_vdd": 4e-3}
 
 
-def reject_tables(tmp_path, responses=RESPONSES, unstarted=(), off_step=(), frequencies=FREQUENCIES):
+def reject_tables(tmp_path, responses=RESPONSES, unstarted=(), off_step=(), frequencies=FREQUENCIES,
+                  railed=None):
     """The reject bench's tables.
 
     The cm copies' load steps vsense from 0 to 40 mV after 29.9 us. Unstarted
     copies end 60 mV above REF + 20 vsense, and off_step ones pass the step
-    at -0.5 through the network.
+    at -0.5 through the network. railed maps copies to how far OUT at the AC
+    operating point lies from the started level before the step.
     """
+    railed = railed or {}
     columns = [(f"v(out_{copy})", [complex(value) * (f / 1e3 if f > 1e3 else 1) for f in frequencies])
                for copy, value in responses.items()]
     times = [0.0, 29.9e-6, 40e-6]
@@ -195,16 +198,21 @@ def reject_tables(tmp_path, responses=RESPONSES, unstarted=(), off_step=(), freq
                   (f"v(xch_{copy}.ref)", [REF] * 3),
                   (f"v(xch_{copy}.inp)", [1.0 + value / 2 for value in sense]),
                   (f"v(xch_{copy}.inn)", [1.0 - value / 2 for value in sense])]
+    point = [(f"v(out_{copy})", [REF + (0.06 if copy in unstarted else 0.0) + railed.get(copy, 0.0)])
+             for copy in responses]
     write_table(tmp_path / "reject.dat", ("frequency", frequencies), columns)
     write_table(tmp_path / "reject_start.dat", ("time", times), start)
+    write_table(tmp_path / "reject_op.dat", ("out_cm_c0", point[0][1]), point)
     return tmp_path
 
 
+def read_reject(folder):
+    return [common.read_table(str(folder / name)) for name in ("reject.dat", "reject_start.dat", "reject_op.dat")]
+
+
 def reject_figures(tmp_path, **options):
-    folder = reject_tables(tmp_path, **options)
-    lines = reject.figures(common.read_table(str(folder / "reject.dat")),
-                           common.read_table(str(folder / "reject_start.dat")))
-    assert len(lines) == 15
+    lines = reject.figures(*read_reject(reject_tables(tmp_path, **options)))
+    assert len(lines) == 18
     return dict(lines)
 
 
@@ -277,11 +285,36 @@ def test_rejection_of_a_zero_response_fails(tmp_path):
 
 
 def test_rejection_missing_start_column_fails(tmp_path):
-    folder = reject_tables(tmp_path)
-    start = common.read_table(str(folder / "reject_start.dat"))
+    table, start, point = read_reject(reject_tables(tmp_path))
     del start["v(xch_ps_c0.inn)"]
     with pytest.raises(MeasureError, match="xch_ps_c0.inn"):
-        reject.figures(common.read_table(str(folder / "reject.dat")), start)
+        reject.figures(table, start, point)
+
+
+def test_rejection_railed_operating_point_reads_zero(tmp_path):
+    # OUT at the AC operating point 1.5 V above the started level, as under
+    # mismatch when the operating point finds a railed output
+    figures = reject_figures(tmp_path, railed={"cm_mid": 1.5, "ps_c0": -1.2})
+    assert figures["opamp_cmrr_mid_1k_db"] == 0 and figures["opamp_cmrr_mid_100k_db"] == 0
+    assert figures["cm_error_mid_1k_ppm"] == reject.DEAD_ERROR_PPM
+    assert figures["psrr_cm0_1k_db"] == 0
+    assert figures["operating_shift_mid_mv"] == pytest.approx(1500.0)
+    assert figures["operating_shift_cm0_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["opamp_cmrr_cm0_1k_db"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["psrr_mid_1k_db"] == pytest.approx(86.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("distance, same", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_rejection_operating_band(tmp_path, distance, same):
+    table, start, point = read_reject(reject_tables(tmp_path, railed={"ps_vdd": distance}))
+    assert reject.operating(start, point, "ps_vdd") is same
+
+
+def test_rejection_missing_operating_point_column_fails(tmp_path):
+    table, start, point = read_reject(reject_tables(tmp_path))
+    del point["v(out_cm_vdd)"]
+    with pytest.raises(MeasureError, match="out_cm_vdd"):
+        reject.figures(table, start, point)
 
 
 def test_rejection_garbled_table_fails():
@@ -331,24 +364,34 @@ def test_channel_cmrr_without_error_fails():
 # Mismatch record
 # ------------------------------------------------------------------------------
 
-def reject_samples(folder, count=3, dead=None, broken=None):
+def reject_samples(folder, count=3, dead=None, broken=None, railed=None):
     for sample in range(1, count + 1):
         run = folder / f"tt_sample_{sample}"
         run.mkdir(parents=True)
         text = ""
         for index, mode in enumerate(records.REJECT_MODES):
-            error = 1e6 if (sample, mode) == dead else 10.0 * sample * (-1) ** index
+            error = 1e6 if (sample, mode) in (dead, railed) else 10.0 * sample * (-1) ** index
+            shift = 1500.0 if (sample, mode) == railed else 0.2
             text += f"opamp_cmrr_{mode}_1k_db = 0\n"
             if (sample, mode) != broken:
                 text += f"cm_error_{mode}_1k_ppm = {error:.6g}\n"
+                text += f"operating_shift_{mode}_mv = {shift:.6g}\n"
         (run / "post.log").write_text(text)
     return folder
 
 
 def test_record_reads_signed_errors_in_sample_order(tmp_path):
-    values = records.transistor_cm_errors(str(reject_samples(tmp_path, count=11)))
+    values, left_out = records.transistor_cm_errors(str(reject_samples(tmp_path, count=11)))
     assert values["cm0"][:3] == pytest.approx([10.0, 20.0, 30.0])
     assert values["mid"][10] == pytest.approx(-110.0)
+    assert left_out == {mode: [] for mode in records.REJECT_MODES}
+
+
+def test_record_leaves_out_a_railed_operating_point(tmp_path):
+    values, left_out = records.transistor_cm_errors(str(reject_samples(tmp_path, count=4, railed=(3, "mid"))))
+    assert left_out["mid"] == ["tt_sample_3"] and left_out["cm0"] == []
+    assert values["mid"] == pytest.approx([-10.0, -20.0, -40.0])
+    assert len(values["cm0"]) == 4
 
 
 def test_record_with_a_dead_copy_fails(tmp_path):

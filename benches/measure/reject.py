@@ -21,6 +21,9 @@ DEAD_ERROR_PPM = 1e6
 BEFORE_STEP = 29.9e-6
 GAIN_BAND   = 0.02
 
+# largest distance of OUT at the AC operating point from the started level
+OPERATING_BAND = 0.01
+
 
 def response_at(frequencies, response, frequency):
     """The AC point at exactly this frequency (within 0.1%)."""
@@ -67,28 +70,42 @@ def tracking(start, copy):
     return abs(gain / GAIN - 1) <= GAIN_BAND
 
 
-def figures(table, start):
+def operating_shift(start, point, copy):
+    """OUT at the AC operating point less the started level before the load step (V)."""
+    started_level = value_at(column(start, "time"), column(start, f"v(out_{copy})"), BEFORE_STEP)
+    return column(point, f"v(out_{copy})")[-1] - started_level
+
+
+def operating(start, point, copy):
+    """OUT at the AC operating point lies within 10 mV of the started level."""
+    return abs(operating_shift(start, point, copy)) <= OPERATING_BAND
+
+
+def figures(table, start, point):
     frequencies = column(table, "frequency")
     lines = []
     for kind, name in (("cm", "opamp_cmrr"), ("ps", "psrr")):
         for mode in MODES:
             copy = f"{kind}_{COPIES[mode]}"
             response = column(table, f"v(out_{copy})")
-            live = started(start, copy)
+            same = operating(start, point, copy)
+            live = same and started(start, copy)
             for frequency, label in FREQUENCIES:
                 value = response_at(frequencies, response, frequency)
                 lines.append((f"{name}_{mode}_{label}_db", rejection_db(value) if live else DEAD_DB))
             if kind == "cm":
                 value = response_at(frequencies, response, FREQUENCIES[0][0])
-                lines.append((f"cm_error_{mode}_1k_ppm",
-                              input_error_ppm(value) if tracking(start, copy) else DEAD_ERROR_PPM))
+                kept = same and tracking(start, copy)
+                lines.append((f"cm_error_{mode}_1k_ppm", input_error_ppm(value) if kept else DEAD_ERROR_PPM))
+                lines.append((f"operating_shift_{mode}_mv", 1e3 * operating_shift(start, point, copy)))
     return lines
 
 
 def measure(folder):
     table = read_table(os.path.join(folder, "reject.dat"))
     start = read_table(os.path.join(folder, "reject_start.dat"))
-    for name, value in figures(table, start):
+    point = read_table(os.path.join(folder, "reject_op.dat"))
+    for name, value in figures(table, start, point):
         emit(name, value)
 
 
