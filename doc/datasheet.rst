@@ -25,8 +25,10 @@ by the noise gain of 21, so it holds across the common-mode range. A summing
 folded cascode adds the two pairs' currents into o1, and an NMOS level shift
 drives a class-A common-source output with a cap_cmim Miller capacitor. A beta
 multiplier with a static start-up biases every block. EN powers the channel
-down, and after each EN edge a timed preset holds the output stage at its own
-working point, so OUT approaches its final value without a swing to a rail.
+down. After each EN edge a preset holds the output stage at its own working
+point until a delay has run out, which a copy of the bias current charges
+once the bias is ready, so OUT approaches its final value without a swing to
+a rail.
 
 The channel has no logic beyond the two inverters of the enable buffer, which
 are drawn from transistors in stirail_en, so no synthesis or place-and-route
@@ -64,8 +66,8 @@ The blocks are one hand-written SPICE subcircuit each, as the table lists.
      - main pairs, current-switch pairs, summing folded cascode with
        degenerated top sources and bottom mirror (drawn)
    * - stirail_out
-     - level shift, NMOS driver, PMOS source, Miller capacitor, timed preset
-       and driver hold
+     - level shift, NMOS driver, PMOS source, Miller capacitor, preset with
+       its bias-current delay, driver hold
    * - stirail_en
      - two HV inverters for enable and enable_b
 
@@ -276,7 +278,7 @@ gives an offset of 0.01% of (vcm - REF)/21 (at most 10 uV).
 6.3 Duty cycling from EN
 ------------------------
 
-With EN low every bias line goes to its rail, the preset timer is cleared
+With EN low every bias line goes to its rail, the preset's delay is cleared
 and OUT floats at the INN side of R2, toward which it decays with a time
 constant of about 1.1 us. OUT is valid once it has settled after the EN
 rising edge. The sign-off bounds that time at 10 us to 1% with 40 mV at
@@ -320,11 +322,15 @@ The matching that the core needs is drawn as the table lists.
    * - n and p cascodes
      - ABBA
    * - top sources
-     - interdigitated ABBA, with dummies
-   * - top-source and bottom-mirror rppd
-     - each resistor in two series segments, ABBA in four rows
+     - twenty units of 10 by 5 um interdigitated ABBA, with dummies
+   * - top-source rppd
+     - each resistor in four series segments of 6 by 115 um, ABBAABBA in
+       eight rows
+   * - bottom-mirror rppd
+     - each resistor in two series segments of 4 by 115 um, ABBA in four
+       rows
    * - bottom mirror
-     - ABBAABBA, with dummies
+     - units of 20 by 7 um, ABBAABBA, with dummies
 
 The core's ports are labelled on Metal4 in the top cell.
 
