@@ -47,17 +47,18 @@ xstartup       pbias      start     VSS        VSS  sg13_hv_nmos  w=1.25u l=1u
 * Line branches
 * ==============================================================================
 
-* ptop, 2/5 replica of a top source and its rppd
-* 2 Ib rather than Ib, because the line drives 1000 um^2 of top-source gate.
-* At Ib it settled so slowly after the enable edge that the preset let go
-* first, and OUT dipped by 312 mV at ff_hot.
-xres_ptop_1  VDD      ptop_r1   VSS       rppd  w=0.5u        l=19.25u
-xres_ptop_2  ptop_r1  ptop_r2   VSS       rppd  w=0.5u        l=19.25u
-xres_ptop_3  ptop_r2  ptop_r3   VSS       rppd  w=0.5u        l=19.25u
-xres_ptop_4  ptop_r3  ptop_r4   VSS       rppd  w=0.5u        l=19.25u
-xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=19.25u
-xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=40u    l=5u
-xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=10u    l=2u
+* ptop, 3/10 replica of a top source and its rppd
+* 1.5 Ib rather than Ib, because the line drives 1000 um^2 of top-source
+* gate. At Ib it settled so slowly after the enable edge that the preset let
+* go first, and OUT dipped by 312 mV at ff_hot. At 2 Ib OUT overshot by
+* 250 mV at ff, -40 C and 3.0 V.
+xres_ptop_1  VDD      ptop_r1   VSS       rppd  w=0.5u        l=25.67u
+xres_ptop_2  ptop_r1  ptop_r2   VSS       rppd  w=0.5u        l=25.67u
+xres_ptop_3  ptop_r2  ptop_r3   VSS       rppd  w=0.5u        l=25.67u
+xres_ptop_4  ptop_r3  ptop_r4   VSS       rppd  w=0.5u        l=25.67u
+xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=25.67u
+xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=30u    l=5u
+xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=7.5u   l=2u
 
 * ncas, Vgs + 0.75 V
 xncas_p  ncas  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
