@@ -988,9 +988,11 @@ about 0.5 us longer to reach its level, so the top sources carried less
 than 5Ib when the preset let go, and the loop pulled o1 down after the
 release. OUT fell to 1.424 V before it rose.
 
-The enable deck that signoff wrote for ff_hot was run by hand with the first
-copy alone, 12 us long, once for each change below, each with one change
-from the merged circuit.
+The enable deck that signoff wrote for each corner was run by hand with the
+first copy alone, 12 us long, once for each change below, each with one
+change from the merged circuit. The overshoot at ff, -40 C and 3.0 V comes
+from the crossing run of the 2 Ib line (Section 4), which read 252.4 mV
+there, and from the same hand deck.
 
 .. list-table::
    :header-rows: 1
@@ -1012,12 +1014,20 @@ from the merged circuit.
      - settling 3.71 us at ff_hot
    * - ptop replica at 2 Ib, 2/5 of a top source with half the rppd
      - 212.0
-     - overshoot 118.5 mV, settling 2.47 us
+     - overshoot 118.5 mV at ff_hot, 91.3 mV at tt and 250.0 mV at ff,
+       -40 C and 3.0 V
+   * - ptop replica at 1.5 Ib, 3/10 of a top source with 2/3 of the rppd
+     - 211.9
+     - overshoot 42.9 mV at ff_hot, 40.3 mV at tt and 102.4 mV at ff,
+       -40 C and 3.0 V
 
-The ptop replica at 2 Ib is kept (xptop_p w=40u l=5u, xptop_n w=10u l=2u,
-five rppd segments of 19.25 um), which leaves ptop's voltage where it was
-and adds Ib to the supply current. The enable bench then gave the figures
-below (extracted core, one run at each corner).
+A faster ptop lets the top sources reach 5Ib before the release, but at
+2 Ib the line also brought them up ahead of the cascode lines, and OUT
+overshot at the cold fast crossing. The replica at 1.5 Ib is kept
+(xptop_p w=30u l=5u, xptop_n w=7.5u l=2u, five rppd segments of 25.67 um),
+which leaves ptop's voltage where it was and adds Ib/2 to the supply
+current. The enable bench then gave the figures below (extracted core,
+commit 5e201ad, one run at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -1027,34 +1037,31 @@ below (extracted core, one run at each corner).
      - ss_cold
      - ff_hot
    * - settle_us
-     - 2.68
-     - 2.70
-     - 2.47
+     - 2.45
+     - 2.44
+     - 2.25
    * - overshoot_mv
-     - 92.1
-     - 60.4
-     - 119.3
+     - 40.7
+     - 56.7
+     - 43.3
    * - dip_mv
      - 14.2
      - 7.9
-     - 212.9
+     - 212.6
    * - settle_repeat_us
-     - 2.78
-     - 2.87
-     - 2.52
+     - 2.58
+     - 2.66
+     - 2.33
    * - overshoot_repeat_mv
-     - 108.5
-     - 77.7
-     - 135.1
+     - 52.7
+     - 68.1
+     - 55.6
    * - dip_repeat_mv
-     - 207.6
-     - 71.4
-     - 477.5
+     - 215.5
+     - 71.5
+     - 477.2
 
-The faster line also removed the dip at ff_hot on 3.0 V (254.2 mV before,
-18.0 mV after, hand runs as above). The overshoot at tt rose from 0 to
-92 mV, within the 240 mV of enable_overshoot. Row enable_repeat_dip stays
-missed at ff_hot (Section 1.11).
+Row enable_repeat_dip stays missed at ff_hot (Section 1.11).
 
 2 Benches
 =========
@@ -1360,9 +1367,10 @@ The runs behind the figures of Sections 2.7 to 2.11 and 5.7 are listed below.
 --------------------------------------------------------
 
 The reject and cmstep benches were run again once the core of Sections
-1.13 and 1.14, the delay of Section 1.10 and the ptop line of Section 1.16
-were together (extracted core, one ``signoff sim`` of both benches at the
-three corners). The table gives the figures.
+1.13 and 1.14, the delay of Section 1.10 and the ptop line at 2 Ib of
+Section 1.16 were together (extracted core, one ``signoff sim`` of both
+benches at the three corners). The table gives the figures. The CI run of
+Section 7 gives those of the final circuit.
 
 .. list-table::
    :header-rows: 1
@@ -1793,8 +1801,9 @@ function, and its tests check it against table values (19.768 at 29 degrees,
 4 mV with 20% margin) or a run holds fewer than 200 samples. The CI offset
 rows keep their 30 samples.
 
-One run was made on the final circuit (commit bd547b2, with the delay of
-Section 1.10 and the ptop line of Section 1.16) with ``make -j 2
+One run was made on the circuit of commit bd547b2 (the delay of Section
+1.10, and the ptop line at 2 Ib of Section 1.16, which later ran at 1.5 Ib
+with no other change) with ``make -j 2
 offset-long OFFSET_JOBS=3``, the two corners side by side on six cores,
 in about 25 min. The table gives its figures (offset bench, extracted core,
 200 samples at each corner, default seed), with the model's sigma of
@@ -1917,7 +1926,8 @@ model carries no such term. That reading was not tested further. At
 every common mode the channel's CMRR at 3 sigma is under 80 dB, the case in
 which design review R-5 asks for R1 and R3 from more units.
 
-The record was run again on the final circuit (commit 3520a31, ``signoff
+The record was run again on the circuit of commit 3520a31 (ptop at 2 Ib,
+Section 1.16, ``signoff
 sim benches/records.toml reject --corner tt --samples 30`` and ``python3
 model/records.py reject``, extracted core). In two samples the AC
 operating point of every copy lay away from the started state (Section
@@ -2078,7 +2088,7 @@ The figures below are met with little margin, missed, or bounded by no row.
    * - Figure
      - State
    * - enable_repeat_dip
-     - Missed at ff_hot, 477.5 mV against 240 mV after three recorded
+     - Missed at ff_hot, 477.2 mV against 240 mV after three recorded
        attempts (Sections 1.11 and 1.16), and listed as pending. A preset
        that holds the driver at the source's current from a replica of the
        output stage, in place of tying o1 to OUT, was not tried.
@@ -2090,7 +2100,7 @@ The figures below are met with little margin, missed, or bounded by no row.
      - 7.52% at tt against 8% (gm bench, extracted core). At ss_cold the
        same bench gives 11.31% and at ff_hot 6.71%, which no row bounds.
    * - enable_dip
-     - 212.9 mV at ff_hot against 240 mV. The preset draws OUT from its
+     - 212.6 mV at ff_hot against 240 mV. The preset draws OUT from its
        power-down level of 1.74 V toward the output stage's own level near
        1.5 V there.
    * - cm_step recovery

@@ -277,7 +277,7 @@ a bench, except CR-6 and CR-9, which belong to the output stage's own work.
      - moderate
      - The preset lets go on a delay that starts at ready, a 0.25 Ib copy
        of pbias into 0.54 pF, cleared while ready is low (design notes,
-       Section 1.10). The ptop line runs at 2 Ib (Section 1.16).
+       Section 1.10). The ptop line runs at 1.5 Ib (Section 1.16).
      - Own rows settle_fast (at most 4 us), enable_dip and
        enable_repeat_dip (at most 240 mV) at every corner, beside settle,
        enable_overshoot, settle_repeat and enable_repeat_overshoot.

@@ -19,7 +19,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import enable as enable_measure                                              # noqa: E402
 import reject as reject_measure                                              # noqa: E402
-from common import MeasureError, column, emit, ideal_out, is_live, read_table, value_at  # noqa: E402
+from common import (MeasureError, column, emit, ideal_out, is_live, read_table, sample_figures,  # noqa: E402
+                    value_at)
 from stirail_model import (MEDIAN_NORMAL, Channel, ModelError, channel_cmrr_at_sigma,  # noqa: E402
                            degenerated_gm, enable_settling, input_offset, pelgrom_sigma,
                            ratio_mismatch_sigma, slew_rate)
@@ -371,26 +372,20 @@ def draw_offsets(sigmas, sigma_delta, modes, vref, count=SAMPLES, seed=SEED):
     return input_offset(vos_amp, delta[:, None], np.asarray(modes)[None, :], vref)
 
 
+def mismatch_samples(folder, names, bench):
+    """sample_figures, with the record's error for a run without samples."""
+    if not glob.glob(os.path.join(folder, "*_sample_*")):
+        raise RecordError(f"no mismatch samples in {folder}; run the {bench} bench with --samples 30")
+    try:
+        return sample_figures(folder, names)
+    except MeasureError as problem:
+        raise RecordError(str(problem))
+
+
 def transistor_offsets(folder):
     """vos_mid_mv and vos_vdd_mv of every mismatch sample of the offset bench."""
-    samples = sorted(glob.glob(os.path.join(folder, "*_sample_*")),
-                     key=lambda path: int(path.rsplit("_", 1)[-1]))
-    if len(samples) < 2:
-        raise RecordError(f"no mismatch samples in {folder}; run the offset bench with --samples 30")
-    values = {"mid": [], "vdd": []}
-    for sample in samples:
-        path = os.path.join(sample, "post.log")
-        if not os.path.isfile(path):
-            raise RecordError(f"missing {path}")
-        with open(path) as handle:
-            found = dict(re.findall(r"^(vos_(?:mid|vdd)_mv) = (\S+)\s*$", handle.read(), re.MULTILINE))
-        for mode in values:
-            name = f"vos_{mode}_mv"
-            try:
-                values[mode].append(float(found[name]))
-            except (KeyError, ValueError):
-                raise RecordError(f"{path} has no readable {name}")
-    return values
+    samples = mismatch_samples(folder, ("vos_mid_mv", "vos_vdd_mv"), "offset")
+    return {mode: [figures[f"vos_{mode}_mv"] for _, figures in samples] for mode in ("mid", "vdd")}
 
 
 def record_offset(records):
@@ -578,33 +573,18 @@ def transistor_cm_errors(folder):
     response belongs to another state. Any other copy that reads the
     failing error never started, and fails the record.
     """
-    samples = sorted(glob.glob(os.path.join(folder, "*_sample_*")),
-                     key=lambda path: int(path.rsplit("_", 1)[-1]))
-    if len(samples) < 2:
-        raise RecordError(f"no mismatch samples in {folder}; run the reject bench with --samples 30")
+    names = [f"{figure}_{mode}_{unit}" for mode in REJECT_MODES
+             for figure, unit in (("cm_error", "1k_ppm"), ("operating_shift", "mv"))]
     values = {mode: [] for mode in REJECT_MODES}
     left_out = {mode: [] for mode in REJECT_MODES}
-    for sample in samples:
-        path = os.path.join(sample, "post.log")
-        if not os.path.isfile(path):
-            raise RecordError(f"missing {path}")
-        with open(path) as handle:
-            found = dict(re.findall(r"^(\S+) = (\S+)\s*$", handle.read(), re.MULTILINE))
+    for sample, figures in mismatch_samples(folder, names, "reject"):
         for mode in REJECT_MODES:
-            name = f"cm_error_{mode}_1k_ppm"
-            try:
-                error = float(found[name])
-            except (KeyError, ValueError):
-                raise RecordError(f"{path} has no readable {name}")
-            try:
-                shift = float(found[f"operating_shift_{mode}_mv"])
-            except (KeyError, ValueError):
-                raise RecordError(f"{path} has no readable operating_shift_{mode}_mv")
-            if abs(shift) > 1e3 * reject_measure.OPERATING_BAND:
-                left_out[mode].append(os.path.basename(sample))
+            if abs(figures[f"operating_shift_{mode}_mv"]) > 1e3 * reject_measure.OPERATING_BAND:
+                left_out[mode].append(sample)
                 continue
+            error = figures[f"cm_error_{mode}_1k_ppm"]
             if abs(error) >= reject_measure.DEAD_ERROR_PPM:
-                raise RecordError(f"{path}: copy {mode} never started")
+                raise RecordError(f"{os.path.join(folder, sample)}: copy {mode} never started")
             values[mode].append(error)
     return values, left_out
 

@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import cmath
+import glob
 import math
 import os
+import re
 import sys
 
 
@@ -77,6 +79,35 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"column {name} missing")
     return table[name]
+
+
+def sample_figures(folder, names):
+    """Named figures of every mismatch sample of one bench run, in sample order.
+
+    folder holds the run's CORNER_sample_N folders, each with its post.log.
+    Returns (sample folder name, {name: value}) a sample.
+    """
+    samples = sorted(glob.glob(os.path.join(folder, "*_sample_*")),
+                     key=lambda path: int(path.rsplit("_", 1)[-1]))
+    if not samples:
+        raise MeasureError(f"no mismatch samples in {folder}")
+    found_all = []
+    for sample in samples:
+        path = os.path.join(sample, "post.log")
+        if not os.path.isfile(path):
+            raise MeasureError(f"missing {path}")
+        with open(path) as handle:
+            found = dict(re.findall(r"^(\S+) = (\S+)\s*$", handle.read(), re.MULTILINE))
+        figures = {}
+        for name in names:
+            try:
+                figures[name] = float(found[name])
+            except (KeyError, ValueError):
+                raise MeasureError(f"{path} has no readable {name}")
+            if not math.isfinite(figures[name]):
+                raise MeasureError(f"{path}: {name} is not finite")
+        found_all.append((os.path.basename(sample), figures))
+    return found_all
 
 
 def channel_columns(table, copy):

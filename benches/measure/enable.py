@@ -54,41 +54,31 @@ def settle_us(times, drive, out, reference, plus, minus):
     return 1e6 * (last_out - edge)
 
 
-def overshoot_mv(times, drive, out, reference, plus, minus):
-    """Largest excursion of OUT beyond its final value after the edge.
+def excursion_mv(times, drive, out, reference, plus, minus, against):
+    """Largest excursion of OUT after the edge, along or against the direction of travel.
 
-    The excursion is taken in the direction of travel from OUT at the edge,
-    so that a monotonic approach reads 0. A dead channel reads the full
-    span, so that it fails the row.
-    """
-    edge, end, final, live = final_state(times, drive, out, reference, plus, minus)
-    if not live:
-        return DEAD_EXCURSION_MV
-    after = [value for time, value in zip(times, out) if edge <= time <= end]
-    if value_at(times, out, edge) <= final:
-        excursion = max(after) - final
-    else:
-        excursion = final - min(after)
-    return 1e3 * max(0.0, excursion)
-
-
-def dip_mv(times, drive, out, reference, plus, minus):
-    """Largest excursion of OUT against the direction of travel after the edge.
-
-    The excursion is taken from OUT at the edge, away from the final value,
-    so that a monotonic approach reads 0. A dead channel reads the full
-    span, so that it fails the row.
+    Along the travel it is taken beyond the final value, against it from OUT
+    at the edge, so that a monotonic approach reads 0 either way. A dead
+    channel reads the full span, so that it fails the row.
     """
     edge, end, final, live = final_state(times, drive, out, reference, plus, minus)
     if not live:
         return DEAD_EXCURSION_MV
     after = [value for time, value in zip(times, out) if edge <= time <= end]
     start = value_at(times, out, edge)
-    if start <= final:
-        excursion = start - min(after)
+    if against:
+        excursion = start - min(after) if start <= final else max(after) - start
     else:
-        excursion = max(after) - start
+        excursion = max(after) - final if start <= final else final - min(after)
     return 1e3 * max(0.0, excursion)
+
+
+def overshoot_mv(*signals):
+    return excursion_mv(*signals, against=False)
+
+
+def dip_mv(*signals):
+    return excursion_mv(*signals, against=True)
 
 
 def after_fall(times, drive, *signals):

@@ -3,15 +3,13 @@
 # ==============================================================================
 
 import argparse
-import glob
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
-from common import MeasureError
+from common import MeasureError, sample_figures
 
 MODES       = ("mid", "vdd")
 CONFIDENCE  = 0.90
@@ -95,27 +93,9 @@ def sigma_upper_bound(sigma, count, confidence=CONFIDENCE):
 
 def sample_offsets(folder):
     """vos_mid_mv and vos_vdd_mv of every sample folder of one offset run."""
-    samples = glob.glob(os.path.join(folder, "spec", "offset", "*_sample_*"))
-    if not samples:
-        raise MeasureError(f"no offset samples in {folder}")
-    samples.sort(key=lambda path: int(path.rsplit("_", 1)[-1]))
-    values = {mode: [] for mode in MODES}
-    for sample in samples:
-        path = os.path.join(sample, "post.log")
-        if not os.path.isfile(path):
-            raise MeasureError(f"missing {path}")
-        with open(path) as handle:
-            found = dict(re.findall(r"^(vos_\w+_mv) = (\S+)\s*$", handle.read(), re.MULTILINE))
-        for mode in MODES:
-            name = f"vos_{mode}_mv"
-            try:
-                value = float(found[name])
-            except (KeyError, ValueError):
-                raise MeasureError(f"{path} has no readable {name}")
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: {name} is not finite")
-            values[mode].append(value)
-    return values
+    names = [f"vos_{mode}_mv" for mode in MODES]
+    samples = sample_figures(os.path.join(folder, "spec", "offset"), names)
+    return {mode: [figures[f"vos_{mode}_mv"] for _, figures in samples] for mode in MODES}
 
 
 def figures(values):
