@@ -160,14 +160,80 @@ limit with its corner. A figure from a channel bench comes from the
 transistors, with the core simulated from its extracted layout (capacitance
 only) and the other blocks on their schematics. The model rows compare the
 model's bandwidth with that of the same transistor channel at the same
-corner. Every value comes from the clean-clone CI run at commit f260f4e, and
-``doc/characteristics.py`` wrote the table from that run's values.
+corner. Every value comes from the clean-clone CI run at commit 09725c5, and
+``doc/characteristics.py`` wrote the table from that run's values. Own row
+enable_repeat_dip is missed at ff_hot and stands in the pending list
+(Section 9).
 
 .. include:: characteristics.rst
 
+The rejection figures at 100 kHz and the deviation at a common-mode step are
+printed by the same CI run without a row. The table gives the least
+rejection and the largest deviation over the three corners (reject and
+cmstep benches, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 20 32
+
+   * - Figure
+     - Value
+     - Corner
+   * - op-amp CMRR at 100 kHz, nominal network, 0 V, VDD/2, VDD
+     - 73.0, 60.6, 72.7 dB
+     - ss_cold, ss_cold, ff_hot
+   * - PSRR at 100 kHz, 0 V, VDD/2, VDD
+     - 47.9, 48.1, 50.1 dB
+     - ff_hot, ss_cold, ss_cold
+   * - OUT's deviation after a common-mode step from 0 V to VDD
+     - 958.5 mV
+     - ff_hot
+   * - OUT's deviation after a common-mode step from VDD to 0 V
+     - 1113.4 mV
+     - ff_hot
+
+The channel's own CMRR is set by the ratio error delta of R2/R1 against
+R4/R3, as 20 log10(21 / abs(delta)), and not by the op-amp. The model's
+ratio sigma of 0.195% gives 84.1 dB for the median part and 71.1 dB at
+3 sigma. ``make record-reject`` (30 mismatch samples of the reject bench at
+tt, extracted core, at commit 3520a31) gave a median of 84.5, 77.2 and
+79.9 dB and a 3-sigma figure of 71.4, 64.7 and 67.9 dB at 0 V, VDD/2 and
+VDD over the 28 samples whose AC operating point was the started state.
+
+The long offset record, ``make offset-long`` at commit bd547b2 (200
+mismatch samples on the extracted core, which differs from the final
+circuit only in the size of the ptop replica), gave the sigmas below, each
+with its one-sided 90% upper bound from the chi-square distribution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Common mode
+     - Sigma
+     - 90% upper bound
+   * - tt
+     - VDD/2
+     - 1.482 mV
+     - 1.585 mV
+   * - tt
+     - VDD
+     - 2.089 mV
+     - 2.234 mV
+   * - ff_hot
+     - VDD/2
+     - 1.547 mV
+     - 1.655 mV
+   * - ff_hot
+     - VDD
+     - 2.191 mV
+     - 2.344 mV
+
 The estimates below are records outside CI and are not rows of the
 specification. The noise comes from .noise on the schematic at tt (``make
-noise`` at commit f260f4e), after a check in the same target that the rsil
+noise`` at commit f260f4e, before the core was resized, and not run again),
+after a check in the same target that the rsil
 and rppd resistors make thermal noise in ngspice (measured over 4kTR, 1.0001
 and 1.0005). ngspice has no noise in transient, so the noise is an estimate
 from small-signal analysis at the mid-rail operating point.
@@ -202,7 +268,7 @@ resistors about 85% of the output noise power, and the input pairs about
 
 Each curve names the run and the view that made it. ``doc/plots.py`` drew
 them from the data of the CI run of Section 4 and of ``make records`` at
-commit f89affa. The records are too long for CI and use the model, with the
+commit 09725c5. The records are too long for CI and use the model, with the
 transistor figures beside them for comparison. Their results are summarised
 in the table below, failures included.
 
@@ -214,27 +280,27 @@ in the table below, failures included.
      - Model
      - Transistors, extracted core
    * - bandwidth from 0 to VDD in 50 mV steps
-     - tt 209.6 to 229.4 kHz, ss_cold 176.1 to 199.5 kHz, ff_hot 254.8 to
-       276.6 kHz, the least at 1.10 V at every corner, greatest over least
-       1.09 to 1.13
-     - the model bench's three common modes at each corner, 4 to 7% above
+     - tt 220.7 to 242.2 kHz, ss_cold 183.2 to 208.2 kHz, ff_hot 273.4 to
+       298.2 kHz, the least at 1.10 V at every corner, greatest over least
+       1.09 to 1.14
+     - the model bench's three common modes at each corner, 3 to 9% above
        the model (Section 8.3)
    * - offset sigma at tt
-     - 2.90, 2.90 and 2.87 mV at 0 V, VDD/2 and VDD, 1000 samples
-     - 1.65 mV at VDD/2 and 3.24 mV at VDD, 30 samples, so the mid-rail
-       figure lies 43% below the model
+     - 1.67, 1.74 and 2.10 mV at 0 V, VDD/2 and VDD, 1000 samples
+     - 1.66 mV at VDD/2 and 1.93 mV at VDD, 30 samples
    * - settling at tt after 1 to 30 us off
-     - 4.53 us at every off time
-     - 4.37 us at every off time, no overshoot
+     - 3.17 us at every off time
+     - 2.57 to 2.59 us at every off time, 53 mV of overshoot
 
-The offset model takes the kit's mismatch of each device of the core at its
+The offset model takes the kit's mismatch of each core device at its
 operating point on the schematic (a records bench), referred to the input
-through the total input gm. The top sources and the bottom mirror carry 92%
-of its variance at mid-rail. A sigma of 30 samples is itself uncertain by
-about 13%. Earlier runs of the same bench gave 3.08 mV at mid-rail on the
-schematic and 2.48 mV on the extracted core with another draw (Stirail design
-notes, Section 3.4), so the low mid-rail figure above is taken to come from
-the draw.
+through the total input gm. The bottom mirror carries 61% of its variance at
+mid-rail and the n pair 63% at VDD. A sigma of 30 samples is itself
+uncertain by about 13%, and the long offset record of Section 4, with 200
+samples, lies within 2% of the model at VDD and 14 to 15% under it at
+mid-rail. The model's settling lies 0.6 us above the transistors', because
+the loop starts while the bias lines still settle and OUT then approaches
+its final value faster than the closed-loop pole alone would move it.
 
 .. image:: closed_loop_response.png
 
@@ -283,15 +349,20 @@ and OUT floats at the INN side of R2, toward which it decays with a time
 constant of about 1.1 us. OUT is valid once it has settled after the EN
 rising edge. The sign-off bounds that time at 10 us to 1% with 40 mV at
 mid-rail, both from a settled power-down (row settle) and 1 us after a
-settled channel was disabled (row settle_repeat). Because every enable runs
-the whole preset, the settling time does not depend on the time spent in
-power-down (4.37 us at tt after 1 to 30 us off, Section 5).
+settled channel was disabled (row settle_repeat), and an own row holds it at
+4 us (settle_fast). Because every enable runs the whole preset, the settling
+time does not depend on the time spent in power-down (2.57 to 2.59 us at tt
+after 1 to 30 us off, Section 5). While the preset acts, OUT moves toward
+the output stage's own level near 1.5 V. From a settled power-down at
+mid-rail that dips OUT by up to 213 mV (ff_hot), and 1 us after a settled
+channel at 2.3 V was disabled by up to 477 mV, against the 240 mV of own row
+enable_repeat_dip, which is missed and pending.
 
 The average supply current follows the duty cycle D as D idd + (1 - D) ipd.
 For a conversion every 1 ms with EN high for 12 us (10 us of settling and 2 us
-of sampling), D is 1.2%. With the supply current of 138.2 uA at tt and the
-greatest power-down current of 4.75 nA (ff_hot, 85 C) from the CI run of
-Section 4, the average is 1.66 uA.
+of sampling), D is 1.2%. With the supply current of 139.5 uA at tt and the
+greatest power-down current of 4.79 nA (ff_hot, 85 C) from the CI run of
+Section 4, the average is 1.68 uA.
 
 7 Layout
 ========
@@ -300,7 +371,7 @@ The input and summing core (stirail_core) is drawn by ``layout/stirail_core.py``
 a klayout.db script that places the kit's PCells in rows and joins them with
 straight wires. Each row has a substrate or n-well tie strip along it, Metal3
 tracks run in the channels between rows, and Metal4 trunks carry the nets and
-the labelled ports beside the rows. The core measures 27,605 um^2 with 1.41 pF
+the labelled ports beside the rows. The core measures 43,755 um^2 with 2.35 pF
 of extracted wiring (signoff's LVS and extraction figures in the CI run of
 Section 4). The other blocks are not drawn.
 
@@ -365,9 +436,11 @@ loop gain is T(s) = beta A0 / ((1 + s/p1)(1 + s/p2)) with beta = R1/(R1 + R2),
 and the channel's gain is (R2/R1) T/(1 + T). The op-amp input common mode is
 vcm (1 - beta+) + REF beta+ with beta+ = R3/(R3 + R4). At that common mode the
 core's gm sets the gain-bandwidth A0 p1 = gm(vcm)/Cc and the DC gain
-A0 = gm r_o1 gm2 r_out, so p1 is the same at every common mode. The output
-pole is p2 = gm2/C_out, where C_out is the capacitance at OUT with o1 held,
-which holds the 10 pF, the network, Cc and the output devices. The gain error
+A0 = gm r_o1 gm2 r_out, so p1 is the same at every common mode. The second
+pole p2 gives the open loop's simulated phase lag at the crossover,
+p2 = omega/tan(lag - atan(omega/p1)), so that it carries the core's doublets
+as well as the output stage. The output stage's own pole gm2/C_out, where
+C_out is the capacitance at OUT with o1 held, is printed beside it. The gain error
 is -1/(1 + beta A0). The input-referred offset is
 vos_amp 21/20 + delta (vcm - REF)/21, where vos_amp reaches OUT with the noise
 gain of 21 and delta is the ratio error of R2/R1 against R4/R3. Its records
@@ -396,8 +469,9 @@ lists. The core in that netlist is the extracted layout.
    * - A0, Cc
      - benches/model/openloop.sp
      - open-loop gain of the op-amp loaded by the network and 10 pF, A0 at
-       1 mHz and A0 p1 where the gain falls through 21, so Cc = gm_mid/(A0 p1)
-       carries the cap_cmim corner and never the netlist's value
+       1 mHz, A0 p1 where the gain falls through 21 and the phase lag p2
+       there, so Cc = gm_mid/(A0 p1) carries the cap_cmim corner and never
+       the netlist's value
    * - gm2, r_out, C_out
      - benches/model/output.sp
      - output stage with o1 driven and OUT held (gm2), then OUT driven with
@@ -422,17 +496,16 @@ lists. The core in that netlist is the extracted layout.
 
 The agreement of the model's bandwidth with the transistors' at each corner
 is given in the table below, from the model bench of the clean-clone CI run at
-commit f260f4e (``doc/characteristics.py`` wrote the table).
+commit 09725c5 (``doc/characteristics.py`` wrote the table).
 
 .. include:: agreement.rst
 
-The model reads 4 to 7% low at every corner. The loop's phase at crossover
-is about 3 degrees further behind than its two poles give, because a
-pole-zero doublet of the core (its mirror) and the pole of the network at the
-op-amp inputs are not in T(s), so the model's loop is slightly damped and its
-bandwidth low. Under the extra-pair fault the model's ratios (2.11 and 2.14 at
-tt) lie within 4% of the transistors' (2.20 and 2.22), so the model's own rows
-catch the fault.
+The model reads 3 to 9% low at every corner, most at ff_hot with the common
+mode at VDD. The pole of the network at the op-amp inputs is not in T(s),
+and it lags the loop by about 1.5 degrees more at the crossover, so the
+model's loop is slightly damped and its bandwidth low. Under the extra-pair
+fault the model's own rows catch the fault (model_ratio_cm0 1.96 to 2.13 in
+the CI run).
 
 9 Verification
 ==============
@@ -446,7 +519,9 @@ DRC, LVS and extraction of the core and row function on the extracted core.
 The second runs every bench of Section 4 at tt, ss_cold and ff_hot, the
 offset rows with 30 mismatch samples at each, and the faults. Only a run whose
 last line is SIGNOFF PASS is signed off. In the clean-clone CI run at commit
-f260f4e, which took 872 s on 8 cores, both ended in SIGNOFF PASS.
+09725c5, which took 801 s on 8 cores, the core's configuration ended in
+SIGNOFF PASS and the channel's in SIGNOFF OPEN, because own row
+enable_repeat_dip is missed at ff_hot and stands in the pending list.
 
 The faults below are patches that signoff applies to a copy of the project.
 Each must fail the row that it names, and the table gives the figure that
@@ -459,17 +534,18 @@ caught it in that run.
    * - Fault
      - Slip
      - Caught by
-   * - startup_held_off_startup, _settle, _bw_mid
+   * - startup_held_off_startup, _settle, _bw_mid, _opamp_cmrr_mid
      - the start-up device held off
-     - rows startup (1.23 uA at tt), settle (40 us, a dead channel) and
-       bw_mid (0 kHz)
+     - rows startup (1.27 uA at tt), settle (40 us, a dead channel), bw_mid
+       (0 kHz) and own row opamp_cmrr_mid_1k (0 dB, a copy that never
+       started)
    * - extra_pair_tail_4ib
      - the extra n pair's tail mirrored at 4Ib, in the schematic and the
        drawn row
-     - row bw_ratio_cm0 on the transistors (1.96 to 2.28)
+     - row bw_ratio_cm0 on the transistors (2.00 to 2.41)
    * - extra_pair_tail_4ib_model
      - the same patch
-     - own row model_ratio_cm0 on the model (1.94 to 2.14)
+     - own row model_ratio_cm0 on the model (1.96 to 2.13)
    * - core_finger_swapped
      - a finger of the main n pair swapped with the switch pair's in the
        drawn row

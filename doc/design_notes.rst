@@ -1577,7 +1577,9 @@ rows.
 ---------------------------------
 
 The benches below were run one at a time on the extracted core after the
-final draw.
+final draw, with the RC timer of Section 1.6 still in stirail_out, because
+the delay of Section 1.10 was built at the same time in another copy of the
+project.
 
 .. list-table::
    :header-rows: 1
@@ -1620,7 +1622,10 @@ crossings of the locked corners are followed by the corners of
 ``benches/crossings.toml``, each swept over 3.0 and 3.6 V and -40 and 85 C,
 with ss transistors against bcs passives, ff transistors against wcs
 passives, and the sf and fs processes with typical passives. The table gives
-the worst figure of each bench over each line. Every row held.
+the worst figure of each bench over each line, from the run on the final
+circuit (commit 5e201ad). The enable figures are those of the first copy
+(settle, overshoot and dip) and of the copy enabled again after 1 us off
+(repeat dip).
 
 .. list-table::
    :header-rows: 1
@@ -1631,86 +1636,88 @@ the worst figure of each bench over each line. Every row held.
      - Least phase margin (deg)
      - Settling (us)
      - Overshoot (mV)
+     - Dip (mV)
+     - Repeat dip (mV)
      - Function error (% of 2.4 V)
      - Start-up current (uA)
    * - ss_cold at 85 C (slow hot)
-     - 172.9
-     - 1.038 to 1.092
-     - 85.5
-     - 5.38
+     - 177.7
+     - 1.053 to 1.090
+     - 84.8
+     - 2.73
      - 0
-     - 0.060
-     - 135.7
+     - 1.1
+     - 219.9
+     - 0.053
+     - 137.1
    * - ff_hot at -40 C and 3.0 V (fast cold, low supply)
-     - 282.1
-     - 1.061 to 1.089
-     - 85.3
-     - 3.46
-     - 0
-     - 0.067
-     - 136.1
+     - 300.7
+     - 1.060 to 1.120
+     - 83.3
+     - 2.39
+     - 103.4
+     - 16.7
+     - 83.2
+     - 0.057
+     - 137.3
    * - ff_hot at 3.0 V (fast hot, low supply)
-     - 263.5
-     - 1.046 to 1.061
-     - 84.9
-     - 3.27
+     - 280.5
+     - 1.055 to 1.096
+     - 82.4
+     - 1.80
      - 0
-     - 0.146
-     - 177.0
+     - 18.0
+     - 381.3
+     - 0.164
+     - 178.8
    * - ss_cold at 3.6 V (slow cold, high supply)
-     - 188.3
-     - 1.067 to 1.072
-     - 85.8
-     - 5.61
-     - 167.9
-     - 0.079
-     - 108.6
-   * - ss with bcs passives, 3.0 and 3.6 V, -40 and 85 C
-     - 250.7
-     - 1.013 to 1.076
-     - 84.9
-     - 3.33
-     - 184.0
-     - 0.096
-     - 139.0
-   * - ff with wcs passives, 3.0 and 3.6 V, -40 and 85 C
-     - 181.2
-     - 1.057 to 1.104
+     - 193.7
+     - 1.066 to 1.086
      - 85.3
-     - 5.90
-     - 0
-     - 0.073
-     - 101.8
-   * - sf, 3.0 and 3.6 V, -40 and 85 C
-     - 212.0
-     - 1.020 to 1.095
-     - 85.1
-     - 4.54
-     - 102.4
-     - 0.074
-     - 119.0
-   * - fs, 3.0 and 3.6 V, -40 and 85 C
-     - 210.5
-     - 1.040 to 1.104
-     - 85.2
-     - 4.55
-     - 2.2
-     - 0.081
-     - 116.7
+     - 1.64
+     - 168.8
+     - 18.1
+     - 152.6
+     - 0.065
+     - 109.6
+   * - ss with bcs passives, ff with wcs passives, 3.0 and 3.6 V, -40 and 85 C
+     - 187.4
+     - 1.032 to 1.128
+     - 83.5
+     - 3.29
+     - 186.4
+     - 200.1
+     - 550.9
+     - 0.096
+     - 102.7
+   * - sf and fs, 3.0 and 3.6 V, -40 and 85 C
+     - 219.0
+     - 1.035 to 1.132
+     - 83.8
+     - 2.68
+     - 107.5
+     - 137.5
+     - 446.4
+     - 0.088
+     - 117.8
 
-The least bandwidth lies at ss_cold moved to 85 C, 172.9 kHz, where the wcs
-rppd and cap_cmim meet the hot mobility. That case is kept as own rows
-bw_cm0_slow_hot, bw_mid_slow_hot, bw_vdd_slow_hot and the two ratio rows at
-ss_cold and 85 C. Swapping the passives against the transistors moved the
-bandwidth with the passives, as expected of a gm set near 1/R, and the ff
-transistors with wcs passives gave 181.2 kHz at 85 C and 3.0 V. No such
-corner is defined in the locked configuration, so that case stays a record.
-The largest overshoot, 184.0 mV at ss with bcs passives, -40 C and 3.6 V,
-lies within the 240 mV of row enable_overshoot.
+Every row holds at every crossing except enable_repeat_dip, which is missed
+at ff_hot on 3.0 V (381.3 mV), with ff transistors and wcs passives at 85 C
+and 3.6 V (550.9 mV) and at fs, 85 C and 3.6 V (446.4 mV), as at ff_hot
+(Section 1.11). The least bandwidth, 177.7 kHz, lies at ss_cold moved to
+85 C, kept as own rows bw_*_slow_hot. The longest settling, 3.29 us, lies
+with ff transistors and wcs passives at 85 C and 3.0 V, where the wcs
+cap_cmim lowers the loop bandwidth and lengthens the delay, and the largest
+overshoot, 186.4 mV, with ss transistors and bcs passives at -40 C and
+3.6 V. An earlier pass with the ptop line at 2 Ib (Section 1.16) missed
+enable_overshoot at ff_hot moved to -40 C and 3.0 V (252.4 mV), which led
+to the 1.5 Ib line.
 
-An earlier pass of these crossings, before the change of Section 1.7 to one
-preset switch, stopped at ss_cold on 3.6 V, where the ac bench's operating
-point failed and every bandwidth read 0.
+The passes before this work kept the case ss_cold at 85 C as own rows
+(bandwidth and ratios), ff_hot at 3.0 V as own rows, and ss_cold at 3.6 V as
+own row startup_slow_cold_high. A pass before the change of Section 1.7 to
+one preset switch stopped at ss_cold on 3.6 V, where the ac bench's
+operating point failed and every bandwidth read 0.
 
 5 Model
 =======
@@ -2104,7 +2111,7 @@ The figures below are met with little margin, missed, or bounded by no row.
        power-down level of 1.74 V toward the output stage's own level near
        1.5 V there.
    * - cm_step recovery
-     - 2.78 us at ss_cold against 3 us.
+     - 2.75 us at ss_cold against 3 us (CI run of Section 7).
    * - diode-side n cascode
      - In triode at ff_hot with the common mode at VDD (Section 1.15), with
        no row on it.
@@ -2128,3 +2135,18 @@ lock beside it. A second clean-clone run at commit 3c02c26, after the model benc
 and the records were refactored without a change to any figure, took 912 s
 with 261 tests passed and gave the same values in every row and SIGNOFF PASS
 on both configurations.
+
+A clean clone of commit 09725c5 with an empty HOME ran ``.ci/run`` in 801 s
+of wall time on 8 cores, with 351 tests passed. By the times that signoff
+printed for its checks, ``signoff run signoff/stirail_core.toml`` took
+about 61 s (DRC 9 s, LVS 2 s, extraction 2 s, the function row on the
+extracted core at three corners 42 s, the layout fault 6 s) and gave SIGNOFF
+PASS. ``signoff run signoff/stirail.toml`` took about 710 s (spec 409 s, the
+six faults 301 s) and gave SIGNOFF OPEN, with 45 of 46 rows met and own row
+enable_repeat_dip missed and pending. The lock check was not applicable in
+that clone, which had no shared lock beside it. ``signoff lock`` in the
+working copy gave LOCK PASS. signoff noted for the offset bench that an
+operating point converged only by ngspice's transient fallback. The bench
+starts with VDD at 0 V, so the fallback should leave no bias state in
+doubt, but this was not checked further.
+

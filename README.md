@@ -55,60 +55,89 @@ The channel has seven pins.
 
 ## 3 Results
 
-The figures below come from one CI run of `make test` on a clean clone of
-commit f260f4e, whose two sign-off runs both ended in SIGNOFF PASS. Every
-channel figure comes from `signoff run signoff/stirail.toml` with the core
-simulated from its extracted layout (capacitance only) and the other blocks
-on their schematics. The model rows compare the model with that transistor
-channel at the same corner. Each is the worst value over the corners tt, ss_cold
-(3.0 V, -40 C) and ff_hot (3.6 V, 85 C) and over every copy that its bench
-prints, and names the bench and the corner where it occurred.
+The figures below come from one CI run of `.ci/run` on a clean clone of
+commit 09725c5 with an empty HOME. `signoff run signoff/stirail_core.toml`
+ended in SIGNOFF PASS, and `signoff run signoff/stirail.toml` in SIGNOFF
+OPEN, because own row enable_repeat_dip is missed and stands in the pending
+list. Every channel figure comes from `signoff run signoff/stirail.toml`
+with the core simulated from its extracted layout (capacitance only) and
+the other blocks on their schematics. The model rows compare the model with
+that transistor channel at the same corner. Each is the worst value over the
+corners tt, ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C) and over every
+copy that its bench prints, and names the bench and the corner where it
+occurred.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| bw_cm0 | at least 150 kHz | 201.8 kHz | ac | ss_cold |
-| bw_mid | at least 150 kHz | 184.1 kHz | ac | ss_cold |
-| bw_vdd | at least 150 kHz | 195.6 kHz | ac | ss_cold |
-| bw_ratio_cm0 | 0.8 to 1.2 | 1.098 (least 1.038) | ac | ss_cold |
-| bw_ratio_vdd | 0.8 to 1.2 | 1.068 (least 1.052) | ac | tt |
-| pm_cm0 | at least 60 deg | 85.2 deg | loop | ff_hot |
-| pm_mid | at least 60 deg | 84.7 deg | loop | ff_hot |
-| pm_vdd | at least 60 deg | 84.9 deg | loop | ff_hot |
-| settle | at most 10 us | 5.77 us | enable | ss_cold |
-| vos_mid | sigma at most 4 mV | 1.76 mV (30 samples) | offset | ff_hot |
-| vos_vdd | sigma at most 4 mV | 3.42 mV (30 samples) | offset | ff_hot |
-| idd | at most 180 uA | 138.2 uA | supply | tt |
-| ipd | at most 50 nA at 85 C | 4.75 nA | powerdown | ff_hot |
-| function_tt | at most 1% of 2.4 V | 0.061% | function | tt |
-| function | at most 2% of 2.4 V | 0.121% | function | ff_hot |
-| startup | at least 5 uA | 103.5 uA | startup | ss_cold |
-| model_cm0 | at most 10% | 6.61% | model | ff_hot |
-| model_mid | at most 10% | 7.21% | model | ff_hot |
-| model_vdd | at most 10% | 6.33% | model | ff_hot |
-| gm_flat (stretch) | at most 8% | 7.47% | gm | tt |
+| bw_cm0 | at least 150 kHz | 207.3 kHz | ac | ss_cold |
+| bw_mid | at least 150 kHz | 189.2 kHz | ac | ss_cold |
+| bw_vdd | at least 150 kHz | 204.2 kHz | ac | ss_cold |
+| bw_ratio_cm0 | 0.8 to 1.2 | 1.098 (least 1.032) | ac | ss_cold |
+| bw_ratio_vdd | 0.8 to 1.2 | 1.091 (least 1.079) | ac | ff_hot |
+| pm_cm0 | at least 60 deg | 84.9 deg | loop | ff_hot |
+| pm_mid | at least 60 deg | 83.9 deg | loop | ff_hot |
+| pm_vdd | at least 60 deg | 82.4 deg | loop | ff_hot |
+| settle | at most 10 us | 2.45 us | enable | tt |
+| vos_mid | sigma at most 4 mV | 1.73 mV (30 samples) | offset | ff_hot |
+| vos_vdd | sigma at most 4 mV | 1.98 mV (30 samples) | offset | ff_hot |
+| idd | at most 180 uA | 139.5 uA | supply | tt |
+| ipd | at most 50 nA at 85 C | 4.79 nA | powerdown | ff_hot |
+| function_tt | at most 1% of 2.4 V | 0.052% | function | tt |
+| function | at most 2% of 2.4 V | 0.156% | function | ff_hot |
+| startup | at least 5 uA | 104.5 uA | startup | ss_cold |
+| model_cm0 | at most 10% | 6.00% | model | ff_hot |
+| model_mid | at most 10% | 7.24% | model | ff_hot |
+| model_vdd | at most 10% | 8.89% | model | ff_hot |
+| gm_flat (stretch) | at most 8% | 7.52% | gm | tt |
 
 The project's own rows of the same run are listed below.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| enable_overshoot | at most 240 mV | 45.1 mV | enable | ss_cold |
-| settle_repeat | at most 10 us | 5.76 us | enable | ss_cold |
-| enable_repeat_overshoot | at most 240 mV | 33.1 mV | enable | ss_cold |
-| model_ratio_cm0 | 0.8 to 1.2 | 1.098 (least 1.044) | model | ss_cold |
-| model_ratio_vdd | 0.8 to 1.2 | 1.077 (least 1.065) | model | tt |
-| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 263.5 kHz, 1.046 to 1.061 | ac | ff_hot at 3.0 V |
-| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 172.9 kHz, 1.038 to 1.092 | ac | ss_cold at 85 C |
-| startup_slow_cold_high | at least 5 uA | 108.6 uA | startup | ss_cold at 3.6 V |
+| settle_fast | at most 4 us | 2.45 us | enable | tt |
+| enable_overshoot | at most 240 mV | 56.7 mV | enable | ss_cold |
+| enable_dip | at most 240 mV | 212.6 mV | enable | ff_hot |
+| settle_repeat | at most 10 us | 2.66 us | enable | ss_cold |
+| enable_repeat_overshoot | at most 240 mV | 68.1 mV | enable | ss_cold |
+| enable_repeat_dip | at most 240 mV | 477.2 mV, missed (pending) | enable | ff_hot |
+| cm_step_rise_recovery | at most 3 us | 2.75 us | cmstep | ss_cold |
+| cm_step_fall_recovery | at most 3 us | 2.69 us | cmstep | ss_cold |
+| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 109.5, 99.3, 89.0 dB | reject | ss_cold, ss_cold, ff_hot |
+| psrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 88.7, 89.2, 86.0 dB | reject | ff_hot |
+| model_ratio_cm0 | 0.8 to 1.2 | 1.100 (least 1.046) | model | ss_cold |
+| model_ratio_vdd | 0.8 to 1.2 | 1.079 (least 1.072) | model | tt |
+| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 280.5 kHz, 1.055 to 1.096 | ac | ff_hot at 3.0 V |
+| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 177.7 kHz, 1.053 to 1.090 | ac | ss_cold at 85 C |
+| startup_slow_cold_high | at least 5 uA | 109.6 uA | startup | ss_cold at 3.6 V |
+
+The op-amp CMRR rows hold the network at its nominal values, so they show
+the op-amp's rejection alone. The channel's CMRR with the rsil ratio
+mismatch, 20 log10(21 / abs(delta)) with delta the relative error of R2/R1
+against R4/R3, is 84.1 dB for the median part and 71.1 dB at 3 sigma from
+the model, and `make record-reject` gave 77.2 to 84.5 dB (median) and 64.7
+to 71.4 dB (3 sigma) over 28 of 30 mismatch samples at tt on the extracted
+core (Stirail design notes, Section 5.7). The long offset run, `make
+offset-long` with 200 samples on the extracted core, gave these sigmas, each
+with its one-sided 90% upper bound. The run was made at commit bd547b2,
+which differs from the final circuit only in the size of the ptop replica.
+
+| Corner | Common mode | Sigma | 90% upper bound |
+|---|---|---|---|
+| tt | VDD/2 | 1.482 mV | 1.585 mV |
+| tt | VDD | 2.089 mV | 2.234 mV |
+| ff_hot | VDD/2 | 1.547 mV | 1.655 mV |
+| ff_hot | VDD | 2.191 mV | 2.344 mV |
 
 Every bandwidth and phase-margin figure covers nine channel copies, the three
-common modes at OUT of 0.3, 1.5 and 2.7 V. The drawn core's own configuration,
-`signoff run signoff/stirail_core.toml`, gave zero DRC errors, an LVS match
-and row function at 0.121% of 2.4 V (at most 2%) on the extracted core at the
-three corners, and caught its layout fault. Every fault of the channel was
-caught: the start-up fault by rows startup, settle and bw_mid, and the
-extra-pair fault by bw_ratio_cm0 on the transistors (2.28 at ff_hot) and by
-model_ratio_cm0 on the model (2.14 at ff_hot). The one item in
-`signoff/pending` is a record with no row, back-powering at VDD = 0.
+common modes at OUT of 0.3, 1.5 and 2.7 V. The drawn core's own configuration
+gave zero DRC errors, an LVS match and row function at 0.156% of 2.4 V (at
+most 2%) on the extracted core at the three corners, and caught its layout
+fault. Every fault of the channel was caught: the start-up fault by rows
+startup, settle, bw_mid and opamp_cmrr_mid_1k, and the extra-pair fault by
+bw_ratio_cm0 on the transistors and by model_ratio_cm0 on the model.
+`signoff/pending` holds the missed row enable_repeat_dip with its best
+figure, and two records with no row: back-powering at VDD = 0 and the
+channel's CMRR with mismatch.
 
 The two curves below were generated by `doc/plots.py` from the ac and
 function data of the same CI run, on the extracted core. The datasheet holds
@@ -141,7 +170,7 @@ as the table lists.
 | bottom-mirror rppd | each resistor two series segments of 4 by 115 um, ABBA in four rows |
 | bottom mirror | units of 20 by 7 um, ABBAABBA, with dummies |
 
-The core measures 27,605 um^2 (signoff's LVS figure in the same CI run). The
+The core measures 43,755 um^2 (signoff's LVS figure in the same CI run). The
 picture below was made by `doc/layout_picture.py` from the GDS that
 `make layout` writes.
 
