@@ -1369,8 +1369,8 @@ The runs behind the figures of Sections 2.7 to 2.11 and 5.7 are listed below.
 The reject and cmstep benches were run again once the core of Sections
 1.13 and 1.14, the delay of Section 1.10 and the ptop line at 2 Ib of
 Section 1.16 were together (extracted core, one ``signoff sim`` of both
-benches at the three corners). The table gives the figures. The CI run of
-Section 7 gives those of the final circuit.
+benches at the three corners). The table gives the figures. The datasheet
+gives those of the final circuit from the CI run of Section 7.
 
 .. list-table::
    :header-rows: 1
