@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import ac as ac_measure                                  # noqa: E402
 import gm as gm_measure                                  # noqa: E402
 from common import MeasureError, column, first_fall, phase_degrees, read_table, value_at   # noqa: E402
+from common import crossing as common_crossing                                # noqa: E402
 from stirail_model import Channel, ModelError, enable_settling, slew_rate   # noqa: E402
 
 DECKS = {
@@ -224,14 +225,10 @@ def start(folder):
 
 def crossing(times, values, level, rising, after=None):
     """First time after a given moment at which values cross level."""
-    for index in range(1, len(times)):
-        if after is not None and times[index] <= after:
-            continue
-        low, high = values[index - 1], values[index]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            share = (level - low) / (high - low)
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    raise MeasureError(f"no crossing of {level:g} in the data")
+    found = common_crossing(times, values, level, rising, after)
+    if found is None:
+        raise MeasureError(f"no crossing of {level:g} in the data")
+    return found
 
 
 def transistor_bandwidths(folder):

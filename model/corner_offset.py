@@ -5,14 +5,13 @@
 import argparse
 import os
 import sys
-import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from common import MeasureError, column, read_table                            # noqa: E402
-from records import (COPIES, CORNERS, PAIRS, RecordError, core_geometry, input_gm,  # noqa: E402
+from records import (COPIES, CORNERS, PAIRS, RecordError, geometry_of, input_gm,  # noqa: E402
                      offset_terms, operating_points, ratio_mismatch_sigma, referred_sigma,
                      total_sigma, unit_sigma, UNITS_FEEDBACK, UNITS_INPUT)
 
@@ -40,12 +39,7 @@ def run_geometry(folder, corner):
         end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends stirail_core"))
     except StopIteration:
         raise RecordError(f"{path} holds no stirail_core")
-    with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
-        handle.write("\n".join(lines[start:end + 1]) + "\n")
-    try:
-        return core_geometry(handle.name)
-    finally:
-        os.remove(handle.name)
+    return geometry_of(lines[start:end + 1], path)
 
 
 def headroom(table, copy, devices, kind):

@@ -191,22 +191,27 @@ def spice_number(text):
 
 def core_geometry(path=CORE):
     """Model, w (total over the fingers), l and ng of each device of the core schematic."""
-    devices = {}
     with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or not fields[0].lower().startswith("x"):
-                continue
-            model = next((field for field in fields if field in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")), None)
-            if model is None:
-                continue
-            values = dict(field.split("=", 1) for field in fields if "=" in field)
-            devices[fields[0]] = {"model": model, "w": spice_number(values["w"]), "l": spice_number(values["l"]),
-                                  "ng": int(values.get("ng", "1"))}
+        return geometry_of(handle.read().splitlines(), path)
+
+
+def geometry_of(lines, source):
+    """core_geometry of the netlist lines of one stirail_core, read from source."""
+    devices = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((field for field in fields if field in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")), None)
+        if model is None:
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        devices[fields[0]] = {"model": model, "w": spice_number(values["w"]), "l": spice_number(values["l"]),
+                              "ng": int(values.get("ng", "1"))}
     for _, pair, resistors, _ in PAIRS:
         for name in pair + (resistors or ()):
             if name not in devices:
-                raise RecordError(f"{path} has no device {name}")
+                raise RecordError(f"{source} has no device {name}")
     return devices
 
 

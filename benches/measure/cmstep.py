@@ -4,7 +4,7 @@
 
 import os
 
-from common import MeasureError, channel_columns, column, emit, is_live, main, read_table, value_at
+from common import MeasureError, channel_columns, column, crossing, emit, is_live, main, read_table, value_at
 
 # 1% of the 2.4 V output span
 BAND = 0.024
@@ -14,18 +14,6 @@ GUARD = 0.2e-6
 
 # deviation of a dead channel, the full output span
 DEAD_DEVIATION_MV = 2400.0
-
-
-def crossing(times, signal, level, rising, after=None):
-    """First time after 'after' at which signal crosses level in the given direction."""
-    for index in range(1, len(times)):
-        if after is not None and times[index] <= after:
-            continue
-        low, high = signal[index - 1], signal[index]
-        if (rising and low < level <= high) or (not rising and low >= level > high):
-            share = (level - low) / (high - low)
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    return None
 
 
 def step_edges(times, bus):

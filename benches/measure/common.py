@@ -156,6 +156,18 @@ def mean_over(xs, ys, start, stop):
     return area / (stop - start)
 
 
+def crossing(times, values, level, rising, after=None):
+    """First time after 'after' at which values cross level in the given direction, or None."""
+    for index in range(1, len(times)):
+        if after is not None and times[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low >= level > high):
+            share = (level - low) / (high - low)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
 def first_fall(frequencies, magnitudes, level):
     """Frequency of the first fall of magnitudes through level, log-interpolated."""
     for index in range(1, len(frequencies)):
