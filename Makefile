@@ -8,7 +8,7 @@ CROSSING := benches/crossings.toml
 RECORDS  := benches/records.toml
 GDS      := build/gds/stirail_core.gds
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES  := ac loop enable offset supply powerdown gm function startup reject cmstep
+BENCHES  := ac loop enable enable_cm0 enable_vdd offset supply powerdown gm function startup reject cmstep
 CORNERS  := tt ss_cold ff_hot
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -73,12 +73,12 @@ bench: layout
 # processes, over both ends of both ranges. Results go to build/crossings/NAME.
 # A line that misses a row is recorded, so make goes on to the next.
 crossings: layout
-	-signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at temp=85 --out build/crossings/slow_hot
-	-signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
-	-signoff sim $(CONFIG) ac loop enable function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
-	-signoff sim $(CONFIG) ac loop enable function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
-	-signoff sim $(CROSSING) ac loop enable function startup --corner ss_bcs,ff_wcs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/passives
-	-signoff sim $(CROSSING) ac loop enable function startup --corner sf,fs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/skewed
+	-signoff sim $(CONFIG) ac loop enable enable_cm0 enable_vdd function startup --corner ss_cold --at temp=85 --out build/crossings/slow_hot
+	-signoff sim $(CONFIG) ac loop enable enable_cm0 enable_vdd function startup --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/crossings/fast_cold_low
+	-signoff sim $(CONFIG) ac loop enable enable_cm0 enable_vdd function startup --corner ff_hot --at vdd=3.0 --out build/crossings/fast_hot_low
+	-signoff sim $(CONFIG) ac loop enable enable_cm0 enable_vdd function startup --corner ss_cold --at vdd=3.6 --out build/crossings/slow_cold_high
+	-signoff sim $(CROSSING) ac loop enable enable_cm0 enable_vdd function startup --corner ss_bcs,ff_wcs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/passives
+	-signoff sim $(CROSSING) ac loop enable enable_cm0 enable_vdd function startup --corner sf,fs --at vdd=3.0,3.6 --at temp=-40,85 --out build/crossings/skewed
 
 # ------------------------------------------------------------------------------
 # Records, outside CI
