@@ -8,7 +8,7 @@ CROSSING := benches/crossings.toml
 RECORDS  := benches/records.toml
 GDS      := build/gds/stirail_core.gds
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES  := ac loop enable offset supply powerdown gm function startup reject cmstep
+BENCHES  := ac loop enable offset supply powerdown backpower gm function startup reject cmstep
 CORNERS  := tt ss_cold ff_hot
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk

@@ -725,3 +725,74 @@ def test_startup_missing_case_fails(tmp_path):
                        [("i(vsupply_fast)", [-1e-4] * len(times)), ("i(vsupply_slow)", [-1e-4] * len(times))])
     with pytest.raises(MeasureError):
         startup.figures(common.read_table(str(path)))
+
+
+# ------------------------------------------------------------------------------
+# back-powering
+# ------------------------------------------------------------------------------
+
+import backpower  # noqa: E402
+
+
+def backpower_table(tmp_path, supply_current, ref_current, vdd=0.0, bus=3.6, stop=40e-6):
+    times = linear_times(stop, 0.1e-6)
+
+    # a step 1 us before the window checks that only the window counts
+    before = stop - 11e-6
+    columns = [("i(vsupply)", [supply_current if t > before else 5 * supply_current for t in times]),
+               ("i(vref_source)", [ref_current if t > before else -14e-6 for t in times]),
+               ("v(vdd)", [vdd] * len(times)),
+               ("v(bus)", [bus * min(1.0, t / 11e-6) for t in times])]
+    return common.read_table(str(write_table(tmp_path / "backpower.dat", ("time", times), columns)))
+
+
+def test_backpower_currents(tmp_path):
+    figures = dict(backpower.figures(backpower_table(tmp_path, 29.6e-6, 20e-6)))
+    assert figures["ivdd_ua"] == pytest.approx(29.6, rel=1e-3)
+    assert figures["iref_ua"] == pytest.approx(-20.0, rel=1e-3)
+
+
+def test_backpower_ref_sign_follows_direction(tmp_path):
+    sinking = dict(backpower.figures(backpower_table(tmp_path, 29.6e-6, 20e-6)))
+    sourcing = dict(backpower.figures(backpower_table(tmp_path, 29.6e-6, -14e-6)))
+    assert sinking["iref_ua"] < 0 < sourcing["iref_ua"]
+    assert sourcing["iref_ua"] == pytest.approx(14.0, rel=1e-3)
+
+
+def test_backpower_supply_current_is_a_magnitude(tmp_path):
+    figures = dict(backpower.figures(backpower_table(tmp_path, -45e-6, 20e-6)))
+    assert figures["ivdd_ua"] == pytest.approx(45.0, rel=1e-3)
+
+
+def test_backpower_powered_supply_fails(tmp_path):
+    with pytest.raises(MeasureError, match="VDD reaches"):
+        backpower.figures(backpower_table(tmp_path, -2e-9, 20e-6, vdd=3.3))
+
+
+def test_backpower_low_bus_fails(tmp_path):
+    with pytest.raises(MeasureError, match="bus"):
+        backpower.figures(backpower_table(tmp_path, 29.6e-6, 20e-6, bus=3.3))
+
+
+def test_backpower_short_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="window"):
+        backpower.figures(backpower_table(tmp_path, 29.6e-6, 20e-6, stop=8e-6))
+
+
+def test_backpower_missing_column_fails(tmp_path):
+    times = linear_times(40e-6, 0.1e-6)
+    path = write_table(tmp_path / "backpower.dat", ("time", times),
+                       [("i(vsupply)", [3e-5] * len(times)), ("v(vdd)", [0.0] * len(times)),
+                        ("v(bus)", [3.6] * len(times))])
+    with pytest.raises(MeasureError, match="i\\(vref_source\\)"):
+        backpower.figures(common.read_table(str(path)))
+
+
+@pytest.mark.parametrize("case", [None, "backpower_garbled.dat"])
+def test_backpower_script_fails_on_bad_input(tmp_path, case):
+    if case:
+        (tmp_path / "backpower.dat").write_text(open(os.path.join(CASES, case)).read())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, os.path.join(MEASURE, "backpower.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0 and result.stdout.startswith("Error")
