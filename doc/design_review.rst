@@ -264,7 +264,7 @@ a bench, except CR-6 and CR-9, which belong to the output stage's own work.
        mid-rail.
      - serious
      - Top sources of 100u/5u with 6 um rppd, bottom mirror of 80u/7u with
-       4 um rppd, core drawn again (design notes, Sections 1.14 and 3.5).
+       4 um rppd, core drawn again (design notes, Sections 1.13 and 3.5).
        The model's sigma is at most 2.15 mV at 0, mid-rail and VDD at every
        corner.
      - Rows vos_mid and vos_vdd, and ``make offset-long``, 200 samples at
@@ -277,7 +277,7 @@ a bench, except CR-6 and CR-9, which belong to the output stage's own work.
      - moderate
      - The preset lets go on a delay that starts at ready, a 0.25 Ib copy
        of pbias into 0.54 pF, cleared while ready is low (design notes,
-       Section 1.10). The ptop line runs at 1.5 Ib (Section 1.16).
+       Section 1.10). The ptop line runs at 1.5 Ib (Section 1.15).
      - Own rows settle_fast (at most 4 us), enable_dip and
        enable_repeat_dip (at most 240 mV) at every corner, beside settle,
        enable_overshoot, settle_repeat and enable_repeat_overshoot.
@@ -304,7 +304,7 @@ a bench, except CR-6 and CR-9, which belong to the output stage's own work.
      - moderate
      - pcas from a replica of a top source and its rppd, so the fold node
        follows the top sources' own drop. At the same point VDS is 1.11 V
-       and gm/gds 373 (design notes, Section 1.13).
+       and gm/gds 373 (design notes, Section 1.12).
      - The core_devices record on the schematic at three corners, before
        and after. The reject bench with own rows opamp_cmrr_*_1k and
        psrr_*_1k (at least 80 dB) at every corner, and fault
@@ -345,7 +345,7 @@ says.
      - A lower overdrive or a lower fold node gives the n pair no headroom.
      - serious
      - A higher fold node, and the offset gain from area.
-     - The core_devices record (design notes, Section 1.13).
+     - The core_devices record (design notes, Section 1.12).
    * - R-3
      - An ac rejection bench passes a channel that never starts.
      - serious
