@@ -34,8 +34,8 @@ def figures(table):
         raise MeasureError(f"the transient ends at {stop:g} s, shorter than the {WINDOW:g} s window")
     check_levels(times, column(table, "v(vdd)"), column(table, "v(bus)"), start)
 
-    # i(vsupply) is positive into the source, so into the unpowered rail;
-    # i(vref_source) is positive when the REF source sinks current
+    # ngspice counts a source's current positive from its plus terminal
+    # through the source, so the REF figure takes the opposite sign.
     into_vdd = mean_over(times, column(table, "i(vsupply)"), start, stop)
     from_ref = -mean_over(times, column(table, "i(vref_source)"), start, stop)
     return [("ivdd_ua", 1e6 * abs(into_vdd)), ("iref_ua", 1e6 * from_ref)]
