@@ -701,13 +701,22 @@ def test_script_without_run_folder_fails():
 import startup  # noqa: E402
 
 
-def startup_table(tmp_path, finals):
+def startup_table(tmp_path, finals, errors=None, omit=None):
+    """Supply currents and channel pins of each case; errors maps a case to OUT - REF against time."""
     times = linear_times(140e-6, 0.5e-6)
+    errors = errors or {}
     columns = []
     for case in startup.CASES:
         # a late step in the last 5 us checks that only the window counts
         columns.append((f"i(vsupply_{case})",
                         [-(finals[case] if t > 134e-6 else 100e-6) for t in times]))
+    for case in startup.CASES:
+        error = errors.get(case, lambda t: 0.0)
+        columns += [(f"v(out_{case})", [1.5 + error(t) for t in times]),
+                    (f"v(xch_{case}.ref)", [1.5] * len(times)),
+                    (f"v(xch_{case}.inp)", [1.65] * len(times)),
+                    (f"v(xch_{case}.inn)", [1.65] * len(times))]
+    columns = [(name, values) for name, values in columns if name != omit]
     return common.read_table(str(write_table(tmp_path / "startup.dat", ("time", times), columns)))
 
 
@@ -717,6 +726,42 @@ def test_startup_least_current_both_orders(tmp_path):
     assert first["idd_min_ua"] == pytest.approx(0.002, rel=0.02)
     assert second["idd_min_ua"] == pytest.approx(0.002, rel=0.02)
     assert first["case_slow_ua"] == pytest.approx(130, rel=0.02)
+
+
+def test_startup_dead_output_reads_zero_both_orders(tmp_path):
+    currents = {"fast": 64e-6, "slow": 130e-6, "toggle": 128e-6}
+
+    def dead(time):
+        return -1.48
+
+    first = dict(startup.figures(startup_table(tmp_path, currents, {"fast": dead})))
+    second = dict(startup.figures(startup_table(tmp_path, currents, {"toggle": dead})))
+    assert first["case_fast_ua"] == 0 and first["idd_min_ua"] == 0
+    assert first["case_slow_ua"] == pytest.approx(130, rel=0.02)
+    assert second["case_toggle_ua"] == 0 and second["idd_min_ua"] == 0
+    assert second["case_fast_ua"] == pytest.approx(64, rel=0.02)
+
+
+def test_startup_live_band_edges(tmp_path):
+    currents = {"fast": 120e-6, "slow": 130e-6, "toggle": 128e-6}
+    inside = dict(startup.figures(startup_table(tmp_path, currents, {"slow": lambda t: 0.045})))
+    outside = dict(startup.figures(startup_table(tmp_path, currents, {"slow": lambda t: -0.051})))
+    assert inside["case_slow_ua"] == pytest.approx(130, rel=0.02)
+    assert outside["case_slow_ua"] == 0
+
+
+def test_startup_liveness_counts_in_the_window_only(tmp_path):
+    currents = {"fast": 120e-6, "slow": 130e-6, "toggle": 128e-6}
+    early = dict(startup.figures(startup_table(tmp_path, currents, {"fast": lambda t: 0.8 if t < 130e-6 else 0.0})))
+    late = dict(startup.figures(startup_table(tmp_path, currents, {"fast": lambda t: 0.3 if t > 138e-6 else 0.0})))
+    assert early["case_fast_ua"] == pytest.approx(120, rel=0.02)
+    assert late["case_fast_ua"] == 0
+
+
+def test_startup_missing_output_fails(tmp_path):
+    table = startup_table(tmp_path, {"fast": 120e-6, "slow": 130e-6, "toggle": 128e-6}, omit="v(out_slow)")
+    with pytest.raises(MeasureError, match="v\\(out_slow\\)"):
+        startup.figures(table)
 
 
 def test_startup_missing_case_fails(tmp_path):

@@ -4,18 +4,29 @@
 
 import os
 
-from common import column, emit, main, mean_over, read_table
+from common import channel_columns, column, emit, is_live, main, mean_over, read_table, value_at
 
 CASES  = ("fast", "slow", "toggle")
 WINDOW = 5e-6
 
 
+def live_over(table, case, start, stop):
+    """True when OUT of the copy stays within the live band from start to stop."""
+    times, *signals = channel_columns(table, case)
+    checked = [start, stop] + [time for time in times if start < time < stop]
+    return all(is_live(*(value_at(times, signal, time) for signal in signals)) for time in checked)
+
+
 def case_currents(table):
-    """Mean supply current magnitude of each case over the last 5 us."""
+    """Mean supply current magnitude of each case over the last 5 us, 0 where OUT is not live."""
     times = column(table, "time")
     stop = times[-1]
-    return {case: abs(mean_over(times, column(table, f"i(vsupply_{case})"), stop - WINDOW, stop))
-            for case in CASES}
+    start = stop - WINDOW
+    currents = {}
+    for case in CASES:
+        current = abs(mean_over(times, column(table, f"i(vsupply_{case})"), start, stop))
+        currents[case] = current if live_over(table, case, start, stop) else 0.0
+    return currents
 
 
 def figures(table):
