@@ -4,10 +4,11 @@ Stirail start-up from supply ramps and an enable toggle
 * ==============================================================================
 * Every copy begins at VDD = 0 or in a settled power-down, so the bias state
 * comes from the transient alone and never from the operating point. A copy
-* whose OUT is not live at the end reads 0 uA, because the channel still
-* draws tens of uA with the output stage's own bias dead. The shunt sits at
-* 0 V, where the network draws current from OUT, so OUT needs the class-A
-* source. At mid-rail the network alone held OUT at REF with the source off.
+* whose OUT leaves the live band in the last 5 us reads 0 uA, because the
+* channel still draws tens of uA with the output stage's own bias dead. The
+* shunt sits at 0 V, where the network draws current from OUT, so OUT needs
+* the class-A source. At mid-rail the network alone held OUT at REF with the
+* source off.
 
 .include fixture.spice
 .include ../blocks/stirail.spice
