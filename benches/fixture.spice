@@ -37,7 +37,7 @@ rref      REF_SOURCE  REF   10
 ren       EN_DRIVE    EN    1k
 cload     OUT         0     10p
 xnet      INP INN REF OUT xp xn 0          stirail_rnet
-xamp      VDD 0 xp xn AMP_OUT EN           stirail_amp
+xamp      VDD 0 xp xn AMP_OUT REF EN       stirail_amp
 .ends channel_open
 
 * ----------------------------------------------------------------------------

@@ -29,7 +29,7 @@ ren             en_drive    en_pin      1k
 xen     vdd_node 0 en_pin en en_b                               stirail_en
 xbias   vdd_node 0 en en_b nbias pbias ptop ncas pcas           stirail_bias
 xcore   vdd_node 0 inp inn o1 nbias pbias ptop ncas pcas        stirail_core
-xout    vdd_node 0 o1 out nbias pbias en en_b                   stirail_out
+xout    vdd_node 0 o1 out ref_source nbias pbias en en_b        stirail_out
 
 * wire loads, bias lines between blocks
 xwire_nbias     nbias       0           cparasitic  c=40f
@@ -51,6 +51,13 @@ vshift          inn         out         dc {vcm_start - vref}   ac 0.5 180
 * output load, R2 to the op-amp input and the 10 pF of the channel
 rnetwork        out         common      100k
 cload           out         0           10p
+
+* The ideal shift leaves a second operating point with o1 at VSS and OUT
+* pulled up by the output source, and a sweep point can settle there. 1 kOhm
+* to REF holds OUT within 40 mV of REF in that state, where the core pulls o1
+* back up. The loop holds OUT at REF, so it carries only the offset's
+* current, and o1 is held for AC.
+rclamp          out         ref_source  1k
 
 * probe, AC short-circuit current out of o1
 vprobe_o1       o1          o1_hold     0

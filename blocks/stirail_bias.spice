@@ -60,6 +60,17 @@ xres_ptop_5  ptop_r4  ptop_res  VSS       rppd  w=0.5u        l=25.67u
 xptop_p      ptop     ptop      ptop_res  VDD   sg13_hv_pmos  w=30u    l=5u
 xptop_n      ptop     nbias     VSS       VSS   sg13_hv_nmos  w=7.5u   l=2u
 
+* ptop boost, 2 Ib more pull-down after the enable edge until ptop_low
+* rises, at about 0.2 V above its final level. The 1000 um^2 of top-source
+* gate otherwise holds the n pair off at a VDD common mode for about 1 us.
+xptop_sense    ptop_low    ptop        VDD         VDD  sg13_hv_pmos  w=8u    l=5u
+xptop_sink     ptop_low    nbias       VSS         VSS  sg13_hv_nmos  w=1.5u  l=2u
+xptop_clear    ptop_low    enable_b    VSS         VSS  sg13_hv_nmos  w=1u    l=1u
+xboost_n       ptop_boost  ptop_low    VSS         VSS  sg13_hv_nmos  w=1u    l=1u
+xboost_p       ptop_boost  ptop_low    VDD         VDD  sg13_hv_pmos  w=2u    l=1u
+xboost         ptop        nbias       boost_mid   VSS  sg13_hv_nmos  w=10u   l=2u
+xboost_switch  boost_mid   ptop_boost  VSS         VSS  sg13_hv_nmos  w=2u    l=1u
+
 * ncas, Vgs + 0.75 V
 xncas_p  ncas  pbias  VDD  VDD  sg13_hv_pmos  w=10u  l=2u
 xncas_n  ncas  ncas   VSS  VSS  sg13_hv_nmos  w=1u   l=13u

@@ -202,7 +202,7 @@ def slew_current(folder):
 
 
 def start(folder):
-    """Time from the EN edge until the bias runs and the preset has let go.
+    """Time from the EN edge until the bias runs and OUT is released from REF.
 
     Also OUT at that moment, from which the loop slews and settles.
     """

@@ -531,8 +531,8 @@ def record_settling(records):
     channel = Channel.from_parameters(parameters)
     bandwidth = channel.bandwidth_hz(parameters["vdd"] / 2)
     grid = off_times()
-    # The preset delay is cleared in power-down, so every enable runs the whole
-    # preset and the loop starts from the preset's level whatever the off time.
+    # The release is cleared in power-down, so every enable runs the whole
+    # sequence and the loop starts from REF whatever the off time.
     settle = enable_settling(parameters["t_start"], parameters["out_start"], parameters["out_final"],
                              parameters["slew_push"], parameters["slew_pull"], channel.cc, bandwidth)
     write_csv(os.path.join(records, "settling.csv"), ("off_time_us", "model_settle_us"),
@@ -549,7 +549,7 @@ def record_settling(records):
     step = parameters["out_final"] - parameters["out_start"]
     slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], channel.cc)
     print(f"Settling after re-enable at tt, 40 mV at mid-rail: t_start {1e6 * parameters['t_start']:.3f} us, "
-          f"step {step:.3f} V from the preset, slew {1e-6 * slew:.3f} V/us, f3dB {bandwidth / 1e3:.2f} kHz")
+          f"step {step:.3f} V from the release, slew {1e-6 * slew:.3f} V/us, f3dB {bandwidth / 1e3:.2f} kHz")
     print(f"model settling {1e6 * settle:.3f} us at every off time")
     print(f"Power-down decay of OUT toward INN = {rest:.3f} V on the transistors")
     for off_time in OFF_TIMES:

@@ -295,7 +295,7 @@ def settling_time(t_start, step, slew_rate, bandwidth, band):
 
 
 def enable_settling(t_start, out_start, out_final, push, pull, cc, bandwidth):
-    """Settling after the EN edge, from OUT at the preset's release to 1% of its final value."""
+    """Settling after the EN edge, from OUT at its release to 1% of its final value."""
     step = out_final - out_start
     slew = slew_rate(step, push, pull, cc)
     return settling_time(t_start, step, slew, bandwidth, SETTLE_BAND * abs(out_final))

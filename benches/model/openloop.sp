@@ -16,7 +16,7 @@ vref_source     ref_source  0           {vref}
 ven             en_drive    0           {vdd}
 ren             en_drive    en_pin      1k
 
-xamp            vdd_node 0 inp inn out en_pin                   stirail_amp
+xamp            vdd_node 0 inp inn out ref_source en_pin        stirail_amp
 
 * ==============================================================================
 * Inputs and DC servo
