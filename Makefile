@@ -36,10 +36,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # klayout ends with status 0 on some script errors, so the GDS is checked too.
+# The kit's PCells write a preprocessed module under a fixed name in the temp
+# folder, so two layouts built at once (the faults' copies) need one each.
 layout:
-	@mkdir -p build/gds
+	@mkdir -p build/gds build/tmp
 	@rm -f $(GDS)
-	$(KLAYOUT) -r layout/stirail_core.py -rd out=$(GDS)
+	TMPDIR=$(CURDIR)/build/tmp $(KLAYOUT) -r layout/stirail_core.py -rd out=$(GDS)
 	@test -s $(GDS) || { echo "Error: the layout script wrote no $(GDS)"; exit 1; }
 
 rules: layout

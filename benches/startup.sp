@@ -6,9 +6,10 @@ Stirail start-up from supply ramps and an enable toggle
 * comes from the transient alone and never from the operating point. A copy
 * whose OUT leaves the live band in the last 5 us reads 0 uA, because the
 * channel still draws tens of uA with the output stage's own bias dead. The
-* shunt sits at 0 V, where the network draws current from OUT, so OUT needs
-* the class-A source. At mid-rail the network alone held OUT at REF with the
-* source off.
+* shunt sits at 0 V with 40 mV across it, so a live OUT lies at 2.3 V, where
+* the network draws current from OUT and only a running class-A source holds
+* it. At zero drop the park switch, never released without the source, held
+* OUT at REF and read as live.
 
 .include fixture.spice
 .include ../blocks/stirail.spice
@@ -23,6 +24,8 @@ vref_source     ref_source  0           {vref}
 vsupply_fast    vdd_fast    0           pwl(0 0  1u 0  2u {vdd})
 ven_fast        en_fast     0           pwl(0 0  1u 0  2u {vdd})
 xch_fast        vdd_fast    out_fast    en_fast     ref_source  lp_fast     ln_fast     channel vcm=0
+* 4 A into 10 mOhm, vsense 40 mV
+iload_fast      ln_fast     lp_fast     4
 
 * ==============================================================================
 * Slow ramp, 100 us
@@ -31,6 +34,7 @@ xch_fast        vdd_fast    out_fast    en_fast     ref_source  lp_fast     ln_f
 vsupply_slow    vdd_slow    0           pwl(0 0  1u 0  101u {vdd})
 ven_slow        en_slow     0           pwl(0 0  1u 0  101u {vdd})
 xch_slow        vdd_slow    out_slow    en_slow     ref_source  lp_slow     ln_slow     channel vcm=0
+iload_slow      ln_slow     lp_slow     4
 
 * ==============================================================================
 * Enable toggle
@@ -41,6 +45,7 @@ xch_slow        vdd_slow    out_slow    en_slow     ref_source  lp_slow     ln_s
 vsupply_toggle  vdd_toggle  0           pwl(0 0  1u 0  2u {vdd})
 ven_toggle      en_toggle   0           pwl(0 0  5u 0  5.01u {vdd}  40u {vdd}  40.01u 0  60u 0  60.01u {vdd})
 xch_toggle      vdd_toggle  out_toggle  en_toggle   ref_source  lp_toggle   ln_toggle   channel vcm=0
+iload_toggle    ln_toggle   lp_toggle   4
 
 .control
 save vsupply_fast#branch vsupply_slow#branch vsupply_toggle#branch
