@@ -4,8 +4,8 @@
 # usage: python3 doc/plots.py RUN_SPEC_FOLDER RECORDS_FOLDER "RUN" "RECORDS RUN"
 # RUN_SPEC_FOLDER is the spec folder of a signoff run, for example
 # build/signoff/stirail/spec, holding BENCH/CORNER folders of the ac,
-# function, enable and model benches. RECORDS_FOLDER holds the CSV files of
-# make records. The two run names go into the titles.
+# function, model, enable, enable_cm0 and enable_vdd benches. RECORDS_FOLDER
+# holds the CSV files of make records. The two run names go into the titles.
 
 import csv
 import os
@@ -17,10 +17,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "measure"))
-from common import column, read_table  # noqa: E402
+from common import MeasureError, column, read_table, value_at  # noqa: E402
+from enable import SPAN_BAND, WINDOW, rising_edge  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODES   = (("c0", "common mode 0 V"), ("mid", "common mode VDD/2"), ("vdd", "common mode VDD"))
+
+# enable decks: bench, first-enable copy and common mode
+ENABLE_DECKS = (("enable_cm0", "first", "common mode 0 V"),
+                ("enable",     "mid",   "common mode VDD/2"),
+                ("enable_vdd", "first", "common mode VDD"))
+SIGNS        = (("", "+40 mV", "-"), ("_minus", "-40 mV", "--"))
 
 
 def titled(axes, text, run):
@@ -127,20 +134,24 @@ def plot_bandwidth(records, path, run):
 
 
 def plot_enable(spec, path, run):
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
-        table = read_table(os.path.join(spec, "enable", corner, "enable.dat"))
+    figure, axes = plt.subplots(figsize=(6, 4.4))
+    for (bench, copy, label), colour in zip(ENABLE_DECKS, ("C0", "C1", "C2")):
+        table = read_table(os.path.join(spec, bench, "tt", f"{bench}.dat"))
         times = column(table, "time")
-        out = column(table, "v(out_mid)")
-        axes.plot([1e6 * time for time in times], out, style, label=f"OUT, {corner}")
-    table = read_table(os.path.join(spec, "enable", "tt", "enable.dat"))
-    axes.plot([1e6 * time for time in column(table, "time")], column(table, "v(en_drive)"),
-              color="grey", linewidth=0.8, label="EN drive, tt")
-    axes.set_xlim(0, 20)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("voltage (V)")
-    titled(axes, "Enable edge at 5 us, 40 mV at mid-rail (transistors, extracted core)", run)
-    finish(figure, axes, path, fontsize=7)
+        edge = rising_edge(times, column(table, "v(en_drive)"))
+        for suffix, sign, style in SIGNS:
+            out = column(table, f"v(out_{copy}{suffix})")
+            final = value_at(times, out, edge + WINDOW)
+            axes.plot([1e6 * (time - edge) for time in times], out, style, color=colour,
+                      label=f"{label}, {sign}")
+            for level in (final - SPAN_BAND, final + SPAN_BAND):
+                axes.axhline(level, color=colour, linestyle=":", linewidth=0.5)
+    axes.axvline(0, color="grey", linewidth=0.8)
+    axes.set_xlim(-1, 8)
+    axes.set_xlabel("time from the EN rising edge (us)")
+    axes.set_ylabel("OUT (V)")
+    titled(axes, "First enable at tt, 24 mV bands dotted (transistors, extracted core)", run)
+    finish(figure, axes, path, fontsize=6, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
 
 
 def plot_offset(records, path, run):
@@ -180,10 +191,13 @@ if __name__ == "__main__":
         sys.exit("usage: python3 doc/plots.py RUN_SPEC_FOLDER RECORDS_FOLDER \"RUN\" \"RECORDS RUN\"")
     spec, records, run, records_run = sys.argv[1:]
     here = os.path.dirname(os.path.abspath(__file__))
-    plot_response(spec, os.path.join(here, "closed_loop_response.png"), run)
-    plot_transfer(spec, os.path.join(here, "transfer_error.png"), run)
-    plot_gm(spec, os.path.join(here, "gm_common_mode.png"), run)
-    plot_enable(spec, os.path.join(here, "enable_settling.png"), run)
-    plot_bandwidth(records, os.path.join(here, "bandwidth_common_mode.png"), records_run)
-    plot_offset(records, os.path.join(here, "offset_histogram.png"), records_run)
-    plot_settling(records, os.path.join(here, "settling_off_time.png"), records_run)
+    try:
+        plot_response(spec, os.path.join(here, "closed_loop_response.png"), run)
+        plot_transfer(spec, os.path.join(here, "transfer_error.png"), run)
+        plot_gm(spec, os.path.join(here, "gm_common_mode.png"), run)
+        plot_enable(spec, os.path.join(here, "enable_settling.png"), run)
+        plot_bandwidth(records, os.path.join(here, "bandwidth_common_mode.png"), records_run)
+        plot_offset(records, os.path.join(here, "offset_histogram.png"), records_run)
+        plot_settling(records, os.path.join(here, "settling_off_time.png"), records_run)
+    except MeasureError as problem:
+        sys.exit(f"Error: {problem}")

@@ -34,7 +34,6 @@ VCM_STEP  = 0.05
 SAMPLES   = 1000
 COPIES    = ("c0", "mid", "vdd")
 
-SENSE          = 0.04
 DISABLE_TIME   = 35e-6
 EDGE_GUARD     = 20e-9
 OFF_TIMES      = (1e-6, 3e-6, 10e-6, 30e-6)
@@ -545,13 +544,13 @@ def record_settling(records):
     write_csv(os.path.join(records, "settling_transistors.csv"), ("off_time_us", "transistor_settle_us"),
               [(f"{1e6 * t:.4f}", f"{s:.4f}") for t, s in zip(OFF_TIMES, measured)])
 
-    rest = parameters["vdd"] / 2 - SENSE / 2
+    rest = parameters["vref"]
     step = parameters["out_final"] - parameters["out_start"]
     slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], channel.cc)
     print(f"Settling after re-enable at tt, 40 mV at mid-rail: t_start {1e6 * parameters['t_start']:.3f} us, "
           f"step {step:.3f} V from the release, slew {1e-6 * slew:.3f} V/us, f3dB {bandwidth / 1e3:.2f} kHz")
     print(f"model settling {1e6 * settle:.3f} us at every off time")
-    print(f"Power-down decay of OUT toward INN = {rest:.3f} V on the transistors")
+    print(f"Power-down decay of OUT toward REF = {rest:.3f} V on the transistors")
     for off_time in OFF_TIMES:
         tau = measured_decay(table, off_time, rest)
         if tau is not None:
