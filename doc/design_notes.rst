@@ -132,86 +132,36 @@ without the clear (one run on a copy of the project).
 1.10 Preset released on a bias-current delay
 ---------------------------------------------
 
-The RC timer followed the rhigh and cap_cmim corners rather than the bias, and
-settle_us read up to 5.77 us (ss_cold, enable bench, extracted core). It is
-replaced by a delay that starts at ready and follows the bias current, and own
-row settle_fast holds settle_us to 4 us. A release at ready itself is not
-possible, because ready also ends the driver hold while ptop, pcas and ncas
-are still far from their levels (Stirail design review, Section 5, finding
-R-1). In stirail_out a 0.25 Ib copy of pbias (xdelay_src) charges a cap_cmim
-of 0.54 pF, and an inverter of the ramp and a NAND with enable gate the preset
-switch. xdelay_clear keeps the ramp at VSS in power-down and while ready is
-low, so every enable gets the whole delay. Three attempts were made. The table
-gives the enable bench's figures for the first copy at tt, ss_cold and ff_hot
-(extracted core, ``signoff sim signoff/stirail.toml enable`` into
-build/sim/RUN).
-
-==================================  ================  ============  ==================  ======================
-Circuit                             settle_us         overshoot_mv  dip_mv              Runs
-==================================  ================  ============  ==================  ======================
-before, RC timer                    4.37, 5.77, 3.21  0, 45.1, 0    13.6, 7.7, 256.2    base_tt, base_sf
-1, 1 Ib copy into 0.73 pF           2.88, 1.65        0, 45.4       1508.2, 502.4       a1_ts
-2, 0.25 Ib copy into 0.54 pF        2.86, 3.30, 2.33  0, 46.0, 0    13.6, 7.7, 254.8    a1b (tt, ff_hot), a2_ss
-3, as 2 with xstartup 1.25u wide    2.71, 3.16, 2.14  0, 83.0, 0    13.7, 7.7, 211.9    a3b_ts, a3b_ff
-==================================  ================  ============  ==================  ======================
-
-Attempt 1 was not run at ff_hot. The start-up pulse (about 2.1 pC into a 1 Ib
-copy at tt) ran its ramp several times faster than 1 Ib, so the preset let go
-about 0.1 us after ready while ncas was still 1 V from its level. Attempt 2
-lets go 0.54 to 0.68 us after ready. At ff_hot ready rises 20 to 25 ns before
-nbias runs, and the driver pulls OUT down while the follower source is off.
-Attempt 3 widened xstartup in stirail_bias from 1u to 1.25u to make pbias fall
-faster. Over widths of 1u, 1.25u, 1.5u, 2u and 4u the dip at ff_hot read 255,
-212, 187, 159 and 150 mV, the overshoot at ss_cold 46, 83, 104, 131 and
-152 mV, and on 3.6 V 168, 216 and 242 mV for the first three (2u and 4u from
-hand runs of the signoff-generated decks). 1.25u is kept, the widest that
-holds both bounds. The preset lets go 0.75, 0.84 and 0.67 us after the edge at
-tt, ss_cold and ff_hot, and OUT rises monotonically after it. With the
-start-up fault patch applied to a copy, the enable bench at tt gives settle_us
-40 and overshoot_mv and dip_mv 2400 (run fault_tt).
+The RC timer of the preset followed the rhigh and cap_cmim corners rather than
+the bias, and settle_us read up to 5.77 us (ss_cold, enable bench, extracted
+core). It was replaced by a 0.25 Ib copy of pbias charging 0.54 pF from ready,
+because a release at ready itself frees o1 while ptop, pcas and ncas still
+charge (Stirail design review, Section 5, finding R-1). A 1 Ib copy ran about
+0.1 us after ready and dipped OUT by 1508 mV at tt (attempt 1). The 0.25 Ib
+copy (attempt 2) gave settle_us 2.86, 3.30 and 2.33 us at tt, ss_cold and
+ff_hot and a dip of 255 mV at ff_hot, where ready rose 20 to 25 ns before
+nbias ran. Attempt 3 widened xstartup in stirail_bias from 1u to 1.25u, so
+that pbias falls faster. Over widths of 1u to 4u the dip at ff_hot fell from
+255 to 150 mV while the overshoot at ss_cold rose from 46 to 152 mV (216 mV at
+1.25u on 3.6 V), and 1.25u, the widest that holds both bounds, is kept. The
+delay itself is replaced by the release of Section 1.16.
 
 1.11 Dip against the direction of travel
 ----------------------------------------
 
-The enable bench also prints dip_mv and dip_repeat_mv, the largest excursion
-of OUT after the edge against the direction of travel, taken from OUT at the
-edge, for the first and the re-enabled copy. A monotonic approach reads 0 and
-a dead channel 2400 mV. Own rows enable_dip and enable_repeat_dip hold them to
-240 mV. Before any change they read 13.6, 7.7 and 256.2 mV, and 258.7, 71.0
-and 519.0 mV at tt, ss_cold and ff_hot (enable bench, extracted core, runs
-base_tt and base_sf read by the new script).
-
-With the kept circuit enable_dip reads 13.7, 7.7 and 211.9 mV, and
-enable_repeat_dip reads 212.9, 71.0 and 469.5 mV, so it misses its limit at
-ff_hot. After 1 us off, OUT is still at 1.99 V at ff_hot when EN rises again
-(1.89 V at tt). The preset ties o1 to OUT, so the stage settles where the
-driver sinks the source current, 1.50 to 1.55 V at ff_hot, and draws OUT down
-to that level within a few hundred nanoseconds of the edge, whatever the
-length of the delay. Before the bias runs, the follower also lifts drive to
-0.5 V against the small hold switch, and the driver starts the fall.
-
-Two further circuits were tried by hand on the ff_hot and tt enable decks with
-xstartup 1.5u wide, with the figures below.
-
-========================================  ========================  ===========================================
-Circuit                                   dip_repeat_mv at ff_hot   Other figures
-========================================  ========================  ===========================================
-xstartup 1.5u wide, hold as before        442.2 (run a3_ff)         enable_dip 186.6 mV at ff_hot
-xhold 4u and 10u wide                     780.9, 785.5              enable_dip 261.8 and 255.9 mV at ff_hot
-driver split, 2 of its 16 fingers during  474.0                     overshoot 428.6 mV (re-enabled copy,
-the preset, the other 14 joined through                             ff_hot), 571.0 mV at tt
-a pass switch at release
-========================================  ========================  ===========================================
-
-A stronger hold keeps drive at VSS before the bias runs, but OUT is then still
-at 1.94 V when the hold lets go, drive jumps to 1.1 V and the driver pulls OUT
-down to 1.20 V. The split driver raised the preset level, but the fingers that
-join at release pull OUT down hard and the loop overshoots after it.
-enable_repeat_dip is therefore missed at ff_hot after three attempts, with
-442.2 mV as its best figure (xstartup 1.5u) and 469.5 mV with the kept
-circuit, against 519.0 mV before. A preset that holds the driver at the source
-current's own level from a replica of the output stage, instead of tying o1 to
-OUT, would leave OUT where it is at the edge. It was not tried.
+The enable bench prints dip_mv and dip_repeat_mv, the largest excursion of
+OUT against the direction of travel from its level at the edge, and own rows
+enable_dip and enable_repeat_dip hold them to 240 mV. With the preset of
+Section 1.10, enable_repeat_dip read 212.9, 71.0 and 469.5 mV at tt, ss_cold
+and ff_hot, because after 1 us off OUT was still near 2.0 V and the preset,
+which tied o1 to OUT, drew it to the stage's own level near 1.5 V. Three
+attempts on the ff_hot and tt decks missed the row. xstartup 1.5u wide gave
+442.2 mV (run a3_ff). A hold 4u and 10u wide gave 780.9 and 785.5 mV, because
+drive jumped to 1.1 V when the hold let go. A driver split into 2 and 14
+fingers, joined at release, gave 474.0 mV and an overshoot of 428.6 mV. The
+replica preset of Section 1.16 leaves OUT where it is, and the row now reads
+0.9 to 3.7 mV at the three corners (``signoff sim`` of the enable bench, run
+build/sim/v11, extracted core).
 
 1.12 Fold node set from a top-source replica
 --------------------------------------------
@@ -333,7 +283,97 @@ overshoot_repeat_mv  52.7    68.1     55.6
 dip_repeat_mv        215.5   71.5     477.2
 ===================  ======  =======  ======
 
-Row enable_repeat_dip stays missed at ff_hot (Section 1.11).
+With that circuit row enable_repeat_dip was still missed at ff_hot (Section
+1.11).
+
+1.16 Enable for duty-cycled use
+-------------------------------
+
+The channel is enabled for each sample, so OUT must move only under the loop
+after every edge. The enable sequence was run away from the one watched point,
+with six copies on the extracted core at common modes 0, VDD/2 and VDD, both
+signs of 40 mV, first enable and re-enable after 1 us off (scratch deck of
+the enable bench, runs build/scratch/runs/base and vN). OUT leapt to 1.9 to
+2.4 V within 0.25 us of every edge. The start-up pulled pbias about 1 V low,
+the class-A source on pbias turned fully on while the hold kept the driver
+off, and the supply peaked near 1 mA. The preset then drew OUT to the stage's
+own level, and in power-down OUT floated to the shunt's common mode. At tt the
+worst copies passed their final value by 1458 mV (0 V, -40 mV) and moved
+1083 mV against the travel (VDD/2, -40 mV, repeat).
+
+The sequence was rebuilt in stirail_out. OUT is parked at REF in power-down
+by an NMOS whose gate is low whenever VDD is (finding R-9). The source has its
+own gate line, held at VDD until ready (Section 1.17). A replica of the stage
+at a tenth of its size, its o1 tied to its own output, sets the level at which
+the driver sinks the source current, and o1 is tied to it until release, so
+the stage stays balanced while the source line ramps. The release needs
+source_ready, a copy of the source line against 0.2 Ib (finding R-8), and a
+delay ramp from ready. At release the park and the preset open and the replica
+is cut off, and the loop moves OUT from REF.
+
+Each circuit below was run at the three corners. The table gives the worst
+copy (common mode, sign) of the six.
+
+=================================  ======================  ======================
+Circuit                            Worst excursion (mV)    Worst 24 mV settling
+=================================  ======================  ======================
+before                             1458 along, tt          3.94 us, tt
+1, release at source_ready         689 along, tt           4.23 us, tt
+2, delay ramp of 0.25 Ib           78 against, tt          3.63 us, tt
+3, ptop boost, ramp 0.4 Ib         241 along, ff_hot       3.87 us, ss_cold
+4, transmission-gate preset        139 against, ff_hot     3.87 us, ss_cold
+5, park 30u, ramp 0.5 Ib           434 along, ff_hot       3.79 us, ss_cold
+6, source bias, ramp 2 uA (kept)   50.6 against, ff_hot    3.99 us, ss_cold
+=================================  ======================  ======================
+
+Circuit 1 released while the core's bottom mirror still charged. Its gate,
+1120 um^2, charges from the fold currents only once ptop has fallen, and at a
+VDD common mode the n pair waited for ptop until 0.8 us after the edge, so the
+core drove o1 the wrong way after release. Circuit 3 added a boost in
+stirail_bias that pulls ptop down with 2 Ib more until a sense trips about
+0.2 V above its final level, so the mirror settles 0.6 to 0.75 us after the
+edge at every corner. A delay from Ib then released 0.55 us after the edge at
+ff_hot, before that, and 0.9 us at ss_cold, after it. Circuit 4 made the
+preset a transmission gate, because the PMOS alone let o1 lag replica_o1 below
+its threshold while the source pushed OUT against the park. Circuit 6 charges
+the ramp from a copy of the source line, whose current is nearly flat over the
+corners, and releases 0.58, 0.72 and 0.91 us after the edge at ff_hot, tt and
+ss_cold. A 0.43 pF ramp in its place released 0.1 us sooner and let OUT pass
+its final value by 269 mV at ff_hot (VDD, -40 mV), so 0.54 pF is kept. A
+2 Ib start-up kick in the source bias brought the release forward as well and
+let OUT pass its final value by 694 to 696 mV at a VDD common mode at all three
+corners (run v13), so the 1 Ib kick is kept. The 24 mV settling at ss_cold has
+little margin, because after release the loop needs ln(800/24) closed-loop
+time constants of 0.88 us.
+
+1.17 Source bias
+----------------
+
+The class-A source ran at 30 Ib from pbias, 75 of the 139.5 uA at tt, because
+Ib falls to 0.6 of typical at ss_cold while the network needs 29 uA there and
+38 uA at the slow cold crossing with bcs passives (finding CR-6). xload now
+runs from a second beta multiplier degenerated by two rsil network units. Its
+current goes as 1/(mobility R^2), and the rsil R^2 falls when cold about as
+fast as the mobility rises, so against the network's need it falls by at most
+13 % over the corners, where a pbias copy fell by 34 % (block decks at the
+corners). Its branches run at 4:1, so it draws 4.3 uA. A static start-up
+draws a 1 Ib copy of nbias from the line while the bias is dead (finding
+R-10). The startup bench now runs its copies at a common mode of 0 V with
+40 mV across the shunt and reads 0 uA for a case whose OUT is not live. At
+VDD/2 and zero drop the network alone held OUT at REF, and the check passed at
+66.7 uA with the source bias held off. With the park switch of Section 1.16,
+which is never released without the source, zero drop at 0 V still read as
+live (61.3 uA at tt in the first CI run), so the drop moves a live OUT to
+2.3 V. Fault source_bias_held_off_startup then reads 0 uA at tt and ss_cold.
+
+Attempt 1 (xload 240u/2u) drew 112.5 uA at tt. Attempt 2 (230u/2u) is kept.
+The driver's least current is then 9.0 uA at ss_cold and 8.9 uA at the ff
+transistors, wcs passives, -40 C, 3.0 V crossing, where the old source left at
+least 16 uA, and row function holds at every crossing of the passives run
+(worst 0.091 %). Over 40 mismatch seeds of the block deck, the source current
+spreads 6.8 % (1 sigma) at tt and 8.3 % at ss_cold, 3.1 uA against the 9.0 uA
+of driver margin there. With the enable circuits of Section 1.16 the supply
+current at tt is 112.3 uA (Section 7).
 
 2 Benches
 =========
@@ -509,6 +549,18 @@ tt       29.56                  -20.00
 ss_cold  31.81                  -22.12
 ff_hot   29.83                  -19.69
 =======  =====================  ===========================
+
+2.15 Second operating point of the gm bench
+-------------------------------------------
+
+After the output stage changed, single points of the gm sweep read 2.3 to
+7.4 uS against 15 to 16 uS beside them (gm bench, tt). At those points the
+operating point had settled with o1 at VSS and OUT pulled up by the source,
+which the bench's ideal shift (inn = OUT + vcm - vref) allows. A 10 kOhm from
+OUT to REF left other points in that state with OUT near 1.88 V. 1 kOhm holds
+it within 40 mV of REF, where the core pulls o1 back up, and every point then
+read as before. The resistor carries only the offset's current at the correct
+point, and o1 is held for AC, so the gm reading is unchanged.
 
 3 Layout
 ========
@@ -778,35 +830,46 @@ The figures below are met with little margin, missed, or bounded by no row.
 ====================  ======================================================================
 Figure                State
 ====================  ======================================================================
-enable_repeat_dip     477.2 mV at ff_hot against 240 mV after three recorded attempts
-                      (Sections 1.11 and 1.15), pending
 channel CMRR          71.1 dB at 3 sigma from the model and 64.7 to 71.4 dB from 28 samples
                       (Section 5.7), under 80 dB, pending
+enable_mid_settle     3.98 us at ss_cold against 4 us (VDD/2, -40 mV, re-enabled, Section
+_span                 1.16)
 gm_flat (stretch)     7.52% at tt against 8%, 11.31% at ss_cold and 6.71% at ff_hot (gm
                       bench, extracted core)
-enable_dip            212.6 mV at ff_hot against 240 mV
 cm_step recovery      2.75 us at ss_cold against 3 us (CI run of Section 7)
 diode-side n cascode  in triode at ff_hot with the common mode at VDD (Section 1.14)
-back-powering         29.6 to 31.8 uA against the 40 uA of row backpower (Section 2.14)
+driver margin         9.0 uA least driver current at ss_cold, against a source spread of
+                      3.1 uA (1 sigma) there (Section 1.17)
 ====================  ======================================================================
 
 7 CI
 ====
 
-A clean clone of commit 09725c5 with an empty HOME ran ``.ci/run`` in 801 s of
-wall time on 8 cores, with 351 tests passed. By the times that signoff
-printed, ``signoff run signoff/stirail_core.toml`` took about 61 s (DRC 9 s,
-LVS 2 s, extraction 2 s, the function row at three corners 42 s, the layout
-fault 6 s) and gave SIGNOFF PASS. ``signoff run signoff/stirail.toml`` took
-about 710 s (spec 409 s, the six faults 301 s) and gave SIGNOFF OPEN, with 45
-of 46 rows met and own row enable_repeat_dip pending. The clone had no shared
-lock, and ``signoff lock`` in the working copy gave LOCK PASS. An operating
-point of the offset bench converged only by ngspice's transient fallback,
-which should leave no bias state in doubt because the bench starts with VDD at
-0 V (not checked further).
+A clean clone of commit 399caad with an empty HOME and a copy of the shared
+lock beside it ran ``.ci/run`` in 1031 s of wall time on 8 cores (95 min of
+CPU time), with 399 tests passed, while the first crossing runs of Section 4
+ran on the same machine at the lowest priority. By the times that signoff
+printed, ``signoff run signoff/stirail_core.toml`` took about 40 s and gave
+SIGNOFF PASS, and ``signoff run signoff/stirail.toml`` spent 536 s on spec and
+431 s on the eight faults and gave SIGNOFF PASS with all 57 items of spec
+met. The lock check passed in both. The supply current at tt is 112.3 uA
+against the own target of 115 uA. Commit 4452ace has the same circuit, and
+its clean-clone run gave SIGNOFF PASS on both configurations with every
+figure equal to that of 399caad, in 1362 s while the final crossing runs
+took most of the machine at a lower priority.
 
-Two earlier clean-clone runs gave SIGNOFF PASS on both configurations. At
-commit f260f4e ``.ci/run`` took 872 s (71 min of CPU time) with 259 tests, the
-core's configuration about 53 s and the channel's about 784 s (spec 414 s, the
-five faults 370 s). At commit 3c02c26, with no figure changed, it took 912 s
-with 261 tests.
+The clean-clone runs that failed are kept here. At commit 593677b nine ac
+copies had no DC operating point at ss_cold, because replica_o1 was left to
+leakage once cut, and the reject bench stopped on a time step at the same
+corner. The faults on bw_mid and opamp_cmrr_mid then caught nothing, the
+source bias fault passed startup through the park switch (Section 1.17), and
+the extra-pair fault's layout build failed, because two builds at once shared
+the kit's fixed temporary module (the Makefile now gives each build its own
+TMPDIR). At commit ea922c1, with replica_o1 clamped to VDD once cut, one
+offset sample at ss_cold and the enable_cm0 bench at tt stopped on a
+too-small time step at release, where the strong clamp drew through the
+closing preset, and the clamp became 1u/5u. At commit 9ca606c the replica
+was turned off through its source's gate instead, which gave the ac bench an
+operating point at the two crossings of Section 4 where it has none, but the
+reject bench then stopped on a too-small time step at release at ss_cold.
+That change was taken back.

@@ -246,7 +246,7 @@ The channel with its core drawn and extracted was read as netlists and
 waveforms, its benches were run one at a time, and device operating points
 were read on the schematic at the worst corner. Every locked row held at
 the three corners. The findings below were repaired in the circuit or given
-a bench, except CR-6 and CR-9, which belong to the output stage's own work.
+a bench. CR-6 and CR-9 were repaired with the output stage of Section 6.
 
 .. list-table::
    :header-rows: 1
@@ -286,9 +286,12 @@ a bench, except CR-6 and CR-9, which belong to the output stage's own work.
      - Supply bench, tt: 138.2 uA, of which the class-A source is about
        75 uA, sized for the coldest corner.
      - minor
-     - Open. It belongs to the work on the output stage, which also sizes
-       ready and the preset's delay for a new source.
-     - Not yet covered.
+     - The source runs from its own beta multiplier with rsil, whose current
+       falls little when cold, and is sized for the network's need at
+       30 % less current (design notes, Section 1.17).
+     - Own row idd_target (at most 115 uA at tt), row function at every
+       corner with the driver's least current printed, and the function
+       bench at the crossings.
    * - CR-7
      - No bench moved the shunt's common mode, so the glitch at OUT and its
        recovery were not known.
@@ -313,9 +316,11 @@ a bench, except CR-6 and CR-9, which belong to the output stage's own work.
      - Startup bench with VDD at 0 V: 10 to 14 uA flow from the shunt and
        REF into VDD.
      - minor
-     - Open. It belongs to the work on the output stage. The item stays in
-       the pending list.
-     - Not yet covered.
+     - The current is the network's own and is stated as a power-off
+       figure. The park switch on OUT is an NMOS whose gate is low with VDD
+       at 0 V, so it adds none.
+     - Bench backpower and own row backpower (at most 40 uA at every
+       corner, design notes, Section 2.14).
 
 5.1 Reading of the planned repairs
 ----------------------------------
@@ -355,8 +360,9 @@ says.
    * - R-4
      - An output source on its own bias escapes the hold and the release.
      - serious
-     - Not built here, because the source keeps pbias.
-     - To be covered with CR-6.
+     - source_ready senses the source's own line, and the release waits for
+       it (design notes, Section 1.16).
+     - The enable rows at every corner.
    * - R-5
      - A nominal network measures the op-amp's CMRR, not the channel's.
      - serious
@@ -369,5 +375,60 @@ says.
    * - R-6
      - A back-powering bound of 20 uA cannot be met.
      - target
-     - The own row is to be set at 40 uA.
-     - To be covered with CR-9.
+     - The own row is set at 40 uA.
+     - Own row backpower, 29.5 to 31.8 uA at the three corners.
+
+6 Review of the margins landing
+===============================
+
+The enable sequence, the back-powering and the rejection were run away from
+the benches' points on the extracted core. The findings below, and the
+readings of their repairs, were built with the output stage of the design
+notes, Sections 1.16 and 1.17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-10
+     - Enable at common modes 0, VDD/2 and VDD, both signs, first and
+       repeated enable: OUT leaps to 1.9 to 2.4 V after every edge, 1083 mV
+       against the travel at VDD/2, -40 mV, after 1 us off (tt).
+     - serious
+     - OUT parked at REF in power-down, the source on its own line released
+       at ready, o1 held at a replica's level until a release that waits
+       for the source line and a delay from ready.
+     - Benches enable, enable_cm0 and enable_vdd with own rows on 24 mV
+       settling (4 us) and both excursions (240 mV) at every corner. Fault
+       source_on_pbias_enable_mid_against.
+   * - R-7
+     - A 4 us row on 1 % of a 0.70 V final value fails every -40 mV copy at
+       ss_cold.
+     - serious
+     - The new copies settle into 24 mV, 1 % of the span. Rows settle and
+       settle_fast keep their own point.
+     - Rows enable_*_settle_span.
+   * - R-8
+     - A source line held until a ready that senses that line never starts.
+     - serious
+     - ready releases the source line, and source_ready, which senses it,
+       gates the release.
+     - The enable rows at every corner.
+   * - R-9
+     - A switch that holds OUT at REF with VDD at 0 V back-powers VDD.
+     - serious
+     - The park switch is an NMOS with its body on VSS and its gate on a
+       line that is low with VDD at 0 V.
+     - Own row backpower at every corner.
+   * - R-10
+     - A second self-biased bias can rest dead behind the start-up row.
+     - moderate
+     - The source bias has its own start-up. The startup bench runs at a
+       common mode of 0 V with 40 mV across the shunt and reads 0 uA where
+       OUT is not live.
+     - Fault source_bias_held_off_startup on row startup.

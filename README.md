@@ -14,10 +14,12 @@ n and p current-switch pairs steer 3Ib of each tail away where both main pairs
 conduct, so the closed-loop bandwidth holds across the common-mode range. A
 summing folded cascode, a Miller-compensated common-source output behind an
 NMOS level shift, a beta-multiplier bias with a static start-up, and
-power-down from EN complete it. After each enable edge a preset holds the
-output stage at its own working point until a delay, charged from a copy of
-the bias current once the bias is ready, has run out, so OUT approaches its
-final value without a swing to a rail.
+power-down from EN complete it. In power-down an NMOS switch holds OUT at
+REF, so every enable starts within 1.2 V of the final value. After the EN
+edge a tenth-size replica of the output stage holds o1 where the stage is
+balanced while the class-A source, which runs from its own rsil-degenerated
+beta multiplier, comes up. OUT is released once that source runs and a delay
+has run out, and the loop then moves it from REF to its final value.
 
 The channel has three views. The transistors are hand-written SPICE blocks,
 the input and summing core is also drawn and extracted, and a Python model
@@ -50,16 +52,15 @@ The channel has seven pins.
 | INP | input | -0.03 V to VDD + 0.03 V | supply side of the shunt, through R3 |
 | INN | input | -0.03 V to VDD + 0.03 V | load side of the shunt, through R1 |
 | REF | input | 1.5 V | output reference, through R4 |
-| OUT | output | 0.3 to 2.7 V into 10 pF | REF + 20 (INP - INN), high impedance in power-down |
+| OUT | output | 0.3 to 2.7 V into 10 pF | REF + 20 (INP - INN), held at REF through an NMOS switch in power-down, high impedance with VDD at 0 V |
 | EN | input | 0 or VDD | high enables the channel |
 
 ## 3 Results
 
 The figures below come from one CI run of `.ci/run` on a clean clone of
-commit 09725c5 with an empty HOME. `signoff run signoff/stirail_core.toml`
-ended in SIGNOFF PASS, and `signoff run signoff/stirail.toml` in SIGNOFF
-OPEN, because own row enable_repeat_dip is missed and stands in the pending
-list. Every channel figure comes from `signoff run signoff/stirail.toml`
+commit 399caad with an empty HOME, which ended in SIGNOFF PASS for both
+`signoff run signoff/stirail_core.toml` and `signoff run
+signoff/stirail.toml`. Every channel figure comes from the transistors,
 with the core simulated from its extracted layout (capacitance only) and
 the other blocks on their schematics. The model rows compare the model with
 that transistor channel at the same corner. Each is the worst value over the
@@ -69,46 +70,64 @@ occurred.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| bw_cm0 | at least 150 kHz | 207.3 kHz | ac | ss_cold |
-| bw_mid | at least 150 kHz | 189.2 kHz | ac | ss_cold |
-| bw_vdd | at least 150 kHz | 204.2 kHz | ac | ss_cold |
-| bw_ratio_cm0 | 0.8 to 1.2 | 1.098 (least 1.032) | ac | ss_cold |
-| bw_ratio_vdd | 0.8 to 1.2 | 1.091 (least 1.079) | ac | ff_hot |
-| pm_cm0 | at least 60 deg | 84.9 deg | loop | ff_hot |
-| pm_mid | at least 60 deg | 83.9 deg | loop | ff_hot |
-| pm_vdd | at least 60 deg | 82.4 deg | loop | ff_hot |
-| settle | at most 10 us | 2.45 us | enable | tt |
-| vos_mid | sigma at most 4 mV | 1.73 mV (30 samples) | offset | ff_hot |
-| vos_vdd | sigma at most 4 mV | 1.98 mV (30 samples) | offset | ff_hot |
-| idd | at most 180 uA | 139.5 uA | supply | tt |
-| ipd | at most 50 nA at 85 C | 4.79 nA | powerdown | ff_hot |
-| function_tt | at most 1% of 2.4 V | 0.052% | function | tt |
-| function | at most 2% of 2.4 V | 0.156% | function | ff_hot |
-| startup | at least 5 uA | 104.5 uA | startup | ss_cold |
-| model_cm0 | at most 10% | 6.00% | model | ff_hot |
-| model_mid | at most 10% | 7.24% | model | ff_hot |
-| model_vdd | at most 10% | 8.89% | model | ff_hot |
+| bw_cm0 | at least 150 kHz | 208.1 kHz | ac | ss_cold |
+| bw_mid | at least 150 kHz | 189.0 kHz | ac | ss_cold |
+| bw_vdd | at least 150 kHz | 199.9 kHz | ac | ss_cold |
+| bw_ratio_cm0 | 0.8 to 1.2 | 1.107 (least 1.048) | ac | ss_cold |
+| bw_ratio_vdd | 0.8 to 1.2 | 1.061 (least 1.048) | ac | tt |
+| pm_cm0 | at least 60 deg | 79.8 deg | loop | ff_hot |
+| pm_mid | at least 60 deg | 81.2 deg | loop | ff_hot |
+| pm_vdd | at least 60 deg | 82.2 deg | loop | ff_hot |
+| settle | at most 10 us | 3.66 us | enable | ss_cold |
+| vos_mid | sigma at most 4 mV | 1.64 mV (30 samples) | offset | ff_hot |
+| vos_vdd | sigma at most 4 mV | 2.20 mV (30 samples) | offset | ff_hot |
+| idd | at most 180 uA | 112.3 uA | supply | tt |
+| ipd | at most 50 nA at 85 C | 2.62 nA | powerdown | ff_hot |
+| function_tt | at most 1% of 2.4 V | 0.047% | function | tt |
+| function | at most 2% of 2.4 V | 0.152% | function | ff_hot |
+| startup | at least 5 uA | 93.6 uA | startup | ss_cold |
+| model_cm0 | at most 10% | 5.24% | model | ff_hot |
+| model_mid | at most 10% | 5.25% | model | ff_hot |
+| model_vdd | at most 10% | 3.05% | model | ff_hot |
 | gm_flat (stretch) | at most 8% | 7.52% | gm | tt |
 
-The project's own rows of the same run are listed below.
+The project's own rows of the same run are listed below. The enable rows
+over the operating space take the worst of four copies in each deck: 40 mV
+and -40 mV across the shunt, each enabled from a settled power-down and
+again 1 us after a settled channel was disabled.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| settle_fast | at most 4 us | 2.45 us | enable | tt |
-| enable_overshoot | at most 240 mV | 56.7 mV | enable | ss_cold |
-| enable_dip | at most 240 mV | 212.6 mV | enable | ff_hot |
-| settle_repeat | at most 10 us | 2.66 us | enable | ss_cold |
-| enable_repeat_overshoot | at most 240 mV | 68.1 mV | enable | ss_cold |
-| enable_repeat_dip | at most 240 mV | 477.2 mV, missed (pending) | enable | ff_hot |
-| cm_step_rise_recovery | at most 3 us | 2.75 us | cmstep | ss_cold |
-| cm_step_fall_recovery | at most 3 us | 2.69 us | cmstep | ss_cold |
-| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 109.5, 99.3, 89.0 dB | reject | ss_cold, ss_cold, ff_hot |
-| psrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 88.7, 89.2, 86.0 dB | reject | ff_hot |
-| model_ratio_cm0 | 0.8 to 1.2 | 1.100 (least 1.046) | model | ss_cold |
-| model_ratio_vdd | 0.8 to 1.2 | 1.079 (least 1.072) | model | tt |
-| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 280.5 kHz, 1.055 to 1.096 | ac | ff_hot at 3.0 V |
-| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 177.7 kHz, 1.053 to 1.090 | ac | ss_cold at 85 C |
-| startup_slow_cold_high | at least 5 uA | 109.6 uA | startup | ss_cold at 3.6 V |
+| settle_fast | at most 4 us | 3.66 us | enable | ss_cold |
+| enable_overshoot, enable_dip | at most 240 mV | 0.0, 14.1 mV | enable | ff_hot |
+| settle_repeat | at most 10 us | 3.59 us | enable | ss_cold |
+| enable_repeat_overshoot, enable_repeat_dip | at most 240 mV | 0.0, 3.7 mV | enable | ff_hot |
+| enable_cm0_settle_span | at most 4 us into 24 mV | 3.67 us | enable_cm0 | ss_cold |
+| enable_mid_settle_span | at most 4 us into 24 mV | 3.99 us | enable | ss_cold |
+| enable_vdd_settle_span | at most 4 us into 24 mV | 3.84 us | enable_vdd | ss_cold |
+| enable_cm0, _mid, _vdd_overshoot_span | at most 240 mV | 0.0, 0.0, 0.0 mV | enable decks | ff_hot |
+| enable_cm0, _mid, _vdd_against_span | at most 240 mV | 17.8, 19.2, 103.2 mV | enable decks | tt, ss_cold, ff_hot |
+| idd_target | at most 115 uA | 112.3 uA | supply | tt |
+| backpower | at most 40 uA | 31.6 uA | backpower | ss_cold |
+| cm_step_rise_recovery | at most 3 us | 2.81 us | cmstep | ss_cold |
+| cm_step_fall_recovery | at most 3 us | 2.67 us | cmstep | ss_cold |
+| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 105.4, 98.2, 89.3 dB | reject | ss_cold, ss_cold, ff_hot |
+| psrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 88.9, 89.2, 86.3 dB | reject | ff_hot |
+| model_ratio_cm0 | 0.8 to 1.2 | 1.104 (least 1.048) | model | ss_cold |
+| model_ratio_vdd | 0.8 to 1.2 | 1.083 (least 1.075) | model | tt |
+| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 276.0 kHz, 1.047 to 1.075 | ac | ff_hot at 3.0 V |
+| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 180.1 kHz, 1.033 to 1.112 | ac | ss_cold at 85 C |
+| startup_slow_cold_high | at least 5 uA | 98.9 uA | startup | ss_cold at 3.6 V |
+
+Row enable_mid_settle_span holds with 12 ns to spare at ss_cold, in the
+copy at VDD/2 with -40 mV that is enabled again after 1 us off. After the
+release the loop needs about 3.5 closed-loop time constants of 0.88 us there,
+and an earlier release lets OUT pass its final value at a VDD common mode
+(Stirail design notes, Section 1.16). Each enable draws a supply peak of
+at most 325.0 uA (enable_cm0, ss_cold) and at most 377.3 pC from the edge
+until OUT has settled (enable, ff_hot), and with VDD at 0 V the REF source
+takes up to 22.1 uA from the shunt (backpower, ss_cold). These figures have
+no row.
 
 The op-amp CMRR rows hold the network at its nominal values, so they show
 the op-amp's rejection alone. The channel's CMRR with the rsil ratio
@@ -116,10 +135,13 @@ mismatch, 20 log10(21 / abs(delta)) with delta the relative error of R2/R1
 against R4/R3, is 84.1 dB for the median part and 71.1 dB at 3 sigma from
 the model, and `make record-reject` gave 77.2 to 84.5 dB (median) and 64.7
 to 71.4 dB (3 sigma) over 28 of 30 mismatch samples at tt on the extracted
-core (Stirail design notes, Section 5.7). The long offset run, `make
-offset-long` with 200 samples on the extracted core, gave these sigmas, each
-with its one-sided 90% upper bound. The run was made at commit bd547b2,
-which differs from the final circuit only in the size of the ptop replica.
+core, at commit 3520a31, before the output stage of this run (Stirail design
+notes, Section 5.7). It stays in the pending list. The long offset run,
+`make offset-long` with 200 samples on the extracted core, gave these
+sigmas, each with its one-sided 90% upper bound. The run was made at commit
+bd547b2, which differs from the final circuit in the size of the ptop
+replica and in the output stage and its enable sequence, which lie behind
+the core's gain.
 
 | Corner | Common mode | Sigma | 90% upper bound |
 |---|---|---|---|
@@ -130,14 +152,14 @@ which differs from the final circuit only in the size of the ptop replica.
 
 Every bandwidth and phase-margin figure covers nine channel copies, the three
 common modes at OUT of 0.3, 1.5 and 2.7 V. The drawn core's own configuration
-gave zero DRC errors, an LVS match and row function at 0.156% of 2.4 V (at
+gave zero DRC errors, an LVS match and row function at 0.152% of 2.4 V (at
 most 2%) on the extracted core at the three corners, and caught its layout
 fault. Every fault of the channel was caught: the start-up fault by rows
-startup, settle, bw_mid and opamp_cmrr_mid_1k, and the extra-pair fault by
-bw_ratio_cm0 on the transistors and by model_ratio_cm0 on the model.
-`signoff/pending` holds the missed row enable_repeat_dip with its best
-figure, and two records with no row: back-powering at VDD = 0 and the
-channel's CMRR with mismatch.
+startup, settle, bw_mid and opamp_cmrr_mid_1k, the extra-pair fault by
+bw_ratio_cm0 on the transistors and by model_ratio_cm0 on the model, the
+source bias held off by startup (0 uA), and the class-A source on pbias by
+enable_mid_against_span (683 to 1100 mV). `signoff/pending` holds one record
+with no row, the channel's CMRR with mismatch.
 
 The two curves below were generated by `doc/plots.py` from the ac and
 function data of the same CI run, on the extracted core. The datasheet holds
