@@ -636,37 +636,57 @@ tt gave gm_flat 7.52%.
 4 Crossing runs
 ===============
 
-``make crossings`` ran the ac, loop, enable, function and startup benches on
-the extracted core at ss_cold moved to 85 C (slow_hot), ff_hot at -40 C and
-3.0 V (fast_cold_low), ff_hot at 3.0 V (fast_hot_low) and ss_cold at 3.6 V
-(slow_cold_high), and at the corners of ``benches/crossings.toml`` over 3.0
-and 3.6 V and -40 and 85 C, with ss against bcs passives and ff against wcs
-(passives) and the sf and fs processes (skewed). The table gives the worst
-figure of each bench over each line from the run on the final circuit (commit
-5e201ad), the repeat dip being that of the copy enabled again after 1 us off.
+``make crossings`` ran the ac, loop, enable, enable_cm0, enable_vdd, function
+and startup benches on the extracted core at ss_cold moved to 85 C
+(slow_hot), ff_hot at -40 C and 3.0 V (fast_cold_low), ff_hot at 3.0 V
+(fast_hot_low) and ss_cold at 3.6 V (slow_cold_high), and at the corners of
+``benches/crossings.toml`` over 3.0 and 3.6 V and -40 and 85 C, with ss
+against bcs passives and ff against wcs (passives) and the sf and fs
+processes (skewed). The run was made on the circuit of commit 4452ace, each
+line in its own folder under build/crossings. The table gives the worst
+figure of each bench over each line. The enable figures are the worst copy
+of the three enable decks (settling into 24 mV, excursions along and against
+the travel), and "no op" marks an ac bench whose AC analysis found no
+operating point.
 
-==============  =========  ==============  ======  ======  ==========  =====  ======  ========  =======
-Line            Least bw   Ratios          Least   Settle  Overshoot   Dip    Repeat  Function  Start-up
-                (kHz)                      pm      (us)    (mV)        (mV)   dip     error     current
-                                           (deg)                              (mV)    (%)       (uA)
-==============  =========  ==============  ======  ======  ==========  =====  ======  ========  =======
-slow_hot        177.7      1.053 to 1.090  84.8    2.73    0           1.1    219.9   0.053     137.1
-fast_cold_low   300.7      1.060 to 1.120  83.3    2.39    103.4       16.7   83.2    0.057     137.3
-fast_hot_low    280.5      1.055 to 1.096  82.4    1.80    0           18.0   381.3   0.164     178.8
-slow_cold_high  193.7      1.066 to 1.086  85.3    1.64    168.8       18.1   152.6   0.065     109.6
-passives        187.4      1.032 to 1.128  83.5    3.29    186.4       200.1  550.9   0.096     102.7
-skewed          219.0      1.035 to 1.132  83.8    2.68    107.5       137.5  446.4   0.088     117.8
-==============  =========  ==============  ======  ======  ==========  =====  ======  ========  =======
+==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
+Line            Least bw   Ratios    Least  settle   Span     Along,   Function  Least    Start-up
+                (kHz)                pm     (us)     settle   against  error     driver   current
+                                     (deg)           (us)     (mV)     (%)       (uA)     (uA)
+==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
+slow_hot        180.1      1.033 to  80.3   4.02     3.98     0, 32.5  0.050     10.2     100.0
+                           1.112
+fast_cold_low   no op      no op     81.3   2.19     2.72     0, 21.9  0.055     18.0     130.3
+fast_hot_low    276.0      1.047 to  79.5   2.75     2.87     38.3,    0.159     17.1     135.1
+                           1.075                              240.9
+slow_cold_high  no op      no op     82.3   3.45     3.90     0, 33.7  not run   not run  not run
+passives        188.7, no  1.009 to  79.8   not run  not run  not run  not run   not run  not run
+                op at      1.102
+                -40 C
+skewed          219.9, no  1.014 to  79.8   not run  not run  not run  not run   not run  not run
+                op at fs,  1.111
+                -40 C,
+                3.0 V
+==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
 
-Every row holds at every crossing except enable_repeat_dip, which is missed at
-ff_hot on 3.0 V (381.3 mV), with ff transistors and wcs passives at 85 C and
-3.6 V (550.9 mV) and at fs, 85 C and 3.6 V (446.4 mV), as at ff_hot
-(Section 1.11). slow_hot and fast_hot_low are kept as own bandwidth rows, and
-slow_cold_high as row startup_slow_cold_high. The longest settling, 3.29 us,
-lies with ff transistors and wcs passives at 85 C and 3.0 V, and the largest
-overshoot, 186.4 mV, with ss transistors and bcs passives at -40 C and 3.6 V.
-An earlier pass with the ptop line at 2 Ib (Section 1.15) missed
-enable_overshoot at fast_cold_low (252.4 mV).
+Three figures miss their rows at a crossing, and each stands in the pending
+list. settle_fast reads 4.02 us at slow_hot against 4 us, and
+enable_mid_settle_span 3.98 us there against 4 us, because that corner has
+the lowest closed-loop bandwidth of all (180.1 kHz). enable_vdd_against_span
+reads 240.9 mV at fast_hot_low against 240 mV, where the copy at a VDD common
+mode is released before the core's bottom mirror has settled (Section 1.16).
+The ac bench's nine copies found no DC operating point for the AC analysis
+at fast_cold_low,
+slow_cold_high, ff with wcs passives and ss with bcs passives at -40 C on
+both supplies, and fs at -40 C and 3.0 V. Their transient start-up, which the
+ac bench runs first, ended live at every copy (slow_cold_high read OUT at
+0.302, 1.501 and 2.701 V), so the failure is the operating point of the nine
+copies and not the channel. Section 7 gives the attempt that mended it and
+was taken back. The loop bench, whose copies break the loop, found its
+operating points at every crossing. When this record was written the
+enable, function and startup benches of the passives and skewed lines and
+the function and startup benches of slow_cold_high had not finished, and
+the table marks them as not run.
 
 5 Model
 =======
