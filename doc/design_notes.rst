@@ -656,10 +656,10 @@ Line            Least bw   Ratios    Least  settle   Span     Along,   Function 
 ==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
 slow_hot        180.1      1.033 to  80.3   4.02     3.98     0, 32.5  0.050     10.2     100.0
                            1.112
-fast_cold_low   no op      no op     81.3   2.19     2.72     0, 21.9  0.055     18.0     130.3
+fast_cold_low   no op      no op     81.3   2.19     2.72     0, 38.2  0.055     18.0     130.3
 fast_hot_low    276.0      1.047 to  79.5   2.75     2.87     38.3,    0.159     17.1     135.1
                            1.075                              240.9
-slow_cold_high  no op      no op     82.3   3.45     3.90     0, 33.7  not run   not run  not run
+slow_cold_high  no op      no op     82.3   3.45     3.90     0, 67.5  0.062     11.3     98.9
 passives        188.7, no  1.009 to  79.8   not run  not run  not run  not run   not run  not run
                 op at      1.102
                 -40 C
@@ -683,10 +683,10 @@ ac bench runs first, ended live at every copy (slow_cold_high read OUT at
 0.302, 1.501 and 2.701 V), so the failure is the operating point of the nine
 copies and not the channel. Section 7 gives the attempt that mended it and
 was taken back. The loop bench, whose copies break the loop, found its
-operating points at every crossing. When this record was written the
-enable, function and startup benches of the passives and skewed lines and
-the function and startup benches of slow_cold_high had not finished, and
-the table marks them as not run.
+operating points at every crossing. Row function holds at every line that
+finished, with the driver's least current 10.2 uA at slow_hot. When this
+record was written the enable, function and startup benches of the passives
+and skewed lines had not finished, and the table marks them as not run.
 
 5 Model
 =======
