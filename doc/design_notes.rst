@@ -876,7 +876,9 @@ met. The lock check passed in both. The supply current at tt is 112.3 uA
 against the own target of 115 uA. Commit 4452ace has the same circuit, and
 its clean-clone run gave SIGNOFF PASS on both configurations with every
 figure equal to that of 399caad, in 1362 s while the final crossing runs
-took most of the machine at a lower priority.
+took most of the machine at a lower priority. At commit 938a402, after the
+documents and the pending list, it passed again in 1195 s under the same
+load.
 
 The clean-clone runs that failed are kept here. At commit 593677b nine ac
 copies had no DC operating point at ss_cold, because replica_o1 was left to
