@@ -34,8 +34,6 @@ VCM_STEP  = 0.05
 SAMPLES   = 1000
 COPIES    = ("c0", "mid", "vdd")
 
-DISABLE_TIME   = 35e-6
-EDGE_GUARD     = 20e-9
 OFF_TIMES      = (1e-6, 3e-6, 10e-6, 30e-6)
 OFF_RANGE      = (0.2e-6, 100e-6)
 OFF_PER_DECADE = 10
@@ -506,17 +504,6 @@ def repeat_overshoot_mv(table, off_time):
     return enable_measure.overshoot_mv(*repeat_signals(table, off_time))
 
 
-def measured_decay(table, off_time, rest):
-    """Time constant of OUT in power-down, from OUT before the disable and at the second edge."""
-    copy = copy_name(off_time)
-    times, out = column(table, "time"), column(table, f"v(out_{copy})")
-    before = value_at(times, out, DISABLE_TIME - EDGE_GUARD) - rest
-    after = value_at(times, out, DISABLE_TIME + off_time - EDGE_GUARD) - rest
-    if before <= 0 or not 0.01 * before < after < before:
-        return None
-    return (off_time - EDGE_GUARD) / math.log(before / after)
-
-
 def record_repeat(folder):
     table = read_table(os.path.join(folder, "enable_repeat.dat"))
     for off_time in OFF_TIMES:
@@ -544,17 +531,11 @@ def record_settling(records):
     write_csv(os.path.join(records, "settling_transistors.csv"), ("off_time_us", "transistor_settle_us"),
               [(f"{1e6 * t:.4f}", f"{s:.4f}") for t, s in zip(OFF_TIMES, measured)])
 
-    rest = parameters["vref"]
     step = parameters["out_final"] - parameters["out_start"]
     slew = slew_rate(step, parameters["slew_push"], parameters["slew_pull"], channel.cc)
     print(f"Settling after re-enable at tt, 40 mV at mid-rail: t_start {1e6 * parameters['t_start']:.3f} us, "
           f"step {step:.3f} V from the release, slew {1e-6 * slew:.3f} V/us, f3dB {bandwidth / 1e3:.2f} kHz")
     print(f"model settling {1e6 * settle:.3f} us at every off time")
-    print(f"Power-down decay of OUT toward REF = {rest:.3f} V on the transistors")
-    for off_time in OFF_TIMES:
-        tau = measured_decay(table, off_time, rest)
-        if tau is not None:
-            print(f"  {1e6 * off_time:.0f} us off: time constant {1e6 * tau:.3f} us")
     print()
     print(f"{'off us':>8}{'model us':>10}{'transistors us':>16}{'difference us':>15}{'overshoot mV':>14}")
     for off_time, measured_settle, excursion in zip(OFF_TIMES, measured, overshoot):

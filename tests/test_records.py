@@ -340,13 +340,6 @@ def test_repeat_settle_after_the_second_edge(tmp_path):
         assert records.repeat_settle_us(table, off_time) == pytest.approx(expected, abs=0.06)
 
 
-def test_measured_decay_from_the_waveform(tmp_path):
-    table = records.read_table(str(repeat_table(tmp_path / "enable_repeat.dat")))
-    assert records.measured_decay(table, 1e-6, REST) == pytest.approx(1.1e-6, rel=0.01)
-    assert records.measured_decay(table, 3e-6, REST) == pytest.approx(1.1e-6, rel=0.01)
-    assert records.measured_decay(table, 30e-6, REST) is None
-
-
 def test_dead_copy_after_the_second_edge_reads_the_window(tmp_path):
     table = records.read_table(str(repeat_table(tmp_path / "enable_repeat.dat", dead="off3")))
     assert records.repeat_settle_us(table, 3e-6) == 40.0
