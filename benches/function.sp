@@ -34,15 +34,12 @@ iload_vdd   ln_vdd      lp_vdd      pwl(0 -6 20u -6 20.01u -3 35u -3 35.01u 0 50
 .control
 save out_c0 out_mid out_vdd xch_c0.ref xch_mid.ref xch_vdd.ref
 save xch_c0.inp xch_c0.inn xch_mid.inp xch_mid.inn xch_vdd.inp xch_vdd.inn
-save @n.xch_c0.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids]
-save @n.xch_mid.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids]
-save @n.xch_vdd.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids]
 tran 10n 80u 0 50n
 
 * waveforms for benches/measure/function.py
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(out_c0) v(xch_c0.ref) v(xch_c0.inp) v(xch_c0.inn) @n.xch_c0.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids] v(out_mid) v(xch_mid.ref) v(xch_mid.inp) v(xch_mid.inn) @n.xch_mid.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids] v(out_vdd) v(xch_vdd.ref) v(xch_vdd.inp) v(xch_vdd.inn) @n.xch_vdd.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids]
+wrdata function.dat v(out_c0) v(xch_c0.ref) v(xch_c0.inp) v(xch_c0.inn) v(out_mid) v(xch_mid.ref) v(xch_mid.inp) v(xch_mid.inn) v(out_vdd) v(xch_vdd.ref) v(xch_vdd.inp) v(xch_vdd.inn)
 .endc
 
 .end

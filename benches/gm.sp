@@ -29,7 +29,7 @@ ren             en_drive    en_pin      1k
 xen     vdd_node 0 en_pin en en_b                               stirail_en
 xbias   vdd_node 0 en en_b nbias pbias ptop ncas pcas           stirail_bias
 xcore   vdd_node 0 inp inn o1 nbias pbias ptop ncas pcas        stirail_core
-xout    vdd_node 0 o1 out ref_source nbias pbias en en_b        stirail_out
+xout    vdd_node 0 o1 out ref_source nbias pbias en_b           stirail_out
 
 * wire loads, bias lines between blocks
 xwire_nbias     nbias       0           cparasitic  c=40f

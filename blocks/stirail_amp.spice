@@ -7,7 +7,7 @@
 xen     VDD VSS EN enable enable_b                          stirail_en
 xbias   VDD VSS enable enable_b nbias pbias ptop ncas pcas  stirail_bias
 xcore   VDD VSS xp xn o1 nbias pbias ptop ncas pcas         stirail_core
-xout    VDD VSS o1 OUT REF nbias pbias enable enable_b      stirail_out
+xout    VDD VSS o1 OUT REF nbias pbias enable_b             stirail_out
 
 * wire loads, bias lines between blocks
 xwire_nbias  nbias  VSS  cparasitic  c=40f

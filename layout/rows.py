@@ -33,6 +33,7 @@ TAP      = 1.00
 PAD = {"rppd": 0.43, "rsil": 0.33}
 
 # MIM top-plate tab: TopMetal1 width, and its TopVia1 island above the plate
+MIM_RING   = 0.60
 MIM_TAB    = 1.80
 MIM_ISLAND = 2.40
 
@@ -78,12 +79,12 @@ def unit_width(kind, size):
     if kind in PAD:
         return size[1] + 2 * PAD[kind]
     if kind == "cmim":
-        return size[1]
+        return size[0] + 2 * MIM_RING
     _, length, fingers = size
     return fingers * (length + 0.38) + 0.30
 
 
-def mos_unit(leaf, kind, x, y, width, length, fingers, nets, tap_y):
+def mos_unit(leaf, kind, x, y, width, length, fingers, nets, tap_y, tie_sources=False):
     source, gate, drain = nets
     finger = width / fingers
     leaf.pcell("nmosHV" if kind == "nmos" else "pmosHV", x, y, w=f"{width}u", l=f"{length}u", ng=fingers)
@@ -101,6 +102,11 @@ def mos_unit(leaf, kind, x, y, width, length, fingers, nets, tap_y):
                 leaf.box(METAL1, strip, y + finger, strip + 0.16, bar_bottom + BAR)
         left, right = x + (0.01 if side == "down" else 0.05), active_right - 0.01
         leaf.box(METAL1, left, bar_bottom, right, bar_bottom + BAR)
+        tied = tie_sources and net == ("VSS" if kind == "nmos" else "VDD") and not source == gate == drain
+        if side == "down" and tied:
+            for strap in (left, right - WIRE):
+                leaf.box(METAL1, strap, tap_y, strap + WIRE, bar_bottom + BAR)
+            continue
         terminals.append((net, side, (left + 0.15, right - 0.15), bar_bottom + BAR / 2))
 
     # gate bar and contact above, left of the active
@@ -138,21 +144,21 @@ def resistor_unit(leaf, kind, x, y, width, length, nets):
 def mim_unit(leaf, x, y, width, length, nets):
     """A cap_cmim, its bottom plate taken down and its top plate up, on Metal4."""
     top, bottom = nets
-    leaf.pcell("cmim", x, y + 0.6, w=f"{length}u", l=f"{width}u")
-    plate_top = y + 0.6 + width
+    leaf.pcell("cmim", x + MIM_RING, y + MIM_RING, w=f"{width}u", l=f"{length}u")
+    plate_top = y + MIM_RING + length
 
     # bottom plate: Metal5 ring below the plate, down to Metal4
-    middle = x + length / 2
+    middle = x + MIM_RING + width / 2
     leaf.box(METAL5, middle - 0.5, y - 0.4, middle + 0.5, y + 0.4)
     leaf.square(VIA4, middle, y - 0.1, VIA)
 
     # top plate: a TopMetal1 tab up to a Metal5 island clear of the ring
-    island = plate_top + 0.6 + 0.6
+    island = plate_top + 2 * MIM_RING
     leaf.box(TOPMETAL1, middle - MIM_TAB / 2, plate_top - 1.0, middle + MIM_TAB / 2, island + MIM_ISLAND)
     leaf.box(METAL5, middle - 0.8, island, middle + 0.8, island + MIM_ISLAND)
     leaf.square(TOPVIA1, middle, island + MIM_ISLAND / 2, TOP_VIA)
     leaf.square(VIA4, middle, island + MIM_ISLAND - 0.35, VIA)
-    return island + MIM_ISLAND - y, length, [(bottom, "down", (middle, middle), y - 0.1),
+    return island + MIM_ISLAND - y, width + 2 * MIM_RING, [(bottom, "down", (middle, middle), y - 0.1),
                                              (top, "up", (middle, middle), island + MIM_ISLAND - 0.35)]
 
 
@@ -189,8 +195,12 @@ def groups(row_boxes, kinds):
     return found
 
 
-def draw(name, rows, ports, left_nets, out):
-    """Draw a leaf's rows and wires, label its ports, and write out."""
+def draw(name, rows, ports, left_nets, out, tie_sources=False):
+    """Draw a leaf's rows and wires, label its ports, and write out.
+
+    With tie_sources, a source on the row's rail is strapped to the row's
+    tap on Metal1 and takes no stub.
+    """
     leaf = Leaf(name)
     widest = max(row_width(kind, size, units) for kind, size, units in rows)
 
@@ -227,7 +237,7 @@ def draw(name, rows, ports, left_nets, out):
                 found_height, advance, found = mim_unit(leaf, x, device_y, *unit_sizes, nets)
             else:
                 found_height, advance, found = mos_unit(leaf, kind, x, device_y, *unit_sizes, nets,
-                                                        level + TAP / 2)
+                                                        level + TAP / 2, tie_sources)
             height = max(height, found_height)
             via = "metal5" if kind == "cmim" else "metal1"
             terminals += [(index if side == "down" else index + 1, net, span, y, via)

@@ -105,9 +105,13 @@ def latchup(layout, cell):
 
     # N+ is Activ outside pSD and nSD.block, as in the kit
     nplus = activ - psd - shapes(layout, cell, NSD_BLOCK) - nwell
-    if nplus.is_empty():
-        raise RuleError("no N+ Activ outside NWell")
     ties = (activ & psd) - nwell
+
+    # a resistor leaf has ties and no N+, so nothing is left to reach
+    if nplus.is_empty():
+        if ties.is_empty():
+            raise RuleError("no N+ Activ outside NWell and no substrate tie")
+        return nplus
 
     radius = round(LU_B / layout.dbu)
     circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius),

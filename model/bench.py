@@ -17,7 +17,9 @@ import ac as ac_measure                                  # noqa: E402
 import gm as gm_measure                                  # noqa: E402
 from common import MeasureError, column, first_fall, phase_degrees, read_table, value_at   # noqa: E402
 from common import crossing as common_crossing                                # noqa: E402
-from stirail_model import Channel, ModelError, enable_settling, slew_rate   # noqa: E402
+from records import RecordError, network_ratio_sigma                           # noqa: E402
+from stirail_model import (MEDIAN_NORMAL, Channel, ModelError, channel_cmrr_at_sigma,  # noqa: E402
+                           enable_settling, slew_rate)
 
 DECKS = {
     "gm":       "benches/gm.sp",
@@ -280,6 +282,12 @@ def figures(channel, transistors, parameters):
     lines += [("t_start_us", 1e6 * p["t_start"]),
               ("slew_v_per_us", 1e-6 * slew),
               ("settle_us", 1e6 * settle)]
+
+    # CMRR of the rsil ratio mismatch, the median part and 3 sigma
+    sigma_delta = network_ratio_sigma()
+    lines += [("ratio_sigma_pct", 100 * sigma_delta),
+              ("cmrr_typical_db", channel_cmrr_at_sigma(sigma_delta, MEDIAN_NORMAL)),
+              ("cmrr_3sigma_db", channel_cmrr_at_sigma(sigma_delta, 3))]
     return lines
 
 
@@ -326,7 +334,7 @@ def main():
         vdd = float(environment("SIGNOFF_VDD"))
         vref = float(environment("SIGNOFF_VREF"))
         lines = run(folder, header, netlist, vdd, vref)
-    except (MeasureError, ModelError, ValueError) as problem:
+    except (MeasureError, ModelError, RecordError, ValueError) as problem:
         print(f"Error: {problem}")
         sys.exit(1)
     for name, value in lines:

@@ -12,8 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from common import MeasureError, column, read_table                            # noqa: E402
 from records import (COPIES, CORNERS, PAIRS, RecordError, geometry_of, input_gm,  # noqa: E402
-                     offset_terms, operating_points, ratio_mismatch_sigma, referred_sigma,
-                     total_sigma, unit_sigma, UNITS_FEEDBACK, UNITS_INPUT)
+                     network_ratio_sigma, offset_terms, operating_points, referred_sigma,
+                     total_sigma)
 
 HEADROOM_DEVICES = (("n pair", ("xn_inp", "xn_inn"), "nmos"),
                     ("top sources", ("xtop_in", "xtop_out"), "pmos"),
@@ -60,7 +60,7 @@ def corner_figures(table, geometry):
     vdd = column(table, "v(vdd_node)")[-1]
     vref = column(table, "v(xch_mid.ref)")[-1]
     modes = {"c0": 0.0, "mid": vdd / 2, "vdd": vdd}
-    sigma_delta = ratio_mismatch_sigma(unit_sigma(), UNITS_FEEDBACK, UNITS_INPUT)
+    sigma_delta = network_ratio_sigma()
     terms = offset_terms(points, geometry)
     figures = {}
     for copy in COPIES:

@@ -65,8 +65,7 @@ RPPD_OHM_SQ    = 260.0
 # absolute width and length sigma of a resistor, 0.01 um^1.5 over sqrt of the other side
 RESISTOR_EDGE  = 1e-11
 
-UNITS_INPUT    = 1
-UNITS_FEEDBACK = 20
+NETWORK        = os.path.join(ROOT, "blocks", "stirail_rnet.spice")
 
 # matched pairs of the core, their source resistors and the rail behind them
 PAIRS = (
@@ -349,13 +348,48 @@ def unit_sigma():
     return resistor_sigma(RSIL_SHEET, RSIL_BIAS, RSIL_WIDTH, RSIL_LENGTH)
 
 
+def network_units(path=NETWORK):
+    """Units of R1 (INN side input) and R2 (feedback) in the network schematic.
+
+    Each resistor is read from its instances (xr1_*, xr2_*, xr3_*, xr4_*),
+    which must all be rsil units of the model's size, and R3 and R4 must
+    hold as many as R1 and R2.
+    """
+    if not os.path.isfile(path):
+        raise RecordError(f"no network schematic at {path}")
+    counts = {resistor: 0 for resistor in ("r1", "r2", "r3", "r4")}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*x(r[1-4])_\w+\s", line, re.IGNORECASE)
+            if not match:
+                continue
+            size = re.search(r"\srsil\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$", line)
+            if not size or abs(float(size.group(1)) * 1e-6 - RSIL_WIDTH) > 1e-9 \
+                    or abs(float(size.group(2)) * 1e-6 - RSIL_LENGTH) > 1e-9:
+                raise RecordError(f"{path}: not a {1e6 * RSIL_WIDTH:g}u x {1e6 * RSIL_LENGTH:g}u rsil unit: "
+                                  f"{line.strip()}")
+            counts[match.group(1).lower()] += 1
+    if not counts["r1"] or not counts["r2"]:
+        raise RecordError(f"{path}: no R1 or R2 units")
+    if counts["r1"] != counts["r3"] or counts["r2"] != counts["r4"]:
+        raise RecordError(f"{path}: R1 and R3 or R2 and R4 hold unequal units ({counts})")
+    return counts["r1"], counts["r2"]
+
+
+def network_ratio_sigma(path=NETWORK):
+    """Sigma of the ratio error delta of the network as drawn in its schematic."""
+    units_input, units_feedback = network_units(path)
+    return ratio_mismatch_sigma(unit_sigma(), units_feedback, units_input)
+
+
 def drawn_ratio_sigma(sigma, count=200000, seed=SEED):
     """Sigma of delta = (R2/R1)/(R4/R3) - 1 from drawn units, each its own draw."""
+    units_input, units_feedback = network_units()
     rng = np.random.default_rng(seed)
-    r1 = 1 + sigma * rng.standard_normal((count, UNITS_INPUT)).sum(axis=1) / UNITS_INPUT
-    r3 = 1 + sigma * rng.standard_normal((count, UNITS_INPUT)).sum(axis=1) / UNITS_INPUT
-    r2 = 1 + sigma * rng.standard_normal((count, UNITS_FEEDBACK)).sum(axis=1) / UNITS_FEEDBACK
-    r4 = 1 + sigma * rng.standard_normal((count, UNITS_FEEDBACK)).sum(axis=1) / UNITS_FEEDBACK
+    r1 = 1 + sigma * rng.standard_normal((count, units_input)).sum(axis=1) / units_input
+    r3 = 1 + sigma * rng.standard_normal((count, units_input)).sum(axis=1) / units_input
+    r2 = 1 + sigma * rng.standard_normal((count, units_feedback)).sum(axis=1) / units_feedback
+    r4 = 1 + sigma * rng.standard_normal((count, units_feedback)).sum(axis=1) / units_feedback
     return float(np.std((r2 / r1) / (r4 / r3) - 1, ddof=1))
 
 
@@ -401,7 +435,7 @@ def record_offset(records):
 
     terms = offset_terms(points, geometry)
     left_out = left_out_terms(points, geometry)
-    sigma_delta = ratio_mismatch_sigma(unit_sigma(), UNITS_FEEDBACK, UNITS_INPUT)
+    sigma_delta = network_ratio_sigma()
     drawn_delta = drawn_ratio_sigma(unit_sigma())
 
     labels = [label for label, _, _, _ in PAIRS]
@@ -582,7 +616,7 @@ def error_cmrr_db(error_ppm):
 
 
 def record_reject(records):
-    sigma_delta = ratio_mismatch_sigma(unit_sigma(), UNITS_FEEDBACK, UNITS_INPUT)
+    sigma_delta = network_ratio_sigma()
     model_typical = channel_cmrr_at_sigma(sigma_delta, MEDIAN_NORMAL)
     model_3sigma = channel_cmrr_at_sigma(sigma_delta, 3)
     errors, left_out = transistor_cm_errors(os.path.join(records, "reject", "spec", "reject"))

@@ -17,6 +17,7 @@ sys.path.insert(0, MEASURE)
 
 import ac        # noqa: E402
 import common    # noqa: E402
+import driver    # noqa: E402
 import enable    # noqa: E402
 import function  # noqa: E402
 import gm        # noqa: E402
@@ -413,40 +414,82 @@ def test_dip_without_edge_fails():
 # function
 # ------------------------------------------------------------------------------
 
-def function_table(tmp_path, errors, currents):
+def function_table(tmp_path, errors):
     times = linear_times(80e-6, 0.1e-6)
     senses = [-0.06, -0.03, 0.0, 0.03, 0.06]
     columns = []
     for mode in function.MODES:
-        out, plus, minus, driver = [], [], [], []
+        out, plus, minus = [], [], []
         for t in times:
             step = min(4, max(0, int((t - 20e-6) // 15e-6) + 1)) if t >= 20e-6 else 0
             sense = senses[step]
             out.append(1.5 + 20 * sense + errors[mode][step])
             plus.append(1.0 + sense / 2)
             minus.append(1.0 - sense / 2)
-            driver.append(currents[mode][step])
         columns += [(f"v(out_{mode})", out), (f"v(xch_{mode}.ref)", [1.5] * len(times)),
-                    (f"v(xch_{mode}.inp)", plus), (f"v(xch_{mode}.inn)", minus),
-                    (function.driver_column(mode), driver)]
+                    (f"v(xch_{mode}.inp)", plus), (f"v(xch_{mode}.inn)", minus)]
     path = write_table(tmp_path / "function.dat", ("time", times), columns)
     return dict(function.figures(common.read_table(str(path))))
 
 
-def test_function_error_and_driver_current(tmp_path):
+def test_function_error(tmp_path):
     errors = {"c0": [0, 0, 0, 0, 0.012], "mid": [0, -0.024, 0, 0, 0], "vdd": [0, 0, 0, 0, 0]}
-    currents = {"c0": [1e-4, 9e-5, 8e-5, 7e-5, 2.5e-5], "mid": [1e-4] * 5, "vdd": [6e-5] * 5}
-    figures = function_table(tmp_path, errors, currents)
+    figures = function_table(tmp_path, errors)
     assert figures["err_pct"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["driver_min_ua"] == pytest.approx(25, rel=1e-3)
+    assert figures["error_c0_p60mv_mv"] == pytest.approx(12, rel=1e-3)
 
 
 def test_function_worst_in_other_order(tmp_path):
     errors = {"c0": [0, -0.024, 0, 0, 0], "mid": [0, 0, 0, 0, 0.012], "vdd": [0, 0, 0, 0, 0]}
-    currents = {"c0": [6e-5] * 5, "mid": [1e-4] * 5, "vdd": [2.5e-5, 9e-5, 8e-5, 7e-5, 1e-4]}
-    figures = function_table(tmp_path, errors, currents)
+    figures = function_table(tmp_path, errors)
     assert figures["err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["error_c0_m30mv_mv"] == pytest.approx(24, rel=1e-3)
+
+
+def test_function_missing_copy_fails(tmp_path):
+    path = write_table(tmp_path / "function.dat", ("time", [0.0, 80e-6]),
+                       [("v(out_c0)", [1.5, 1.5])])
+    with pytest.raises(MeasureError):
+        function.figures(common.read_table(str(path)))
+
+
+# ------------------------------------------------------------------------------
+# driver
+# ------------------------------------------------------------------------------
+
+def driver_table(tmp_path, currents, dead=()):
+    times = [0.0, 10e-6, 30e-6]
+    columns = []
+    for mode in driver.MODES:
+        out = 1.5 if mode in dead else 2.7
+        columns += [(f"v(out_{mode})", [out] * 3), (f"v(xch_{mode}.ref)", [1.5] * 3),
+                    (f"v(xch_{mode}.inp)", [1.03] * 3), (f"v(xch_{mode}.inn)", [0.97] * 3),
+                    (driver.driver_column(mode), [-currents[mode]] * 3)]
+    path = write_table(tmp_path / "driver.dat", ("time", times), columns)
+    return dict(driver.figures(common.read_table(str(path))))
+
+
+def test_driver_least_current(tmp_path):
+    figures = driver_table(tmp_path, {"c0": 25e-6, "mid": 50e-6, "vdd": 100e-6})
     assert figures["driver_min_ua"] == pytest.approx(25, rel=1e-3)
+    assert figures["driver_vdd_ua"] == pytest.approx(100, rel=1e-3)
+
+
+def test_driver_least_current_other_order(tmp_path):
+    figures = driver_table(tmp_path, {"c0": 100e-6, "mid": 50e-6, "vdd": 25e-6})
+    assert figures["driver_min_ua"] == pytest.approx(25, rel=1e-3)
+
+
+def test_dead_copy_reads_no_driver_current(tmp_path):
+    figures = driver_table(tmp_path, {"c0": 100e-6, "mid": 50e-6, "vdd": 80e-6}, dead=("mid",))
+    assert figures["driver_min_ua"] == 0
+
+
+def test_driver_missing_column_fails(tmp_path):
+    path = write_table(tmp_path / "driver.dat", ("time", [0.0, 30e-6]),
+                       [("v(out_c0)", [2.7, 2.7])])
+    with pytest.raises(MeasureError):
+        driver.figures(common.read_table(str(path)))
 
 
 # ------------------------------------------------------------------------------

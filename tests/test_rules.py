@@ -325,6 +325,11 @@ def test_no_nplus_fails(tmp_path):
     expect_error(write_gds(tmp_path / "no_nplus.gds", {"top": shapes}), "no N+")
 
 
+def test_ties_without_nplus_pass(tmp_path):
+    shapes = combine(wires(), {ACTIV: [(0, 0, 1, 1)], PSD: [(-1, -1, 2, 2)]})
+    expect(write_gds(tmp_path / "ties_only.gds", {"top": shapes}), {})
+
+
 def test_no_metal_fails(tmp_path):
     expect_error(write_gds(tmp_path / "no_metal.gds", {"top": device()}), "no metal")
 

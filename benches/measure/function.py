@@ -1,10 +1,10 @@
 # ==============================================================================
-# function.py    Transfer error and least driver current
+# function.py    Transfer error at five shunt drops
 # ==============================================================================
 
 import os
 
-from common import channel_columns, column, emit, ideal_out, main, read_table, value_at
+from common import channel_columns, emit, ideal_out, main, read_table, value_at
 
 MODES   = ("c0", "mid", "vdd")
 SPAN    = 2.4
@@ -12,37 +12,27 @@ SAMPLES = (19.9e-6, 34.9e-6, 49.9e-6, 64.9e-6, 79.9e-6)
 DROPS   = ("m60", "m30", "0", "p30", "p60")
 
 
-def driver_column(mode):
-    return f"@n.xch_{mode}.xdut.xamp.xout.xdriver.nsg13_hv_nmos[ids]"
-
-
-def errors_and_currents(table, mode):
-    """OUT, its error against REF + 20 vsense, and driver current, at each sample."""
+def errors(table, mode):
+    """OUT and its error against REF + 20 vsense at each sample."""
     times, out, reference, plus, minus = channel_columns(table, mode)
-    driver = column(table, driver_column(mode))
-    outputs, errors, currents = [], [], []
+    outputs, found = [], []
     for time in SAMPLES:
         expected = ideal_out(*(value_at(times, signal, time) for signal in (reference, plus, minus)))
         outputs.append(value_at(times, out, time))
-        errors.append(abs(outputs[-1] - expected))
-        currents.append(abs(value_at(times, driver, time)))
-    return outputs, errors, currents
+        found.append(abs(outputs[-1] - expected))
+    return outputs, found
 
 
 def figures(table):
     worst_error = 0.0
-    least_current = None
     lines = []
     for mode in MODES:
-        outputs, errors, currents = errors_and_currents(table, mode)
-        for drop, output, error in zip(DROPS, outputs, errors):
+        outputs, found = errors(table, mode)
+        for drop, output, error in zip(DROPS, outputs, found):
             lines.append((f"out_{mode}_{drop}mv_v", output))
             lines.append((f"error_{mode}_{drop}mv_mv", 1e3 * error))
-        worst_error = max(worst_error, max(errors))
-        least = min(currents)
-        least_current = least if least_current is None else min(least_current, least)
+        worst_error = max(worst_error, max(found))
     lines.append(("err_pct", 100 * worst_error / SPAN))
-    lines.append(("driver_min_ua", 1e6 * least_current))
     return lines
 
 
