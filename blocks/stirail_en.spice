@@ -13,8 +13,4 @@ xinv1_p  enable_b  EN  VDD  VDD  sg13_hv_pmos  w=2u  l=1u
 xinv2_n  enable  enable_b  VSS  VSS  sg13_hv_nmos  w=2u  l=1u
 xinv2_p  enable  enable_b  VDD  VDD  sg13_hv_pmos  w=4u  l=1u
 
-* wire loads, switch lines
-xwire_en    enable    VSS  cparasitic  c=40f
-xwire_en_b  enable_b  VSS  cparasitic  c=40f
-
 .ends stirail_en
