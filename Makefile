@@ -3,10 +3,11 @@
 # ==============================================================================
 
 CONFIG   := signoff/stirail.toml
-CORE     := signoff/stirail_core.toml
+LEAVES   := stirail_rnet stirail_bias stirail_core stirail_out stirail_en
+LEAF_CFG := $(LEAVES:%=signoff/%.toml)
 CROSSING := benches/crossings.toml
 RECORDS  := benches/records.toml
-GDS      := build/gds/stirail_core.gds
+GDS      := $(LEAVES:%=build/gds/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES  := ac loop enable enable_cm0 enable_vdd offset supply powerdown backpower gm function startup reject cmstep
 CORNERS  := tt ss_cold ff_hot
@@ -17,7 +18,7 @@ BENCH    ?= function
 CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
-        record-offset record-settling record-reject offset-long clean
+        record-offset record-settling record-driver record-reject offset-long clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -35,23 +36,27 @@ test: unit layout rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# klayout ends with status 0 on some script errors, so the GDS is checked too.
+# klayout ends with status 0 on some script errors, so each GDS is checked too.
 # The kit's PCells write a preprocessed module under a fixed name in the temp
 # folder, so two layouts built at once (the faults' copies) need one each.
 layout:
 	@mkdir -p build/gds build/tmp
 	@rm -f $(GDS)
-	TMPDIR=$(CURDIR)/build/tmp $(KLAYOUT) -r layout/stirail_core.py -rd out=$(GDS)
-	@test -s $(GDS) || { echo "Error: the layout script wrote no $(GDS)"; exit 1; }
+	@for leaf in $(LEAVES); do \
+	    echo "layout/$$leaf.py"; \
+	    TMPDIR=$(CURDIR)/build/tmp $(KLAYOUT) -r layout/$$leaf.py -rd out=build/gds/$$leaf.gds || exit 1; \
+	    test -s build/gds/$$leaf.gds || { echo "Error: layout/$$leaf.py wrote no build/gds/$$leaf.gds"; exit 1; }; \
+	done
 
 rules: layout
-	$(PYTHON) layout/rules.py $(GDS)
+	@status=0; for gds in $(GDS); do echo "$$gds"; $(PYTHON) layout/rules.py $$gds || status=1; done; exit $$status
 
 # The verdict line decides: SIGNOFF OPEN leaves exit 0, FAIL and ERROR do not.
+# Each drawn leaf signs off alone first, then the channel with every leaf
+# extracted.
 signoff: layout
 	@status=0; \
-	    signoff run $(CORE) || status=$$?; \
-	    signoff run $(CONFIG) || status=$$?; \
+	    for config in $(LEAF_CFG) $(CONFIG); do signoff run $$config || status=$$?; done; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
@@ -98,7 +103,7 @@ noise:
 # the core's devices from the schematic and 30 mismatch samples from the CI
 # offset bench. The settling record re-enables four copies after 1 to 30 us
 # off. Results go to build/records.
-records: record-model record-bandwidth record-offset record-settling
+records: record-model record-bandwidth record-offset record-settling record-driver
 
 record-model: layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model
@@ -114,6 +119,10 @@ record-offset: layout
 record-settling: layout
 	signoff sim $(RECORDS) enable_repeat --corner tt --out build/records/enable_repeat
 	$(PYTHON) model/records.py settling
+
+# The driver's least current at OUT = 2.7 V, on the schematic.
+record-driver:
+	signoff sim $(RECORDS) driver --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/records/driver
 
 # The channel's CMRR with the rsil ratio mismatch: 30 mismatch samples of the
 # reject bench at tt, against the model's typical and 3-sigma figures. The
