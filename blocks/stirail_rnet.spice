@@ -90,8 +90,4 @@ xr2_18   r2_17   r2_18   VSS  rsil  w=0.5u  l=370u
 xr2_19   r2_18   r2_19   VSS  rsil  w=0.5u  l=370u
 xr2_20   r2_19   OUT     VSS  rsil  w=0.5u  l=370u
 
-* wire loads, network to op-amp inputs
-xwire_xp xp      VSS     cparasitic  c=30f
-xwire_xn xn      VSS     cparasitic  c=30f
-
 .ends stirail_rnet
