@@ -100,12 +100,4 @@ xoff_pbias  pbias  enable    VDD  VDD  sg13_hv_pmos  w=2u  l=1u
 xoff_ptop   ptop   enable    VDD  VDD  sg13_hv_pmos  w=2u  l=1u
 xoff_pcas   pcas   enable    VDD  VDD  sg13_hv_pmos  w=2u  l=1u
 
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-xwire_pbias  pbias  VSS  cparasitic  c=30f
-xwire_nbias  nbias  VSS  cparasitic  c=30f
-xwire_start  start  VSS  cparasitic  c=10f
-
 .ends stirail_bias

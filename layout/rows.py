@@ -5,9 +5,14 @@
 # (kind, unit size, units), each unit (device, nets) or (device, nets, size).
 # MOS nets are (source, gate, drain), two-terminal nets (left end, right end),
 # a MIM's (top plate, bottom plate). A device split into units is merged back
-# by LVS. Rows are centred on the widest, with a channel of Metal3 tracks
-# below each; Metal2 stubs drop to the tracks, and a net in more than one
-# channel, and every port, gets a Metal4 trunk beside the rows.
+# by LVS. Rows are centred on the widest, or start at its left end, with a
+# channel of Metal3 tracks below each; Metal2 stubs drop to the tracks, and a
+# net in more than one channel, and every port, gets a Metal4 trunk beside
+# the rows. Resistor units in one row join through their pad tails, so a row
+# of them is a series chain, and a join on a net used nowhere else takes no
+# stub.
+
+from collections import Counter
 
 import klayout.db as db
 
@@ -28,6 +33,12 @@ PITCH    = 0.70
 UNIT_GAP = 1.20
 ROW_GAP  = 0.60
 TAP      = 1.00
+
+# A single finger longer than LONG_GATE has its contact strips at its two
+# ends, so its bars stop BAR_REACH from them. A bar along the whole gate adds
+# about 0.13 fF/um, too much for a weak start-up node.
+LONG_GATE = 20.0
+BAR_REACH = 3.0
 
 # pad offset of each resistor PCell, from its body's end to the pad's far edge
 PAD = {"rppd": 0.43, "rsil": 0.33}
@@ -92,7 +103,7 @@ def mos_unit(leaf, kind, x, y, width, length, fingers, nets, tap_y):
     active_right = x + unit_width(kind, (width, length, fingers))
     terminals = []
 
-    # source bar below, drain bar above, each across the unit
+    # source bar below, drain bar above, each across the unit unless it is long
     for parity, net, bar_bottom, side in ((0, source, y - 0.48, "down"), (1, drain, y + finger + 0.20, "up")):
         for strip in strips[parity::2]:
             if side == "down":
@@ -100,6 +111,8 @@ def mos_unit(leaf, kind, x, y, width, length, fingers, nets, tap_y):
             else:
                 leaf.box(METAL1, strip, y + finger, strip + 0.16, bar_bottom + BAR)
         left, right = x + (0.01 if side == "down" else 0.05), active_right - 0.01
+        if fingers == 1 and length > LONG_GATE:
+            left, right = (left, left + BAR_REACH) if side == "down" else (right - BAR_REACH, right)
         leaf.box(METAL1, left, bar_bottom, right, bar_bottom + BAR)
         terminals.append((net, side, (left + 0.15, right - 0.15), bar_bottom + BAR / 2))
 
@@ -168,6 +181,21 @@ def row_width(kind, size, units):
     return sum(unit_width(kind, unit_size(size, unit)) for unit in units) + (len(units) - 1) * UNIT_GAP
 
 
+def joined_ends(kind, units, uses):
+    """Ends of resistor units that meet their neighbour's on a net used nowhere else."""
+    ends = set()
+    if kind not in PAD:
+        return ends
+    for index in range(1, len(units)):
+        left, right = units[index - 1][1][1], units[index][1][0]
+        # neighbouring pad tails overlap, so a row of resistors must be a series chain
+        if left != right:
+            raise RuntimeError(f"{units[index - 1][0]} ends on {left} where {units[index][0]} starts on {right}")
+        if uses[left] == 2:
+            ends.update({(index - 1, "up"), (index, "down")})
+    return ends
+
+
 def reaches(kind, nets):
     """Nets that a unit takes to the channel below and to the one above."""
     if kind == "cmim":
@@ -189,18 +217,22 @@ def groups(row_boxes, kinds):
     return found
 
 
-def draw(name, rows, ports, left_nets, out):
+def draw(name, rows, ports, left_nets, out, centred=True):
     """Draw a leaf's rows and wires, label its ports, and write out."""
     leaf = Leaf(name)
     widest = max(row_width(kind, size, units) for kind, size, units in rows)
 
     # channel k lies below row k, and holds one track for each net that reaches it
+    uses = Counter(net for _, _, units in rows for unit in units for net in unit[1])
     channel_nets = [set() for _ in range(len(rows) + 1)]
     for index, (kind, size, units) in enumerate(rows):
-        for unit in units:
+        joined = joined_ends(kind, units, uses)
+        for number, unit in enumerate(units):
             below, above = reaches(kind, unit[1])
-            channel_nets[index].update(below)
-            channel_nets[index + 1].update(above)
+            if (number, "down") not in joined:
+                channel_nets[index].update(below)
+            if (number, "up") not in joined:
+                channel_nets[index + 1].update(above)
         if kind in ("nmos", "pmos"):
             channel_nets[index].add("VSS" if kind == "nmos" else "VDD")
 
@@ -214,12 +246,13 @@ def draw(name, rows, ports, left_nets, out):
         level += 1.0 + max(len(channel_nets[index]) - 1, 0) * PITCH
 
         tapped = kind in ("nmos", "pmos")
-        left = (widest - row_width(kind, size, units)) / 2
+        left = (widest - row_width(kind, size, units)) / 2 if centred else 0.0
         bottom = level
         device_y = level + (TAP + ROW_GAP + 0.48 if tapped else 0.0)
         x = left
         height = 0.0
-        for unit in units:
+        joined = joined_ends(kind, units, uses)
+        for number, unit in enumerate(units):
             nets, unit_sizes = unit[1], unit_size(size, unit)
             if kind in PAD:
                 found_height, advance, found = resistor_unit(leaf, kind, x, device_y, *unit_sizes, nets)
@@ -231,7 +264,7 @@ def draw(name, rows, ports, left_nets, out):
             height = max(height, found_height)
             via = "metal5" if kind == "cmim" else "metal1"
             terminals += [(index if side == "down" else index + 1, net, span, y, via)
-                          for net, side, span, y in found]
+                          for net, side, span, y in found if (number, side) not in joined]
             x += advance + UNIT_GAP
 
         if tapped:
