@@ -43,6 +43,10 @@ iload_vddn ln_vddn lp_vddn  dc -6  ac 100
 iload_vddz ln_vddz lp_vddz  dc 0   ac 100
 iload_vddp ln_vddp lp_vddp  dc 6   ac 100
 
+* A 1 TOhm shunt on every node keeps the AC operating point solvable at
+* ss_cold, where nodes held only by off devices left the matrix singular.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -223,11 +223,23 @@ def groups(row_boxes, kinds):
     return found
 
 
-def draw(name, rows, ports, left_nets, out, centred=True, tie_sources=False):
+def slots(nets, quiet):
+    """Track or trunk slot of each net; a quiet net comes last, a slot apart."""
+    placed, position = {}, 0
+    for net in sorted(nets, key=lambda net: (net in quiet, net)):
+        if net in quiet:
+            position += 1
+        placed[net] = position
+        position += 1
+    return placed, position
+
+
+def draw(name, rows, ports, left_nets, out, centred=True, tie_sources=False, quiet=()):
     """Draw a leaf's rows and wires, label its ports, and write out.
 
     With tie_sources, a source on the row's rail is strapped to the row's
-    tap on Metal1 and takes no stub.
+    tap on Metal1 and takes no stub. A quiet net keeps an empty slot
+    between its tracks and trunk and the others'.
     """
     leaf = Leaf(name)
     widest = max(row_width(kind, size, units) for kind, size, units in rows)
@@ -251,9 +263,9 @@ def draw(name, rows, ports, left_nets, out, centred=True, tie_sources=False):
     row_boxes = []
     level = 0.0
     for index, (kind, size, units) in enumerate(rows):
-        for number, net in enumerate(sorted(channel_nets[index])):
-            tracks[index, net] = level + 0.5 + number * PITCH
-        level += 1.0 + max(len(channel_nets[index]) - 1, 0) * PITCH
+        placed, count = slots(channel_nets[index], quiet)
+        tracks.update({(index, net): level + 0.5 + number * PITCH for net, number in placed.items()})
+        level += 1.0 + max(count - 1, 0) * PITCH
 
         tapped = kind in ("nmos", "pmos")
         left = (widest - row_width(kind, size, units)) / 2 if centred else 0.0
@@ -287,8 +299,8 @@ def draw(name, rows, ports, left_nets, out, centred=True, tie_sources=False):
         row_boxes.append((kind, left, bottom, left + row_width(kind, size, units), level))
 
     index = len(rows)
-    for number, net in enumerate(sorted(channel_nets[index])):
-        tracks[index, net] = level + 0.5 + number * PITCH
+    placed, _ = slots(channel_nets[index], quiet)
+    tracks.update({(index, net): level + 0.5 + number * PITCH for net, number in placed.items()})
 
     # A stub drops from a terminal to its net's Metal3 track in the channel,
     # on Metal2 from Metal1, or on Metal4 from a MIM's Metal5. Stubs in one
@@ -323,8 +335,8 @@ def draw(name, rows, ports, left_nets, out, centred=True, tie_sources=False):
         raise RuntimeError(f"ports with no terminal: {', '.join(missing)}")
     left_field = [net for net in trunked if net in left_nets]
     right_field = [net for net in trunked if net not in left_nets]
-    trunk_x = {net: -2.0 - 1.0 * number for number, net in enumerate(left_field)}
-    trunk_x.update({net: widest + 2.0 + 1.0 * number for number, net in enumerate(right_field)})
+    trunk_x = {net: -2.0 - 1.0 * number for net, number in slots(left_field, quiet)[0].items()}
+    trunk_x.update({net: widest + 2.0 + 1.0 * number for net, number in slots(right_field, quiet)[0].items()})
 
     for (channel, net), xs in stubs.items():
         ends = xs + ([trunk_x[net]] if net in trunk_x else [])

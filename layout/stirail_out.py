@@ -103,9 +103,9 @@ ROWS = [
     ]),
 
     # miller and delay capacitors
-    ("cmim", (19.1, 19.1), [
+    ("cmim", (18.6, 18.6), [
         ("xcomp",      ("o1",    "out")),
-        ("xdelay_cap", ("delay", "VSS"), (19, 19)),
+        ("xdelay_cap", ("delay", "VSS"), (18.5, 18.5)),
     ]),
 ]
 
@@ -117,4 +117,5 @@ LEFT_NETS = ["out", "ref", "VSS", "VDD"]
 
 PORTS = ["VDD", "VSS", "o1", "out", "ref", "nbias", "pbias", "enable_b"]
 
-draw("stirail_out", ROWS, PORTS, LEFT_NETS, OUT, tie_sources=True)
+# o1 is the high-impedance node, so its wires keep clear of the others
+draw("stirail_out", ROWS, PORTS, LEFT_NETS, OUT, tie_sources=True, quiet=["o1"])
