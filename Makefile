@@ -18,7 +18,7 @@ BENCH    ?= function
 CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
-        record-offset record-settling record-driver record-reject offset-long clean
+        record-offset record-settling record-driver record-reject offset-long picture clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -146,6 +146,10 @@ offset-long: $(OFFSET_LONG:%=offset-long-%)
 offset-long-%: layout
 	signoff sim $(CONFIG) offset --corner $* --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	    --out build/records/offset_long_$*
+
+# The datasheet's picture of the five drawn leaves, side by side.
+picture: layout
+	$(PYTHON) doc/layout_picture.py doc/layout.png $(GDS)
 
 clean:
 	rm -rf build

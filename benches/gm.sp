@@ -63,9 +63,15 @@ rclamp          out         ref_source  1k
 vprobe_o1       o1          o1_hold     0
 chold           o1_hold     0           1
 
+* Ib sense, a copy of the bias's reference diode (xref_n, 5u/2u) with its
+* drain held at nbias, because the drawn bias's devices cannot be probed
+esense_ib       sense_ib_drain  0       nbias  0       1
+vsense_ib       sense_ib_drain  sense_ib        0
+xsense_ib       sense_ib        nbias  0       0       sg13_hv_nmos    w=5u    l=2u
+
 .control
 save vprobe_o1#branch
-save @n.xbias.xref_n.nsg13_hv_nmos[ids]
+save vsense_ib#branch
 
 let vdd_value  = @vsupply[dc]
 let vref_value = @vref_source[dc]
@@ -76,8 +82,8 @@ let vcm_step   = 0.05
 let count      = ceil((vcm_high - vcm_low)/vcm_step) + 1
 
 * rows for benches/measure/gm.py: place, vcm_amp, gm and the reference current
-* The core is drawn, so its devices cannot be probed. Ib is read in the bias
-* block, whose reference branch carries one quarter of a main tail.
+* Ib is read from the copy of the bias's reference branch, which carries one
+* quarter of a main tail.
 echo "place vcm_amp gm ib" > gm.dat
 
 * mid-rail reference
@@ -86,7 +92,7 @@ alter @vcommon[dc] = $&vcm_mid
 alter @vshift[dc]  = $&shift
 ac lin 1 1k 1k
 let gm    = mag(vprobe_o1#branch)
-let ib    = @n.xbias.xref_n.nsg13_hv_nmos[ids]
+let ib    = vsense_ib#branch
 echo "mid $&vcm_mid $&gm $&ib" >> gm.dat
 destroy $curplot
 
@@ -103,7 +109,7 @@ while point lt count
   alter @vshift[dc]  = $&shift
   ac lin 1 1k 1k
   let gm    = mag(vprobe_o1#branch)
-  let ib    = @n.xbias.xref_n.nsg13_hv_nmos[ids]
+  let ib    = vsense_ib#branch
   echo "sweep $&vcm $&gm $&ib" >> gm.dat
   destroy $curplot
   let point = point + 1

@@ -57,6 +57,10 @@ iprobe_vddn  0 amp_vddn  dc 0 ac 0
 iprobe_vddz  0 amp_vddz  dc 0 ac 0
 iprobe_vddp  0 amp_vddp  dc 0 ac 0
 
+* A 1 TOhm shunt on every node keeps the AC operating point solvable at
+* ss_cold, where nodes held only by off devices left the matrix singular.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

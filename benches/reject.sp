@@ -47,6 +47,10 @@ xch_ps_c0   vdd_ps_c0  out_ps_c0  en_drive ref_source lp_ps_c0  ln_ps_c0  channe
 xch_ps_mid  vdd_ps_mid out_ps_mid en_drive ref_source lp_ps_mid ln_ps_mid channel vcm={vdd/2}
 xch_ps_vdd  vdd_ps_vdd out_ps_vdd en_drive ref_source lp_ps_vdd ln_ps_vdd channel vcm={vdd}
 
+* A 1 TOhm shunt on every node keeps the AC operating point solvable at
+* ss_cold, where nodes held only by off devices left the matrix singular.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

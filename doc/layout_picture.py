@@ -1,14 +1,39 @@
 # ==============================================================================
-# layout_picture.py    Picture of the drawn core for the datasheet
+# layout_picture.py    Picture of the drawn leaves for the datasheet
 # ==============================================================================
-# usage: python3 doc/layout_picture.py build/gds/stirail_core.gds doc/layout.png
+# usage: python3 doc/layout_picture.py doc/layout.png build/gds/LEAF.gds ...
 
+import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 # the layers that show placement and wiring; implants and markers are left out
-SHOWN = ["1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "31/0", "128/0"]
+SHOWN = ["1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "31/0", "128/0", "36/0", "126/0"]
+
+GAP = 20.0
+
+
+def side_by_side(paths, combined):
+    """One layout with each GDS's top cell placed left to right, bottoms aligned."""
+    layout = db.Layout()
+    top = layout.create_cell("leaves")
+    x = 0.0
+    for path in paths:
+        if not os.path.isfile(path):
+            raise SystemExit(f"Error: no GDS file at {path}")
+        source = db.Layout()
+        source.read(path)
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise SystemExit(f"Error: {path} has {len(tops)} top cells")
+        cell = layout.create_cell(tops[0].name)
+        cell.copy_tree(tops[0])
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP
+    layout.write(combined)
 
 
 def picture(gds, png):
@@ -21,11 +46,14 @@ def picture(gds, png):
         node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
         layer.next()
     view.zoom_fit()
-    view.save_image(png, 900, 760)
+    view.save_image(png, 1200, 420)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: python3 doc/layout_picture.py GDS PNG")
+    if len(sys.argv) < 3:
+        print("usage: python3 doc/layout_picture.py PNG GDS ...")
         sys.exit(1)
-    picture(sys.argv[1], sys.argv[2])
+    combined = os.path.join("build", "gds", "leaves_picture.gds")
+    os.makedirs(os.path.dirname(combined), exist_ok=True)
+    side_by_side(sys.argv[2:], combined)
+    picture(combined, sys.argv[1])

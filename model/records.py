@@ -382,9 +382,8 @@ def network_ratio_sigma(path=NETWORK):
     return ratio_mismatch_sigma(unit_sigma(), units_feedback, units_input)
 
 
-def drawn_ratio_sigma(sigma, count=200000, seed=SEED):
+def drawn_ratio_sigma(sigma, units_input, units_feedback, count=200000, seed=SEED):
     """Sigma of delta = (R2/R1)/(R4/R3) - 1 from drawn units, each its own draw."""
-    units_input, units_feedback = network_units()
     rng = np.random.default_rng(seed)
     r1 = 1 + sigma * rng.standard_normal((count, units_input)).sum(axis=1) / units_input
     r3 = 1 + sigma * rng.standard_normal((count, units_input)).sum(axis=1) / units_input
@@ -436,7 +435,7 @@ def record_offset(records):
     terms = offset_terms(points, geometry)
     left_out = left_out_terms(points, geometry)
     sigma_delta = network_ratio_sigma()
-    drawn_delta = drawn_ratio_sigma(unit_sigma())
+    drawn_delta = drawn_ratio_sigma(unit_sigma(), *network_units())
 
     labels = [label for label, _, _, _ in PAIRS]
     sigmas = [[terms[copy][label] for label in labels] for copy in COPIES]

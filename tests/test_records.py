@@ -168,9 +168,37 @@ def test_ratio_mismatch_alone_vanishes_at_vref():
     assert np.std(offsets[:, 1], ddof=1) == pytest.approx(0.01 * 2.1 / 21, rel=0.1)
 
 
-def test_ratio_formula_matches_drawn_units():
-    drawn = records.drawn_ratio_sigma(1e-3)
-    assert drawn == pytest.approx(stirail_model.ratio_mismatch_sigma(1e-3, 20, 1), rel=0.02)
+@pytest.mark.parametrize("units_input, units_feedback", [(1, 20), (16, 20)])
+def test_ratio_formula_matches_drawn_units(units_input, units_feedback):
+    drawn = records.drawn_ratio_sigma(1e-3, units_input, units_feedback)
+    expected = stirail_model.ratio_mismatch_sigma(1e-3, units_feedback, units_input)
+    assert drawn == pytest.approx(expected, rel=0.02)
+
+
+NETWORK_CASE = os.path.join(CASES, "network_units.spice")
+
+
+def test_network_units_of_a_known_schematic():
+    assert records.network_units(NETWORK_CASE) == (2, 3)
+
+
+def test_network_units_of_the_channel():
+    assert records.network_units() == (16, 20)
+    assert 20 * math.log10(21 / (3 * records.network_ratio_sigma())) >= 80
+
+
+@pytest.mark.parametrize("change", [("xr3_b", "xq3_b"), ("l=370u", "l=380u")],
+                         ids=["unequal_r1_r3", "other_unit_size"])
+def test_network_units_refuse_a_broken_schematic(tmp_path, change):
+    path = tmp_path / "network.spice"
+    path.write_text(open(NETWORK_CASE).read().replace(*change, 1))
+    with pytest.raises(records.RecordError):
+        records.network_units(str(path))
+
+
+def test_network_units_missing_file_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.network_units(str(tmp_path / "absent.spice"))
 
 
 def test_degenerated_gm():

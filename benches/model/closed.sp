@@ -22,6 +22,10 @@ iload_c0    ln_c0   lp_c0     dc 0  ac 100
 iload_mid   ln_mid  lp_mid    dc 0  ac 100
 iload_vdd   ln_vdd  lp_vdd    dc 0  ac 100
 
+* A 1 TOhm shunt on every node keeps the AC operating point solvable at
+* ss_cold, where nodes held only by off devices left the matrix singular.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -37,14 +37,20 @@ vshunt          shunt       0           {vcm_shunt}
 xload_net       shunt shunt ref_source out load_xp load_xn 0    stirail_rnet
 cload           out         0           10p
 
+* Ib sense, a copy of the bias's reference diode (xref_n, 5u/2u) with its
+* drain held at nbias, because the drawn bias's devices cannot be probed
+esense_ib       sense_ib_drain  0       xamp.nbias  0       1
+vsense_ib       sense_ib_drain  sense_ib        0
+xsense_ib       sense_ib        xamp.nbias  0       0       sg13_hv_nmos    w=5u    l=2u
+
 .control
 set wr_singlescale
 set wr_vecnames
 save ref_source out xamp.o1
-save @n.xamp.xbias.xref_n.nsg13_hv_nmos[ids]
+save vsense_ib#branch
 
 op
-let ib = @n.xamp.xbias.xref_n.nsg13_hv_nmos[ids]
+let ib = vsense_ib#branch
 wrdata openloop_op.dat v(ref_source) v(out) v(xamp.o1) ib
 
 ac dec 20 1m 1g
