@@ -633,6 +633,121 @@ signoff/stirail_core.toml`` gave SIGNOFF PASS, with row function at 0.052 to
 figure) against 1.41 pF. On the extracted core after this draw the gm bench at
 tt gave gm_flat 7.52%.
 
+3.6 Leaves drawn from shared rows
+---------------------------------
+
+The row placement and channel wiring of the core script moved into
+layout/rows.py, and each leaf script now lists its rows and calls it. The
+core's GDS is unchanged, which an XOR of every layer before and after showed
+empty. The module gained four things that the other leaves needed: MIM units
+with their plates taken to Metal4, sources on a row's rail strapped to its
+tap on Metal1, resistor units joined through their pads within a row, and
+quiet nets, whose tracks and trunk keep an empty slot to the other nets.
+
+3.7 Network
+-----------
+
+layout/stirail_rnet.py stacks the 72 rsil units of Section 5.7 and a dummy
+at each end in one column at a pitch of 0.8 um, every unit at the same x,
+with the order in y mirrored about the middle. R1 and R3 units sit in groups
+1331 and 3113 and R2 and R4 in 2442 and 4224, placed so that R1 and R3 have
+the same mean square distance from the middle and R2 and R4 nearly the same
+(434.25 and 433.85 pitch^2). R1 and R2 run from the right-hand pads and R3
+and R4 from the left, so the two inputs are mirror images, and the joints
+are Metal2 lanes beside the pads, shielded from the port lanes by a VSS
+lane. A ptap1 ring surrounds the array. The extracted wiring on xp and xn is
+17.68 and 17.56 fF, on INP and INN 17.25 and 17.18 fF.
+
+Four failures were met. At a pitch of 1.0 um the EXTBlock layers of two
+units lay 0.14 um apart against EXTB.b's 0.31 um (219 errors), and at
+0.8 um they merge. A 0.17 um notch between the tie column's Metal1 and the
+top dummy's tail broke M1.b, and the bridge now spans the column. Floating
+dummies failed LVS as extra devices, while dummies with both ends on VSS are
+dropped. The first plan put every port on the left and gave xp 21.4 fF
+against 22.5 fF on xn, which the mirrored sides mended.
+
+The rule script raised an error on a layout with no N+ Activ. A layout with
+substrate ties and no N+ now passes LU.b, and one with neither still fails.
+
+3.8 Bias
+--------
+
+layout/stirail_bias.py draws the beta multiplier's NMOS pair as 5 um units,
+D BBABB D with the diode in the middle, and the PMOS pair as D CABBAC D with
+xncas_p outside, the ptop and pcas replicas as 10 um by 5 um units (the
+core's top-source unit), and the rppd chains as rows between two dummy rows
+tied to VSS. Four failures were met. xptop_p and xpcas_p first took the
+row's 5 um unit and LVS read 15 and 10 um widths, so they carry their own
+size. The PMOS mirror's sources first sat over the NMOS row's dense stubs
+and left no room for a VDD stub, which a new order of the groups mended. The
+first resistor joining left the inner joints of the dummy chain floating.
+The first layout put 64 fF on start, which held the enable settling at
+ss_cold at 4.27 us against 3.48 us on the schematic, about 9 ns for each fF
+through the 0.25 uA load. The load now sits just above the NMOS row, its
+long gate keeps its bars within 3 um of the contacts, and start carries
+8.7 fF.
+
+3.9 Output stage
+----------------
+
+layout/stirail_out.py draws the stage as two rsil dummies around the source
+bias's resistor, the source bias's NMOS pair (BBBBRBBBBS in 7.5 um by 3 um
+units), three NMOS rows, two PMOS rows with every device on source_gate in
+one row, and the two MIMs. The 740 um of source-bias rsil first lay as two
+network units, which made the leaf 398 um wide with 300 um long tracks to the
+trunks. It is now eight segments of 92.5 um, and the twelve extra heads add
+about 1 % to R. The port enable reached no device and left stirail_out.
+
+Five failures were met. The two MIMs' Metal5 plates touched and shorted out
+to VSS, and the MIM unit now keeps its 0.6 um ring inside its width. The
+Metal1 strap of a tied source lay 0.16 um from the dummy's own strap (M1.b),
+and dummies take no such strap. The o1 and out trunks ran side by side and
+added 20.4 fF to the Miller capacitor, which cut the bandwidth at tt by 4 %.
+With o1 on the right and out on the left the coupling fell to 3.5 fF, and
+with o1 kept quiet its wiring fell from 68.6 to 51.4 fF (20.9 fF had been
+coupling to nbias and 11.2 fF to park). The drawn stage still held
+enable_mid_settle_span at ss_cold at 4.02 us against 4 us, where runs with
+the wiring of one group of nets removed gave 0.063 us to o1, 0.047 us to the
+release logic and 0.04 us to the rest. The Miller capacitor is now 18.6 um
+square rather than 19.1 um, and the delay capacitor 18.5 um rather than 19 um,
+so that the delay node with its 40 fF of wiring keeps 0.55 pF. The settling
+span there is then 3.85 us.
+
+The driver's current, which the function bench read from the driver, cannot
+be probed once the stage is extracted. ``make record-driver`` reads it on the
+schematic at OUT = 2.7 V (benches/driver.sp), 8.52 uA at ss_cold.
+
+3.10 Enable buffer
+------------------
+
+layout/stirail_en.py draws the two inverters in one NMOS and one PMOS row.
+With two units a row, every PMOS source stub fell on the column of an NMOS
+drain stub and left no room, and a PMOS dummy between the inverters offsets
+the rows. The buffer measures 276 um^2. Its lines carry 6 um^2 (enable) and
+13 um^2 (enable_b) of gate, 74 and 105 fF at ss_cold with 50 fF of wiring
+between leaves each, and switch within 2.4 ns (a scratch transient on the
+extracted buffer).
+
+3.11 Channel on five extracted leaves
+-------------------------------------
+
+With every leaf extracted, three things broke. The enable bench at ss_cold
+took about 10 min. An ngspice run with the network's 539 coupling
+capacitors moved to VSS took 32 s against 89 s, and scaling them down by 20
+did not help, so the sparse solver's fill-in on the coupled resistor chains
+was the cost. The channel's configuration now runs ngspice with the KLU
+solver (27 s). The leaves' configurations keep the sparse solver, because
+with KLU the bias configuration's function bench at ss_cold, where the
+output stage is a schematic without wire loads, stopped on a too-small time
+step at release. The ac, loop, reject and model benches found no AC operating point
+at ss_cold, with the matrix singular at the delay node of the first copy, a
+node that only transistor channels hold at DC. A
+1 TOhm shunt on every node (``.option rshunt=1e12``) in those decks gives
+the operating point and leaves the response unchanged (the slow_hot ac run
+read 190.34 kHz with and without it). The gm and model benches read Ib in
+the bias block, which an extracted bias no longer names. A bench copy of the
+reference diode, its drain held at nbias, now carries Ib.
+
 4 Crossing runs
 ===============
 

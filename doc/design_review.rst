@@ -29,8 +29,9 @@ otherwise. Serious findings are listed first.
        an 18Ib output source gives 26 to 31 uA, so OUT stops near 2.43 V.
      - serious
      - 30Ib output source, driver sized to sink 110 uA at OUT = 0.3 V.
-     - Row function at ss_cold. The function bench prints the driver's least
-       current as ``driver_min_ua`` (25.1 uA at ss_cold, schematic).
+     - Row function at ss_cold. ``make record-driver`` prints the driver's
+       least current as ``driver_min_ua`` on the schematic (the function
+       bench printed 25.1 uA at ss_cold before the output stage was drawn).
    * - DR-2
      - An overdrive of 0.2 V at 4Ib leaves the mid-rail devices in moderate
        inversion, and gm(rail)/gm(mid) reaches 1.22 at ss_cold.
@@ -290,8 +291,8 @@ a bench. CR-6 and CR-9 were repaired with the output stage of Section 6.
        falls little when cold, and is sized for the network's need at
        30 % less current (design notes, Section 1.17).
      - Own row idd_target (at most 115 uA at tt), row function at every
-       corner with the driver's least current printed, and the function
-       bench at the crossings.
+       corner, the driver's least current from ``make record-driver``, and
+       the function bench at the crossings.
    * - CR-7
      - No bench moved the shunt's common mode, so the glitch at OUT and its
        recovery were not known.
@@ -432,3 +433,59 @@ notes, Sections 1.16 and 1.17.
        common mode of 0 V with 40 mV across the shunt and reads 0 uA where
        OUT is not live.
      - Fault source_bias_held_off_startup on row startup.
+
+7 Review of the drawn leaves
+============================
+
+The network, bias, output stage and enable buffer were drawn, and every
+channel bench was run on the five extracted leaves. The findings below came
+from those runs and from slips planted in the network's script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - R1 and R3 of one unit each set nearly all of the ratio's mismatch,
+       71.1 dB of channel CMRR at 3 sigma.
+     - serious
+     - R1 and R3 of four parallel strings of four units, 80.8 dB at 3 sigma.
+     - Own row channel_cmrr (model, from the network's schematic) and
+       ``make record-reject``.
+   * - LR-2
+     - One unit of R2 joined into a string of R1 in the network's script.
+     - serious
+     - The slip is a planted test bug, so the product needs none.
+     - Faults rnet_units_moved (lvs) and rnet_units_moved_function (row
+       function).
+   * - LR-3
+     - Two units swapped between R1 and R3 at the array's ends, which moves
+       their centroids 7 um apart.
+     - moderate
+     - None. No check catches it, because the wiring is unchanged, LVS does
+       not compare resistor bodies and the benches draw no mismatch.
+     - Not covered. The order is held by the script's mirrored pattern.
+   * - LR-4
+     - o1 and out trunks side by side add 20.4 fF to the Miller capacitor,
+       and o1's wiring to nbias and park slows the enable settling.
+     - serious
+     - out and o1 in opposite trunk fields, o1 a quiet net, Miller and delay
+       capacitors trimmed for the drawn wiring.
+     - Rows enable_*_settle_span and the bandwidth rows at every corner.
+   * - LR-5
+     - The AC analyses at ss_cold find no operating point with every leaf
+       extracted.
+     - serious
+     - A 1 TOhm shunt on every node in the decks with an AC analysis.
+     - The bandwidth, phase-margin, rejection and model rows at ss_cold.
+   * - LR-6
+     - Benches that probe a device of a leaf fail once that leaf is drawn.
+     - moderate
+     - Ib from a bench copy of the reference diode; the driver's current
+       from a record on the schematic.
+     - The gm and model benches at every corner, ``make record-driver``.

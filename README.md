@@ -178,29 +178,40 @@ function bench.
 
 ## 4 Layout
 
-The input and summing core (stirail_core) is drawn by `layout/stirail_core.py`,
-a klayout.db script that places the kit's PCells in rows and joins them with
-straight wires. Each row has a substrate or n-well tie strip along it, Metal3
-tracks run in the channels between rows, and Metal4 trunks carry the nets and
-the labelled ports beside the rows. The matching that the core needs is drawn
-as the table lists.
+Every leaf is drawn by one klayout.db script in layout/, which places the
+kit's PCells in rows and joins them with straight wires. layout/rows.py holds
+the row placement that the scripts share: a substrate or n-well tie strip
+along each MOS row, Metal3 tracks in the channels between rows, and Metal4
+trunks beside the rows for the nets and the labelled ports. The network
+script draws its own column of units with Metal2 lanes beside the pads. The
+matching that each leaf needs is drawn as the table lists.
 
-| Devices | Arrangement |
-|---|---|
-| main n pair and n switch pair | two rows of 1.7 um fingers, the second the first reversed, so that all four devices share one centroid, with dummies at both ends |
-| main p pair and p switch pair | the same, with 7 um fingers |
-| n and p tails with their switch tails | interdigitated, TSTSTST, with dummies |
-| n and p cascodes | ABBA, symmetric about the row's axis |
-| top sources | twenty units of 10 by 5 um interdigitated ABBA, with dummies |
-| top-source rppd | each resistor four series segments of 6 by 115 um, ABBAABBA in eight rows |
-| bottom-mirror rppd | each resistor two series segments of 4 by 115 um, ABBA in four rows |
-| bottom mirror | units of 20 by 7 um, ABBAABBA, with dummies |
+| Leaf | Devices | Arrangement |
+|---|---|---|
+| stirail_rnet | R1 to R4, 72 rsil units of 0.5 by 370 um | one column, every unit at the same x, the order in y mirrored about the middle with R1 and R3 in groups 1331 and 3113 and R2 and R4 in 2442 and 4224, the two inputs' wiring mirror images, a dummy unit at each end, a tie ring |
+| stirail_bias | beta multiplier, replicas, start-up | NMOS pair D BBABB D (diode in the middle), PMOS pair D CABBAC D, replicas in the core's 10 by 5 um top-source unit, rppd chains between dummy rows, start-up load beside its devices |
+| stirail_core | input pairs and switch pairs | two rows of fingers each, the second the first reversed, so that all four devices of a side share one centroid, with dummies |
+| stirail_core | tails, cascodes, top sources, bottom mirror | TSTSTST, ABBA, twenty units ABBA, ABBAABBA, with dummies; their rppd as series segments in ABBA rows |
+| stirail_out | source bias, driver, replica, logic, Cc | the source bias's NMOS pair BBBBRBBBBS, its eight rsil segments between two dummies, every PMOS on source_gate in one row, o1 kept one track and one trunk apart from every other net |
+| stirail_en | two inverters | one NMOS and one PMOS row |
 
-The core measures 43,755 um^2 (signoff's LVS figure in the same CI run). The
-picture below was made by `doc/layout_picture.py` from the GDS that
-`make layout` writes.
+The leaves measure as listed below (signoff's LVS figure, the bounding box
+of each leaf).
 
-![Core layout](doc/layout.png)
+| Leaf | Size | Area |
+|---|---|---|
+| stirail_rnet | 385.1 by 63.0 um | 24,247 um^2 |
+| stirail_bias | 219.0 by 61.5 um | 13,463 um^2 |
+| stirail_core | 183.5 by 238.5 um | 43,755 um^2 |
+| stirail_out | 122.5 by 157.7 um | 19,307 um^2 |
+| stirail_en | 14.7 by 18.7 um | 276 um^2 |
+| channel, leaves alone | | 101,048 um^2 |
+
+The picture below, left to right the network, bias, core, output stage and
+enable buffer, was made by `doc/layout_picture.py` (`make picture`) from the
+GDS that `make layout` writes.
+
+![Drawn leaves](doc/layout.png)
 
 ## 5 Files
 
@@ -209,8 +220,8 @@ picture below was made by `doc/layout_picture.py` from the GDS that
 | blocks/ | one hand-written SPICE subcircuit a block: stirail_rnet, stirail_bias, stirail_core, stirail_out, stirail_en, and the levels stirail_amp and stirail |
 | benches/ | plain ngspice decks, one a bench, the shunt fixture, the crossing corners (crossings.toml) and the benches of the records outside CI (records.toml) |
 | benches/measure/ | Python scripts that compute each bench's figures from its data, and offset_long.py, the long offset record's sigmas and bounds |
-| layout/ | the core's layout script, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
-| signoff/ | sign-off configurations of the channel and of the drawn core, the copies of the locked limits, and the pending list |
+| layout/ | one layout script a leaf, rows.py, the row placement that they share, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
+| signoff/ | sign-off configurations of the channel and of each drawn leaf, the copies of the locked limits, and the pending list |
 | model/ | the channel model (stirail_model.py), its command bench (bench.py), its long records (records.py) and the offset model at each corner (corner_offset.py) |
 | benches/model/ | the block decks that the model bench runs |
 | tests/ | tests of the measurement scripts, the model, the records, the datasheet tables and rules.py (test inputs in tests/cases), and fault patches in tests/faults |
@@ -231,14 +242,17 @@ make sim          # main job: the function bench at tt, OUT against the shunt dr
 .ci/run           # installs what the tests use, then runs make test
 ```
 
-`make test` runs the tests with pytest, draws the core (`make layout`, which
-writes build/gds/stirail_core.gds), measures its rules (`make rules`), then
-runs `signoff run` whole on signoff/stirail_core.toml and on
-signoff/stirail.toml, and prints `signoff/pending`. `make bench BENCH=ac
-CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings`
-runs the crossing corners, `make noise` the noise estimate, `make records`
-the model's long records (offset over 1000 samples, bandwidth against common
-mode, settling against off time), `make offset-long` the offset bench over
+`make test` runs the tests with pytest, draws the five leaves (`make
+layout`, which writes build/gds/LEAF.gds), measures their rules (`make
+rules`), then runs `signoff run` whole on each leaf's configuration
+(signoff/stirail_rnet.toml, stirail_bias.toml, stirail_core.toml,
+stirail_out.toml and stirail_en.toml) and on signoff/stirail.toml, and
+prints `signoff/pending`. `make bench BENCH=ac CORNER=ss_cold` runs one
+bench at one corner. Outside CI, `make crossings` runs the crossing
+corners, `make noise` the noise estimate, `make records` the model's long
+records (offset over 1000 samples, bandwidth against common mode, settling
+against off time, and the driver's least current on the schematic), `make
+offset-long` the offset bench over
 200 mismatch samples at tt and ff_hot with each sigma's 90% upper bound,
 and `make record-reject` the channel's CMRR over 30 mismatch samples of the
 reject bench against the model.
