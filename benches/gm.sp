@@ -65,13 +65,12 @@ chold           o1_hold     0           1
 
 * Ib sense, a copy of the bias's reference diode (xref_n, 5u/2u) with its
 * drain held at nbias, because the drawn bias's devices cannot be probed
-esense_ib       sense_ib_drain  0       nbias  0       1
-vsense_ib       sense_ib_drain  sense_ib        0
+esense_ib       sense_ib        0       nbias  0       1
 xsense_ib       sense_ib        nbias  0       0       sg13_hv_nmos    w=5u    l=2u
 
 .control
 save vprobe_o1#branch
-save vsense_ib#branch
+save @n.xsense_ib.nsg13_hv_nmos[ids]
 
 let vdd_value  = @vsupply[dc]
 let vref_value = @vref_source[dc]
@@ -92,7 +91,7 @@ alter @vcommon[dc] = $&vcm_mid
 alter @vshift[dc]  = $&shift
 ac lin 1 1k 1k
 let gm    = mag(vprobe_o1#branch)
-let ib    = vsense_ib#branch
+let ib    = @n.xsense_ib.nsg13_hv_nmos[ids]
 echo "mid $&vcm_mid $&gm $&ib" >> gm.dat
 destroy $curplot
 
@@ -109,7 +108,7 @@ while point lt count
   alter @vshift[dc]  = $&shift
   ac lin 1 1k 1k
   let gm    = mag(vprobe_o1#branch)
-  let ib    = vsense_ib#branch
+  let ib    = @n.xsense_ib.nsg13_hv_nmos[ids]
   echo "sweep $&vcm $&gm $&ib" >> gm.dat
   destroy $curplot
   let point = point + 1

@@ -922,6 +922,30 @@ design review, Section 5, finding R-5). Mismatch also lowers the PSRR at 1 kHz
 to a median of 78.35 to 83.68 dB, against 92 to 94 dB with nominal devices on
 which the rows run.
 
+R1 and R3 are now four parallel strings of four units each, 5 kOhm as one
+unit with sixteen units of area. The model reads the units of each resistor
+from the network's schematic, and its ratio sigma falls to 0.0637% (30.34
+ppm), 93.78 dB for the median part and 80.82 dB at 3 sigma, which own row
+channel_cmrr holds to at least 80 dB. ``make record-reject`` on the five
+extracted leaves (commit 96310f4, all 30 samples) gave the table below.
+
+===========  ==========  ===========  ============  ============  ============  ============
+Common mode  Mean (ppm)  Sigma (ppm)  Ratio sigma   Median CMRR   3 sigma CMRR  Worst sample
+                                      (%)           (dB)          (dB)          (dB)
+===========  ==========  ===========  ============  ============  ============  ============
+0 V          15.33       44.57        0.094         92.47         76.53         77.53
+VDD/2        -2.78       144.27       0.303         82.17         67.22         70.21
+VDD          12.28       40.14        0.084         92.32         77.54         80.13
+===========  ==========  ===========  ============  ============  ============  ============
+
+At 0 V and VDD, where one pair runs, the sigma fell from 82.69 and 117.58
+ppm to 44.57 and 40.14 ppm, 1.5 and 1.3 times the model's. At VDD/2 it fell
+only from 178.20 to 144.27 ppm, where both pairs and the switch pairs run,
+and that spread, like the excess at the rails, is taken to come from the
+op-amp's own mismatch, which the model lacks (not tested further). The
+transistors' 3-sigma figure
+therefore stays at 67.2 to 77.5 dB, and no row bounds it.
+
 Two runs of the reject bench at tt (core of Section 3.4), one nominal and one
 with an ideal 5 Ohm in series with R1 (delta = -0.0999%, +47.57 ppm from the
 model), moved the in-phase error at 1 kHz by 47.57, 47.57 and 47.55 ppm at

@@ -60,18 +60,17 @@ cload           out         0           10p
 
 * Ib sense, a copy of the bias's reference diode (xref_n, 5u/2u) with its
 * drain held at nbias, because the drawn bias's devices cannot be probed
-esense_ib       sense_ib_drain  0       nbias  0       1
-vsense_ib       sense_ib_drain  sense_ib        0
+esense_ib       sense_ib        0       nbias  0       1
 xsense_ib       sense_ib        nbias  0       0       sg13_hv_nmos    w=5u    l=2u
 
 .control
 set wr_singlescale
 set wr_vecnames
 save ref_source out o1 vprobe_out#branch
-save vsense_ib#branch
+save @n.xsense_ib.nsg13_hv_nmos[ids]
 
 op
-let ib = vsense_ib#branch
+let ib = @n.xsense_ib.nsg13_hv_nmos[ids]
 wrdata output_op.dat v(ref_source) v(out) v(o1) ib
 
 * transconductance, o1 driven and OUT held

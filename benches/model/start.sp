@@ -20,16 +20,15 @@ iload       load_n      load_p      4
 
 * Ib sense, a copy of the bias's reference diode (xref_n, 5u/2u) with its
 * drain held at nbias, because the drawn bias's devices cannot be probed
-esense_ib       sense_ib_drain  0       xch_mid.xdut.xamp.nbias  0       1
-vsense_ib       sense_ib_drain  sense_ib        0
+esense_ib       sense_ib        0       xch_mid.xdut.xamp.nbias  0       1
 xsense_ib       sense_ib        xch_mid.xdut.xamp.nbias  0       0       sg13_hv_nmos    w=5u    l=2u
 
 .control
 set wr_singlescale
 set wr_vecnames
-save en_drive out_mid xch_mid.xdut.xamp.xout.release vsense_ib#branch
+save en_drive out_mid xch_mid.xdut.xamp.xout.release @n.xsense_ib.nsg13_hv_nmos[ids]
 tran 10n 20u 0 20n
-let ib = vsense_ib#branch
+let ib = @n.xsense_ib.nsg13_hv_nmos[ids]
 wrdata start.dat v(en_drive) v(out_mid) v(xch_mid.xdut.xamp.xout.release) ib
 .endc
 

@@ -191,7 +191,7 @@ matching that each leaf needs is drawn as the table lists.
 | stirail_rnet | R1 to R4, 72 rsil units of 0.5 by 370 um | one column, every unit at the same x, the order in y mirrored about the middle with R1 and R3 in groups 1331 and 3113 and R2 and R4 in 2442 and 4224, the two inputs' wiring mirror images, a dummy unit at each end, a tie ring |
 | stirail_bias | beta multiplier, replicas, start-up | NMOS pair D BBABB D (diode in the middle), PMOS pair D CABBAC D, replicas in the core's 10 by 5 um top-source unit, rppd chains between dummy rows, start-up load beside its devices |
 | stirail_core | input pairs and switch pairs | two rows of fingers each, the second the first reversed, so that all four devices of a side share one centroid, with dummies |
-| stirail_core | tails, cascodes, top sources, bottom mirror | TSTSTST, ABBA, twenty units ABBA, ABBAABBA, with dummies; their rppd as series segments in ABBA rows |
+| stirail_core | tails, cascodes, top sources, bottom mirror | TSTSTST, ABBA, twenty units ABBA and ABBAABBA, with dummies, and their rppd as series segments in ABBA rows |
 | stirail_out | source bias, driver, replica, logic, Cc | the source bias's NMOS pair BBBBRBBBBS, its eight rsil segments between two dummies, every PMOS on source_gate in one row, o1 kept one track and one trunk apart from every other net |
 | stirail_en | two inverters | one NMOS and one PMOS row |
 
