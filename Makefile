@@ -56,7 +56,10 @@ rules: layout
 # extracted.
 signoff: layout
 	@status=0; \
-	    for config in $(LEAF_CFG) $(CONFIG); do signoff run $$config || status=$$?; done; \
+	    for config in $(LEAF_CFG) $(CONFIG); do \
+	        start=$$(date +%s); signoff run $$config || status=$$?; \
+	        echo "$$config: $$(( $$(date +%s) - start )) s of wall time"; \
+	    done; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
