@@ -2,8 +2,8 @@
 # characteristics.py    Datasheet tables from a sign-off run
 # ==============================================================================
 # usage: python3 doc/characteristics.py BUILD_SIGNOFF_FOLDER "RUN"
-# BUILD_SIGNOFF_FOLDER holds stirail/spec and stirail_core/spec of one signoff
-# run. The tables go to doc/characteristics.rst, doc/agreement.rst and
+# BUILD_SIGNOFF_FOLDER holds the spec folder of every configuration of one
+# signoff run. The tables go to doc/characteristics.rst, doc/agreement.rst and
 # doc/pending.rst, which the datasheet includes.
 
 import csv
@@ -13,7 +13,12 @@ import sys
 import tomllib
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIGS = (("stirail", "signoff/stirail.toml"), ("stirail_core", "signoff/stirail_core.toml"))
+CONFIGS = (("stirail", "signoff/stirail.toml"),
+           ("stirail_rnet", "signoff/stirail_rnet.toml"),
+           ("stirail_bias", "signoff/stirail_bias.toml"),
+           ("stirail_core", "signoff/stirail_core.toml"),
+           ("stirail_out", "signoff/stirail_out.toml"),
+           ("stirail_en", "signoff/stirail_en.toml"))
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODES   = (("cm0", "0 V"), ("mid", "VDD/2"), ("vdd", "VDD"))
 
@@ -72,11 +77,14 @@ def worst(row, values):
     return min(values, key=margin)
 
 
-def view(row):
+def view(row, name="stirail"):
+    """The view of a row: the model, or the transistors with the leaves that run extracted."""
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model against transistors" if row["figure"].split(".")[1].startswith("err") else "model"
-    return "transistors, extracted core"
+    if name == "stirail":
+        return "transistors, five extracted leaves"
+    return f"transistors, {name} extracted"
 
 
 def number(value):
@@ -118,11 +126,14 @@ def agreement(folder, run):
 def pending(run):
     lines = banner(run) + [".. list-table::", "   :header-rows: 1", "   :widths: 25 75", "",
                            "   * - Item", "     - Reason"]
+    count = len(lines)
     with open(os.path.join(ROOT, "signoff", "pending")) as handle:
         for line in handle:
             if line.strip():
                 key, reason = line.split(None, 1)
                 lines += [f"   * - {key}", f"     - {reason.strip()}"]
+    if len(lines) == count:
+        lines = banner(run) + ["The list holds no item."]
     return "\n".join(lines) + "\n"
 
 
@@ -145,13 +156,14 @@ def table(folder, run):
                 condition += f", {row['samples']} samples, {row.get('statistic', 'every sample')}"
             if row.get("stretch"):
                 condition += ", stretch row"
-            lines += [f"   * - {row['name']}",
+            label = row["name"] if name == "stirail" else f"{row['name']} ({name})"
+            lines += [f"   * - {label}",
                       f"     - {condition}",
                       f"     - {limit_text(row)} {unit}".rstrip(),
                       f"     - {number(min(numbers))}",
                       f"     - {number(max(numbers))}",
                       f"     - {number(value)} at {place}",
-                      f"     - {row['figure'].split('.')[0]}, {view(row)}"]
+                      f"     - {row['figure'].split('.')[0]}, {view(row, name)}"]
     return "\n".join(lines) + "\n"
 
 

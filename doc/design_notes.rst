@@ -748,60 +748,85 @@ read 190.34 kHz with and without it). The gm and model benches read Ib in
 the bias block, which an extracted bias no longer names. A bench copy of the
 reference diode, its drain held at nbias, now carries Ib.
 
+3.12 Figures moved by the drawn leaves
+--------------------------------------
+
+The table compares the clean-clone CI runs at commit 50e6fd4, with the core
+extracted and the other leaves on their schematics, and at commit 4d57cb5,
+with every leaf extracted, R1 and R3 of sixteen units and the Miller and
+delay capacitors of Section 3.9. Each figure is the worst over the three
+corners unless the row names one. The model rows of commit cf039e6 are in
+Section 7.
+
+=============================  ===================  ===================
+Figure                         50e6fd4              4d57cb5
+=============================  ===================  ===================
+bw_mid at tt, ss_cold          228.1, 189.0 kHz     240.6, 198.9 kHz
+least bandwidth, ss_cold       189.0 kHz            198.9 kHz
+bw_ratio_cm0, bw_ratio_vdd     1.048 to 1.107,      1.049 to 1.107,
+                               1.048 to 1.061       1.049 to 1.063
+least phase margin             79.84 deg            78.85 deg
+vos_mid, vos_vdd (sigma)       1.64, 2.20 mV        1.86, 2.32 mV
+settle at ss_cold              3.66 us              3.40 us
+enable_mid_settle_span         3.99 us              3.85 us
+against spans, worst           103.2 mV             36.7 mV
+idd at tt                      112.3 uA             111.5 uA
+ipd at 85 C                    2.62 nA              1.83 nA
+model_cm0, _mid, _vdd          5.24, 5.25, 3.05 %   5.68, 5.52, 3.06 %
+cm_step recovery               2.81 us              2.71 us
+least PSRR at 1 kHz            86.3 dB              86.2 dB
+=============================  ===================  ===================
+
+The smaller Miller capacitor raised every bandwidth by about 5 % and took
+0.8 to 1 deg of phase margin. The faster loop shortened the settling and
+cut the excursion against the travel at a VDD common mode at ff_hot from
+103.2 to 36.7 mV. The offset sigmas moved with the draw, because every drawn
+device adds its own draw to the sequence (Section 3.4). No model row came
+within 1 % of its 10 % limit, so no block simulation was traced further.
+
 4 Crossing runs
 ===============
 
 ``make crossings`` ran the ac, loop, enable, enable_cm0, enable_vdd, function
-and startup benches on the extracted core at ss_cold moved to 85 C
+and startup benches on the five extracted leaves at ss_cold moved to 85 C
 (slow_hot), ff_hot at -40 C and 3.0 V (fast_cold_low), ff_hot at 3.0 V
 (fast_hot_low) and ss_cold at 3.6 V (slow_cold_high), and at the corners of
 ``benches/crossings.toml`` over 3.0 and 3.6 V and -40 and 85 C, with ss
 against bcs passives and ff against wcs (passives) and the sf and fs
-processes (skewed). The run was made on the circuit of commit 4452ace, each
-line in its own folder under build/crossings. The table gives the worst
+processes (skewed). The run was made on the circuit of commit 96310f4, the
+circuit of Section 7, each line in its own folder under build/crossings, in
+4474 s at the lowest priority beside the CI runs. The table gives the worst
 figure of each bench over each line. The enable figures are the worst copy
 of the three enable decks (settling into 24 mV, excursions along and against
-the travel), and "no op" marks an ac bench whose AC analysis found no
-operating point.
+the travel).
 
-==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
-Line            Least bw   Ratios    Least  settle   Span     Along,   Function  Least    Start-up
-                (kHz)                pm     (us)     settle   against  error     driver   current
-                                     (deg)           (us)     (mV)     (%)       (uA)     (uA)
-==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
-slow_hot        180.1      1.033 to  80.3   4.02     3.98     0, 32.5  0.050     10.2     100.0
-                           1.112
-fast_cold_low   no op      no op     81.3   2.19     2.72     0, 38.2  0.055     18.0     130.3
-fast_hot_low    276.0      1.047 to  79.5   2.75     2.87     38.3,    0.159     17.1     135.1
-                           1.075                              240.9
-slow_cold_high  no op      no op     82.3   3.45     3.90     0, 67.5  0.062     11.3     98.9
-passives        188.7, no  1.009 to  79.8   not run  not run  not run  not run   not run  not run
-                op at      1.102
-                -40 C
-skewed          219.9, no  1.014 to  79.8   not run  not run  not run  not run   not run  not run
-                op at fs,  1.111
-                -40 C,
-                3.0 V
-==============  =========  ========  =====  =======  =======  =======  ========  =======  ========
+==============  ========  ========  =====  =======  =======  ========  ========  ========
+Line            Least bw  Ratios    Least  settle   Span     Along,    Function  Start-up
+                (kHz)               pm     (us)     settle   against   error     current
+                                    (deg)           (us)     (mV)      (%)       (uA)
+==============  ========  ========  =====  =======  =======  ========  ========  ========
+slow_hot        190.3     1.034 to  79.3   3.73     3.83     0, 27.7   0.050     99.5
+                          1.115
+fast_cold_low   305.1     1.064 to  80.5   1.87     2.69     2.9,      0.055     129.0
+                          1.084                              31.1
+fast_hot_low    291.5     1.048 to  78.5   2.45     2.60     0, 69.1   0.159     134.2
+                          1.077
+slow_cold_high  194.1     1.031 to  81.5   3.09     3.75     0, 37.9   0.062     98.2
+                          1.097
+passives        199.4     1.009 to  78.8   3.41     3.69     1.3,      0.091     92.1
+                          1.104                              62.5
+skewed          232.4     1.015 to  78.8   3.05     3.25     1.2,      0.084     107.3
+                          1.113                              49.2
+==============  ========  ========  =====  =======  =======  ========  ========  ========
 
-Three figures miss their rows at a crossing, and each stands in the pending
-list. settle_fast reads 4.02 us at slow_hot against 4 us, and
-enable_mid_settle_span 3.98 us there against 4 us, because that corner has
-the lowest closed-loop bandwidth of all (180.1 kHz). enable_vdd_against_span
-reads 240.9 mV at fast_hot_low against 240 mV, where the copy at a VDD common
-mode is released before the core's bottom mirror has settled (Section 1.16).
-The ac bench's nine copies found no DC operating point for the AC analysis
-at fast_cold_low,
-slow_cold_high, ff with wcs passives and ss with bcs passives at -40 C on
-both supplies, and fs at -40 C and 3.0 V. Their transient start-up, which the
-ac bench runs first, ended live at every copy (slow_cold_high read OUT at
-0.302, 1.501 and 2.701 V), so the failure is the operating point of the nine
-copies and not the channel. Section 7 gives the attempt that mended it and
-was taken back. The loop bench, whose copies break the loop, found its
-operating points at every crossing. Row function holds at every line that
-finished, with the driver's least current 10.2 uA at slow_hot. When this
-record was written the enable, function and startup benches of the passives
-and skewed lines had not finished, and the table marks them as not run.
+Every row holds at every line. The three misses of the run on commit 4452ace
+are gone: settle_fast and enable_mid_settle_span at slow_hot read 3.73 and
+3.83 us (4.02 and 3.98 us before), enable_vdd_against_span at fast_hot_low
+69.1 mV (240.9 mV before), both with the smaller Miller capacitor of
+Section 3.9, and the ac bench's copies find their AC operating point at every
+cold crossing with the shunt of Section 3.11 (no operating point at five
+cold crossings before). The driver's least current is no longer printed by
+the function bench (Section 3.9).
 
 5 Model
 =======
@@ -989,35 +1014,48 @@ The figures below are met with little margin, missed, or bounded by no row.
 ====================  ======================================================================
 Figure                State
 ====================  ======================================================================
-channel CMRR          71.1 dB at 3 sigma from the model and 64.7 to 71.4 dB from 28 samples
-                      (Section 5.7), under 80 dB, pending
-enable_mid_settle     3.98 us at ss_cold against 4 us (VDD/2, -40 mV, re-enabled, Section
-_span                 1.16)
-gm_flat (stretch)     7.52% at tt against 8%, 11.31% at ss_cold and 6.71% at ff_hot (gm
-                      bench, extracted core)
-cm_step recovery      2.75 us at ss_cold against 3 us (CI run of Section 7)
+channel CMRR          80.82 dB at 3 sigma from the model against own row channel_cmrr's
+                      80 dB, and 67.2 to 77.5 dB from 30 transistor samples, where the
+                      op-amp's own mismatch adds to the ratio's (Section 5.7), no row
+enable_mid_settle     3.85 us at ss_cold against 4 us (VDD/2, -40 mV, re-enabled, Section
+_span                 3.9)
+gm_flat (stretch)     7.86% at tt against 8% (gm bench, five extracted leaves)
+cm_step recovery      2.71 us at ss_cold against 3 us (CI run of Section 7)
 diode-side n cascode  in triode at ff_hot with the common mode at VDD (Section 1.14)
-driver margin         9.0 uA least driver current at ss_cold, against a source spread of
-                      3.1 uA (1 sigma) there (Section 1.17)
+driver margin         8.52 uA least driver current at ss_cold (``make record-driver``,
+                      schematic), against a source spread of 3.1 uA (1 sigma) there
+                      (Section 1.17)
+network centroid      a swap of units between R1 and R3 passes every check (Stirail design
+                      review, Section 7, finding LR-3)
 ====================  ======================================================================
 
 7 CI
 ====
 
-A clean clone of commit 399caad with an empty HOME and a copy of the shared
-lock beside it ran ``.ci/run`` in 1031 s of wall time on 8 cores (95 min of
-CPU time), with 399 tests passed, while the first crossing runs of Section 4
-ran on the same machine at the lowest priority. By the times that signoff
-printed, ``signoff run signoff/stirail_core.toml`` took about 40 s and gave
-SIGNOFF PASS, and ``signoff run signoff/stirail.toml`` spent 536 s on spec and
-431 s on the eight faults and gave SIGNOFF PASS with all 57 items of spec
-met. The lock check passed in both. The supply current at tt is 112.3 uA
-against the own target of 115 uA. Commit 4452ace has the same circuit, and
-its clean-clone run gave SIGNOFF PASS on both configurations with every
-figure equal to that of 399caad, in 1362 s while the final crossing runs
-took most of the machine at a lower priority. At commit 938a402, after the
-documents and the pending list, it passed again in 1195 s under the same
-load.
+A clean clone of commit cf039e6 with an empty HOME and a copy of the shared
+lock beside it ran ``.ci/run`` in 1465 s of wall time on 8 cores (146 min
+of CPU time), with 410 tests passed, while ``make records`` ran on the same
+machine at the lowest priority. Every configuration gave SIGNOFF PASS, and
+``make signoff`` printed the wall time of each, as the table lists.
+
+=============================  ==========  ======================================
+Configuration                  Wall time   Checks
+=============================  ==========  ======================================
+signoff/stirail_rnet.toml      120 s       DRC, LVS, extraction, function, fault
+signoff/stirail_bias.toml      24 s        DRC, LVS, extraction, function
+signoff/stirail_core.toml      58 s        DRC, LVS, extraction, function, fault
+signoff/stirail_out.toml       38 s        DRC, LVS, extraction, function
+signoff/stirail_en.toml        21 s        DRC, LVS, extraction, function
+signoff/stirail.toml           1158 s      58 rows (719 s), ten faults (439 s)
+=============================  ==========  ======================================
+
+The network's configuration is the slowest of the leaves', because its
+function bench runs the extracted network on the sparse solver
+(Section 3.11). The whole run stays under 30 minutes, so no configuration
+moved to a make target. The model rows read 1.8 to 6.0 % (model_cm0 6.00 %
+at ff_hot), the other figures are those of commit 4d57cb5 in Section 3.12,
+and the supply current at tt is 111.5 uA against the own target of
+115 uA. At commit 399caad, with only the core drawn, the run took 1031 s.
 
 The clean-clone runs that failed are kept here. At commit 593677b nine ac
 copies had no DC operating point at ss_cold, because replica_o1 was left to
@@ -1034,3 +1072,16 @@ was turned off through its source's gate instead, which gave the ac bench an
 operating point at the two crossings of Section 4 where it has none, but the
 reject bench then stopped on a too-small time step at release at ss_cold.
 That change was taken back.
+
+With the other leaves drawn, two clean-clone runs failed. At commit 96310f4
+the bias configuration's function bench at ss_cold stopped on a too-small
+time step with the KLU solver (Section 3.11), and nine of the channel's
+eleven faults were not caught. The bias and output-stage faults patched only
+the schematics, which the channel no longer simulates, and now patch the
+layout scripts as well. The channel's configuration, of kind models, has no
+LVS check, so the layout slips are caught there by row function. The gm
+bench read Ib as the sense copy's AC current, about 0 A, which the model's
+fault run refused. At commit 4d57cb5 the faulted core left the model's
+output-stage deck at ss_cold and ff_hot with no operating point, so the
+extra-pair fault gave no value there, which the 1 TOhm shunt in the model's
+decks mended.

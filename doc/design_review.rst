@@ -371,8 +371,8 @@ says.
        abs(delta)) with delta the relative error of R2/R1 against R4/R3, is
        84.1 dB for the median part and 71.1 dB at 3 sigma from the model.
      - ``make record-reject``, 30 samples at tt (design notes, Section
-       5.7). The 3-sigma figure is under 80 dB, which the network's drawing
-       must mend.
+       5.7). The 3-sigma figure was under 80 dB, which finding LR-1 of
+       Section 7 mends.
    * - R-6
      - A back-powering bound of 20 uA cannot be met.
      - target

@@ -56,3 +56,10 @@ def test_every_row_needs_a_value(tmp_path):
             handle.write("row,where,value,unit,netlist\nbw_mid,tt,184.1,kHz,layout\n")
     with pytest.raises(TableError, match="no value"):
         characteristics.table(str(tmp_path), "a test run")
+
+
+def test_view_names_the_extracted_leaves():
+    row = {"figure": "function.err_pct"}
+    assert characteristics.view(row) == "transistors, five extracted leaves"
+    assert characteristics.view(row, "stirail_out") == "transistors, stirail_out extracted"
+    assert characteristics.view({"figure": "model.err_mid_pct"}) == "model against transistors"

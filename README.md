@@ -22,7 +22,7 @@ beta multiplier, comes up. OUT is released once that source runs and a delay
 has run out, and the loop then moves it from REF to its final value.
 
 The channel has three views. The transistors are hand-written SPICE blocks,
-the input and summing core is also drawn and extracted, and a Python model
+every leaf is also drawn and extracted, and a Python model
 (model/stirail_model.py) reproduces the loop from block simulations at each
 corner and agrees with the transistors on closed-loop bandwidth within 10%.
 The datasheet, doc/datasheet.rst, presents the IP from all three.
@@ -30,14 +30,14 @@ The datasheet, doc/datasheet.rst, presents the IP from all three.
 ## 1 Block diagram
 
 ```
-        R3 5k              R4 100k
+   R3 5k, 16 units     R4 100k, 20 units
  INP ---/\/\---+----------/\/\/\---- REF
                | xp
                +--[+ stirail_core  o1 --> stirail_out      ]--+---- OUT (10 pF)
                +--[- pairs, switches,      follower, CS, Cc ]  |
                | xn  summing cascode                           |
  INN ---/\/\---+----------/\/\/\-------------------------------+
-        R1 5k              R2 100k
+   R1 5k, 16 units     R2 100k, 20 units
  EN ---> stirail_en ---> enable, enable_b ---> stirail_bias ---> bias lines
 ```
 
@@ -58,38 +58,37 @@ The channel has seven pins.
 ## 3 Results
 
 The figures below come from one CI run of `.ci/run` on a clean clone of
-commit 399caad with an empty HOME, which ended in SIGNOFF PASS for both
-`signoff run signoff/stirail_core.toml` and `signoff run
-signoff/stirail.toml`. Every channel figure comes from the transistors,
-with the core simulated from its extracted layout (capacitance only) and
-the other blocks on their schematics. The model rows compare the model with
-that transistor channel at the same corner. Each is the worst value over the
-corners tt, ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C) and over every
-copy that its bench prints, and names the bench and the corner where it
-occurred.
+commit cf039e6 with an empty HOME, which ended in SIGNOFF PASS for every
+configuration: the five leaves' and `signoff run signoff/stirail.toml`.
+Every channel figure comes from the transistors, with all five leaves
+simulated from their extracted layouts (capacitance only). The model rows
+compare the model with that transistor channel at the same corner. Each is
+the worst value over the corners tt, ss_cold (3.0 V, -40 C) and ff_hot
+(3.6 V, 85 C) and over every copy that its bench prints, and names the bench
+and the corner where it occurred.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| bw_cm0 | at least 150 kHz | 208.1 kHz | ac | ss_cold |
-| bw_mid | at least 150 kHz | 189.0 kHz | ac | ss_cold |
-| bw_vdd | at least 150 kHz | 199.9 kHz | ac | ss_cold |
-| bw_ratio_cm0 | 0.8 to 1.2 | 1.107 (least 1.048) | ac | ss_cold |
-| bw_ratio_vdd | 0.8 to 1.2 | 1.061 (least 1.048) | ac | tt |
-| pm_cm0 | at least 60 deg | 79.8 deg | loop | ff_hot |
-| pm_mid | at least 60 deg | 81.2 deg | loop | ff_hot |
-| pm_vdd | at least 60 deg | 82.2 deg | loop | ff_hot |
-| settle | at most 10 us | 3.66 us | enable | ss_cold |
-| vos_mid | sigma at most 4 mV | 1.64 mV (30 samples) | offset | ff_hot |
-| vos_vdd | sigma at most 4 mV | 2.20 mV (30 samples) | offset | ff_hot |
-| idd | at most 180 uA | 112.3 uA | supply | tt |
-| ipd | at most 50 nA at 85 C | 2.62 nA | powerdown | ff_hot |
+| bw_cm0 | at least 150 kHz | 219.0 kHz | ac | ss_cold |
+| bw_mid | at least 150 kHz | 198.9 kHz | ac | ss_cold |
+| bw_vdd | at least 150 kHz | 211.0 kHz | ac | ss_cold |
+| bw_ratio_cm0 | 0.8 to 1.2 | 1.107 (least 1.049) | ac | ss_cold |
+| bw_ratio_vdd | 0.8 to 1.2 | 1.063 (least 1.049) | ac | tt |
+| pm_cm0 | at least 60 deg | 78.9 deg | loop | ff_hot |
+| pm_mid | at least 60 deg | 80.5 deg | loop | ff_hot |
+| pm_vdd | at least 60 deg | 81.5 deg | loop | ff_hot |
+| settle | at most 10 us | 3.40 us | enable | ss_cold |
+| vos_mid | sigma at most 4 mV | 1.86 mV (30 samples) | offset | ff_hot |
+| vos_vdd | sigma at most 4 mV | 2.32 mV (30 samples) | offset | ff_hot |
+| idd | at most 180 uA | 111.5 uA | supply | tt |
+| ipd | at most 50 nA at 85 C | 1.83 nA | powerdown | ff_hot |
 | function_tt | at most 1% of 2.4 V | 0.047% | function | tt |
 | function | at most 2% of 2.4 V | 0.152% | function | ff_hot |
-| startup | at least 5 uA | 93.6 uA | startup | ss_cold |
-| model_cm0 | at most 10% | 5.24% | model | ff_hot |
-| model_mid | at most 10% | 5.25% | model | ff_hot |
-| model_vdd | at most 10% | 3.05% | model | ff_hot |
-| gm_flat (stretch) | at most 8% | 7.52% | gm | tt |
+| startup | at least 5 uA | 92.9 uA | startup | ss_cold |
+| model_cm0 | at most 10% | 6.00% | model | ff_hot |
+| model_mid | at most 10% | 5.83% | model | ff_hot |
+| model_vdd | at most 10% | 3.38% | model | ff_hot |
+| gm_flat (stretch) | at most 8% | 7.86% | gm | tt |
 
 The project's own rows of the same run are listed below. The enable rows
 over the operating space take the worst of four copies in each deck: 40 mV
@@ -98,50 +97,49 @@ again 1 us after a settled channel was disabled.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| settle_fast | at most 4 us | 3.66 us | enable | ss_cold |
-| enable_overshoot, enable_dip | at most 240 mV | 0.0, 14.1 mV | enable | ff_hot |
-| settle_repeat | at most 10 us | 3.59 us | enable | ss_cold |
-| enable_repeat_overshoot, enable_repeat_dip | at most 240 mV | 0.0, 3.7 mV | enable | ff_hot |
-| enable_cm0_settle_span | at most 4 us into 24 mV | 3.67 us | enable_cm0 | ss_cold |
-| enable_mid_settle_span | at most 4 us into 24 mV | 3.99 us | enable | ss_cold |
-| enable_vdd_settle_span | at most 4 us into 24 mV | 3.84 us | enable_vdd | ss_cold |
+| settle_fast | at most 4 us | 3.40 us | enable | ss_cold |
+| enable_overshoot, enable_dip | at most 240 mV | 0.0, 14.5 mV | enable | ff_hot |
+| settle_repeat | at most 10 us | 3.31 us | enable | ss_cold |
+| enable_repeat_overshoot, enable_repeat_dip | at most 240 mV | 0.0, 1.0 mV | enable | ss_cold |
+| enable_cm0_settle_span | at most 4 us into 24 mV | 3.54 us | enable_cm0 | ss_cold |
+| enable_mid_settle_span | at most 4 us into 24 mV | 3.85 us | enable | ss_cold |
+| enable_vdd_settle_span | at most 4 us into 24 mV | 3.71 us | enable_vdd | ss_cold |
 | enable_cm0, _mid, _vdd_overshoot_span | at most 240 mV | 0.0, 0.0, 0.0 mV | enable decks | ff_hot |
-| enable_cm0, _mid, _vdd_against_span | at most 240 mV | 17.8, 19.2, 103.2 mV | enable decks | tt, ss_cold, ff_hot |
-| idd_target | at most 115 uA | 112.3 uA | supply | tt |
-| backpower | at most 40 uA | 31.6 uA | backpower | ss_cold |
-| cm_step_rise_recovery | at most 3 us | 2.81 us | cmstep | ss_cold |
-| cm_step_fall_recovery | at most 3 us | 2.67 us | cmstep | ss_cold |
-| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 105.4, 98.2, 89.3 dB | reject | ss_cold, ss_cold, ff_hot |
-| psrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 88.9, 89.2, 86.3 dB | reject | ff_hot |
-| model_ratio_cm0 | 0.8 to 1.2 | 1.104 (least 1.048) | model | ss_cold |
-| model_ratio_vdd | 0.8 to 1.2 | 1.083 (least 1.075) | model | tt |
-| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 276.0 kHz, 1.047 to 1.075 | ac | ff_hot at 3.0 V |
-| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 180.1 kHz, 1.033 to 1.112 | ac | ss_cold at 85 C |
-| startup_slow_cold_high | at least 5 uA | 98.9 uA | startup | ss_cold at 3.6 V |
+| enable_cm0, _mid, _vdd_against_span | at most 240 mV | 20.1, 20.0, 36.7 mV | enable decks | tt, ss_cold, ff_hot |
+| idd_target | at most 115 uA | 111.5 uA | supply | tt |
+| backpower | at most 40 uA | 31.7 uA | backpower | ss_cold |
+| cm_step_rise_recovery | at most 3 us | 2.71 us | cmstep | ss_cold |
+| cm_step_fall_recovery | at most 3 us | 2.58 us | cmstep | ss_cold |
+| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 105.1, 98.0, 89.3 dB | reject | ss_cold, ss_cold, ff_hot |
+| psrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 88.4, 88.6, 86.2 dB | reject | ff_hot |
+| channel_cmrr | at least 80 dB | 80.8 dB | model | every corner |
+| model_ratio_cm0 | 0.8 to 1.2 | 1.103 (least 1.047) | model | ss_cold |
+| model_ratio_vdd | 0.8 to 1.2 | 1.087 (least 1.079) | model | tt |
+| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 291.5 kHz, 1.048 to 1.077 | ac | ff_hot at 3.0 V |
+| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 190.3 kHz, 1.034 to 1.115 | ac | ss_cold at 85 C |
+| startup_slow_cold_high | at least 5 uA | 98.2 uA | startup | ss_cold at 3.6 V |
 
-Row enable_mid_settle_span holds with 12 ns to spare at ss_cold, in the
-copy at VDD/2 with -40 mV that is enabled again after 1 us off. After the
-release the loop needs about 3.5 closed-loop time constants of 0.88 us there,
-and an earlier release lets OUT pass its final value at a VDD common mode
-(Stirail design notes, Section 1.16). Each enable draws a supply peak of
-at most 325.0 uA (enable_cm0, ss_cold) and at most 377.3 pC from the edge
-until OUT has settled (enable, ff_hot), and with VDD at 0 V the REF source
-takes up to 22.1 uA from the shunt (backpower, ss_cold). These figures have
-no row.
+Row enable_mid_settle_span holds with 0.15 us to spare at ss_cold, in the
+copy at VDD/2 with -40 mV that is enabled again after 1 us off. Each enable
+draws a supply peak of at most 356.1 uA (enable_cm0, ss_cold) and at most
+390.0 pC from the edge until OUT has settled (enable, ff_hot), and with VDD
+at 0 V the REF source takes up to 22.1 uA from the shunt (backpower,
+ss_cold). These figures have no row.
 
 The op-amp CMRR rows hold the network at its nominal values, so they show
 the op-amp's rejection alone. The channel's CMRR with the rsil ratio
 mismatch, 20 log10(21 / abs(delta)) with delta the relative error of R2/R1
-against R4/R3, is 84.1 dB for the median part and 71.1 dB at 3 sigma from
-the model, and `make record-reject` gave 77.2 to 84.5 dB (median) and 64.7
-to 71.4 dB (3 sigma) over 28 of 30 mismatch samples at tt on the extracted
-core, at commit 3520a31, before the output stage of this run (Stirail design
-notes, Section 5.7). It stays in the pending list. The long offset run,
-`make offset-long` with 200 samples on the extracted core, gave these
-sigmas, each with its one-sided 90% upper bound. The run was made at commit
-bd547b2, which differs from the final circuit in the size of the ptop
-replica and in the output stage and its enable sequence, which lie behind
-the core's gain.
+against R4/R3, is 93.8 dB for the median part and 80.8 dB at 3 sigma from
+the model, with R1 and R3 of sixteen units each, and own row channel_cmrr
+holds it to 80 dB. `make record-reject` over 30 mismatch samples at tt on
+the five extracted leaves (commit 96310f4, the same circuit) gave 82.2 to
+92.5 dB for the median part and 67.2 to 77.5 dB at 3 sigma, where the
+op-amp's own mismatch adds to the ratio's at VDD/2 (Stirail design notes,
+Section 5.7). No row bounds that figure. The long offset run, `make
+offset-long` with 200 samples on the extracted core, gave these sigmas, each
+with its one-sided 90% upper bound. The run was made at commit bd547b2,
+which differs from the final circuit in the size of the ptop replica, in the
+output stage and in the drawn leaves other than the core.
 
 | Corner | Common mode | Sigma | 90% upper bound |
 |---|---|---|---|
@@ -151,26 +149,24 @@ the core's gain.
 | ff_hot | VDD | 2.191 mV | 2.344 mV |
 
 Every bandwidth and phase-margin figure covers nine channel copies, the three
-common modes at OUT of 0.3, 1.5 and 2.7 V. The drawn core's own configuration
-gave zero DRC errors, an LVS match and row function at 0.152% of 2.4 V (at
-most 2%) on the extracted core at the three corners, and caught its layout
-fault. Every fault of the channel was caught: the start-up fault by rows
-startup, settle, bw_mid and opamp_cmrr_mid_1k, the extra-pair fault by
-bw_ratio_cm0 on the transistors and by model_ratio_cm0 on the model, the
-source bias held off by startup (0 uA), and the class-A source on pbias by
-enable_mid_against_span (683 to 1100 mV). `signoff/pending` holds the
-channel's CMRR with mismatch, which has no row, and three misses of `make
-crossings`: the ac bench's nine copies find no AC operating point at four
-cold crossings although their transient start-up is live, settle_fast reads
-4.02 us at ss_cold moved to 85 C, and enable_vdd_against_span reads 240.9 mV
-at ff_hot on 3.0 V (Stirail design notes, Section 4).
+common modes at OUT of 0.3, 1.5 and 2.7 V. Each leaf's own configuration
+gave zero DRC errors, an LVS match and row function at 0.152% of 2.4 V or
+less (at most 2%) with that leaf extracted at the three corners, and the
+core's and the network's caught their layout faults by LVS. Every fault of
+the channel was caught: the start-up fault by rows startup, settle, bw_mid
+and opamp_cmrr_mid_1k, the extra-pair fault by bw_ratio_cm0 on the
+transistors and by model_ratio_cm0 on the model, the source bias held off by
+startup (0 uA), the class-A source on pbias by enable_mid_against_span, and
+the two layout slips, a finger of the core and two units of the network, by
+row function. `signoff/pending` holds no item. Every crossing of `make
+crossings` on this circuit met every row that it runs (Stirail design notes,
+Section 4).
 
 The two curves below were generated by `doc/plots.py` from the ac and
-function data of the same CI run, on the extracted core. The datasheet holds
-the others. The first shows the
-closed-loop response at OUT = 1.5 V at each corner and common mode, and the
-second shows OUT against its ideal value at the five shunt drops of the
-function bench.
+function data of the same CI run, on the five extracted leaves. The
+datasheet holds the others. The first shows the closed-loop response at
+OUT = 1.5 V at each corner and common mode, and the second shows OUT against
+its ideal value at the five shunt drops of the function bench.
 
 ![Closed-loop response](doc/closed_loop_response.png)
 
