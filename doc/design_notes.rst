@@ -705,13 +705,14 @@ and dummies take no such strap. The o1 and out trunks ran side by side and
 added 20.4 fF to the Miller capacitor, which cut the bandwidth at tt by 4 %.
 With o1 on the right and out on the left the coupling fell to 3.5 fF, and
 with o1 kept quiet its wiring fell from 68.6 to 51.4 fF (20.9 fF had been
-coupling to nbias and 11.2 fF to park). The drawn stage still held
-enable_mid_settle_span at ss_cold at 4.02 us against 4 us, where runs with
-the wiring of one group of nets removed gave 0.063 us to o1, 0.047 us to the
-release logic and 0.04 us to the rest. The Miller capacitor is now 18.6 um
-square rather than 19.1 um, and the delay capacitor 18.5 um rather than 19 um,
-so that the delay node with its 40 fF of wiring keeps 0.55 pF. The settling
-span there is then 3.85 us.
+coupling to nbias and 11.2 fF to park). With every leaf drawn,
+enable_mid_settle_span at ss_cold read 4.12 us against 4 us (KLU solver,
+Section 3.11). A delay capacitor of 18.5 um rather than 19 um, so that the
+delay node with its 40 fF of wiring keeps 0.55 pF, gave 4.10 us. Runs with
+the wiring of one group of nets of the extracted stage removed then gave
+0.063 us to o1, 0.047 us to the release logic and 0.03 us to the rest, and
+the quiet o1 gave 4.02 us. The Miller capacitor is now 18.6 um square rather
+than 19.1 um, and the settling span there is 3.85 us.
 
 The driver's current, which the function bench read from the driver, cannot
 be probed once the stage is extracted. ``make record-driver`` reads it on the
