@@ -1057,6 +1057,9 @@ moved to a make target. The model rows read 1.8 to 6.0 % (model_cm0 6.00 %
 at ff_hot), the other figures are those of commit 4d57cb5 in Section 3.12,
 and the supply current at tt is 111.5 uA against the own target of
 115 uA. At commit 399caad, with only the core drawn, the run took 1031 s.
+The clean-clone run at commit 6d5521a, which adds the documents, passed
+again in 1298 s with nothing else running, with 411 tests passed and every
+figure equal to that of cf039e6.
 
 The clean-clone runs that failed are kept here. At commit 593677b nine ac
 copies had no DC operating point at ss_cold, because replica_o1 was left to
