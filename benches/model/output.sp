@@ -63,8 +63,8 @@ cload           out         0           10p
 esense_ib       sense_ib        0       nbias  0       1
 xsense_ib       sense_ib        nbias  0       0       sg13_hv_nmos    w=5u    l=2u
 
-* A 1 TOhm shunt on every node keeps the AC operating point solvable at
-* ss_cold, where nodes held only by off devices left the matrix singular.
+* A 1 TOhm shunt on every node gives the operating point where a faulted
+* core left OUT at VSS without it (ss_cold and ff_hot).
 .option rshunt=1e12
 
 .control
