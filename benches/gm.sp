@@ -31,14 +31,6 @@ xbias   vdd_node 0 en en_b nbias pbias ptop ncas pcas           stirail_bias
 xcore   vdd_node 0 inp inn o1 nbias pbias ptop ncas pcas        stirail_core
 xout    vdd_node 0 o1 out ref_source nbias pbias en_b           stirail_out
 
-* wire loads, bias lines between blocks
-xwire_nbias     nbias       0           cparasitic  c=40f
-xwire_pbias     pbias       0           cparasitic  c=40f
-xwire_ptop      ptop        0           cparasitic  c=20f
-xwire_ncas      ncas        0           cparasitic  c=20f
-xwire_pcas      pcas        0           cparasitic  c=20f
-xwire_o1        o1          0           cparasitic  c=10f
-
 * ==============================================================================
 * Inputs and loop
 * ==============================================================================

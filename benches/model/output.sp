@@ -7,7 +7,6 @@ Stirail output stage transconductance and output admittance with its load
 * o1 and OUT for AC. First o1 is driven with OUT held (gm2), then OUT is
 * driven by a current with o1 held (its admittance with the 10 pF and network).
 
-
 .param vcm_shunt = {vdd/2}
 .param vcm_amp   = {(20*vcm_shunt + vref)/21}
 
@@ -24,14 +23,6 @@ xen     vdd_node 0 en_pin en en_b                               stirail_en
 xbias   vdd_node 0 en en_b nbias pbias ptop ncas pcas           stirail_bias
 xcore   vdd_node 0 inp inn o1_core nbias pbias ptop ncas pcas   stirail_core
 xout    vdd_node 0 o1 out ref_source nbias pbias en_b           stirail_out
-
-* wire loads, bias lines between blocks
-xwire_nbias     nbias       0           cparasitic  c=40f
-xwire_pbias     pbias       0           cparasitic  c=40f
-xwire_ptop      ptop        0           cparasitic  c=20f
-xwire_ncas      ncas        0           cparasitic  c=20f
-xwire_pcas      pcas        0           cparasitic  c=20f
-xwire_o1        o1          0           cparasitic  c=10f
 
 * ==============================================================================
 * DC loop and AC drives

@@ -6,7 +6,6 @@ Stirail core output current at full input overdrive
 * and the inputs are pulled 0.3 V apart each way at mid-rail, so the core
 * delivers the largest current that it can push through the Miller capacitor.
 
-
 .param vcm_shunt = {vdd/2}
 .param vcm_amp   = {(20*vcm_shunt + vref)/21}
 
@@ -17,13 +16,6 @@ ren             en_drive    en_pin      1k
 xen     vdd_node 0 en_pin en en_b                               stirail_en
 xbias   vdd_node 0 en en_b nbias pbias ptop ncas pcas           stirail_bias
 xcore   vdd_node 0 inp inn o1 nbias pbias ptop ncas pcas        stirail_core
-
-* bias line loads as in the op-amp
-xwire_nbias     nbias       0           cparasitic  c=40f
-xwire_pbias     pbias       0           cparasitic  c=40f
-xwire_ptop      ptop        0           cparasitic  c=20f
-xwire_ncas      ncas        0           cparasitic  c=20f
-xwire_pcas      pcas        0           cparasitic  c=20f
 
 vcommon         common      0           {vcm_amp}
 vdrive_p        inp         common      0.3
