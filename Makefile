@@ -5,9 +5,10 @@
 CONFIG   := signoff/stirail.toml
 LEAVES   := stirail_rnet stirail_bias stirail_core stirail_out stirail_en
 LEAF_CFG := $(LEAVES:%=signoff/%.toml)
+MACRO    := signoff/stirail_top.toml
 CROSSING := benches/crossings.toml
 RECORDS  := benches/records.toml
-GDS      := $(LEAVES:%=build/gds/%.gds)
+GDS      := $(LEAVES:%=build/gds/%.gds) build/gds/stirail.gds
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES  := ac loop enable enable_cm0 enable_vdd offset supply powerdown backpower gm function startup reject cmstep
 CORNERS  := tt ss_cold ff_hot
@@ -18,7 +19,7 @@ BENCH    ?= function
 CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
-        record-offset record-settling record-driver record-reject offset-long picture clean
+        record-offset record-settling record-driver record-reject record-macro offset-long picture clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -47,16 +48,19 @@ layout:
 	    TMPDIR=$(CURDIR)/build/tmp $(KLAYOUT) -r layout/$$leaf.py -rd out=build/gds/$$leaf.gds || exit 1; \
 	    test -s build/gds/$$leaf.gds || { echo "Error: layout/$$leaf.py wrote no build/gds/$$leaf.gds"; exit 1; }; \
 	done
+	@echo "layout/stirail.py"
+	@$(KLAYOUT) -r layout/stirail.py -rd gds=build/gds -rd out=build/gds/stirail.gds
+	@test -s build/gds/stirail.gds || { echo "Error: layout/stirail.py wrote no build/gds/stirail.gds"; exit 1; }
 
 rules: layout
 	@status=0; for gds in $(GDS); do echo "$$gds"; $(PYTHON) layout/rules.py $$gds || status=1; done; exit $$status
 
 # The verdict line decides: SIGNOFF OPEN leaves exit 0, FAIL and ERROR do not.
 # Each drawn leaf signs off alone first, then the channel with every leaf
-# extracted.
+# extracted, then the whole macro as one extracted layout.
 signoff: layout
 	@status=0; \
-	    for config in $(LEAF_CFG) $(CONFIG); do \
+	    for config in $(LEAF_CFG) $(CONFIG) $(MACRO); do \
 	        start=$$(date +%s); signoff run $$config || status=$$?; \
 	        echo "$$config: $$(( $$(date +%s) - start )) s of wall time"; \
 	    done; \
@@ -149,6 +153,15 @@ offset-long: $(OFFSET_LONG:%=offset-long-%)
 offset-long-%: layout
 	signoff sim $(CONFIG) offset --corner $* --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	    --out build/records/offset_long_$*
+
+# The ac and enable benches on the whole extracted macro and on the five
+# leaves extracted apart, at the three corners. Results go to
+# build/records/macro and build/records/leaves.
+RECORD_BENCHES := ac enable enable_cm0 enable_vdd
+
+record-macro: layout
+	signoff sim benches/macro.toml $(RECORD_BENCHES) --corner tt,ss_cold,ff_hot -j 3 --out build/records/macro
+	signoff sim $(CONFIG) $(RECORD_BENCHES) --corner tt,ss_cold,ff_hot -j 3 --out build/records/leaves
 
 # The datasheet's picture of the five drawn leaves, side by side.
 picture: layout

@@ -124,7 +124,7 @@ def ac_figures(tmp_path, corners, gains=None, unstarted=()):
     path = write_table(tmp_path / "ac.dat", ("frequency", frequencies), columns)
     start_path = write_table(tmp_path / "ac_start.dat", ("time", [0.0, 40e-6]), start)
     lines = ac.figures(common.read_table(str(path)), common.read_table(str(start_path)))
-    assert len(lines) == 15
+    assert len(lines) == 16
     return lines
 
 
@@ -168,6 +168,37 @@ def test_ac_unstarted_copy_reads_zero(tmp_path):
     assert by_level(lines, "z")["ratio_cm0"] == 0
     assert by_level(lines, "n")["bw_mid_khz"] == pytest.approx(250, rel=0.01)
     assert by_level(lines, "p")["ratio_vdd"] == pytest.approx(1.2, rel=0.01)
+
+
+def second_order(frequencies, corner, quality):
+    return [20 / (1 - (f / corner) ** 2 + 1j * f / (quality * corner)) for f in frequencies]
+
+
+def peaking_of(tmp_path, qualities):
+    """Peaking of nine second-order copies, each mode with its own Q."""
+    frequencies = log_frequencies(100.0, 1e8)
+    columns, start = [], []
+    for mode in ac.MODES:
+        for level, sense in zip(ac.LEVELS, (-0.06, 0.0, 0.06)):
+            copy = mode + level
+            columns.append((f"v(out_{copy})", second_order(frequencies, 2e5, qualities[mode])))
+            start += [(f"v(out_{copy})", [1.0, 1.5 + 20 * sense]), (f"v(xch_{copy}.ref)", [1.5, 1.5]),
+                      (f"v(xch_{copy}.inp)", [1.0 + sense / 2] * 2), (f"v(xch_{copy}.inn)", [1.0 - sense / 2] * 2)]
+    path = write_table(tmp_path / "ac.dat", ("frequency", frequencies), columns)
+    start_path = write_table(tmp_path / "ac_start.dat", ("time", [0.0, 40e-6]), start)
+    return dict(ac.figures(common.read_table(str(path)), common.read_table(str(start_path))))["peaking_db"]
+
+
+def test_ac_peaking_of_a_second_order_response(tmp_path):
+    # Q = 1 peaks at Q / sqrt(1 - 1/(4 Q^2)), 1.249 dB; Q = 0.5 never rises
+    expected = 20 * math.log10(1 / math.sqrt(0.75))
+    assert peaking_of(tmp_path, {"c0": 0.5, "mid": 1.0, "vdd": 0.5}) == pytest.approx(expected, abs=0.02)
+    assert peaking_of(tmp_path, {"c0": 1.0, "mid": 0.5, "vdd": 0.6}) == pytest.approx(expected, abs=0.02)
+
+
+def test_ac_no_peaking_for_a_first_order_response(tmp_path):
+    figures = dict(ac_figures(tmp_path, {"c0": 2e5, "mid": 2.5e5, "vdd": 3e5}))
+    assert figures["peaking_db"] < 0.01
 
 
 def test_ac_missing_start_column_fails(tmp_path):

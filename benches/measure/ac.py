@@ -2,6 +2,7 @@
 # ac.py    Closed-loop bandwidth and common-mode ratios
 # ==============================================================================
 
+import math
 import os
 
 from common import GAIN, MeasureError, column, emit, first_fall, is_live, main, read_table, value_at
@@ -26,6 +27,14 @@ def bandwidth_khz(frequencies, response):
     return corner / 1e3
 
 
+def peaking_db(frequencies, response):
+    """Largest gain over the gain at 1 kHz, in dB; 0 for a response that only falls."""
+    magnitudes = [abs(value) for value in response]
+    gain = value_at(frequencies, magnitudes, 1e3)
+    highest = max(magnitude for frequency, magnitude in zip(frequencies, magnitudes) if frequency >= 1e3)
+    return max(0.0, 20 * math.log10(highest / gain))
+
+
 def started(start, copy):
     """OUT at the end of the start-up transient lies within 48 mV of REF + 20 vsense."""
     return is_live(*(column(start, f"v({name})")[-1]
@@ -34,7 +43,7 @@ def started(start, copy):
 
 def figures(table, start):
     frequencies = column(table, "frequency")
-    lines = []
+    lines, peaking = [], 0.0
     for level in LEVELS:
         bandwidth = {}
         for mode in MODES:
@@ -43,13 +52,15 @@ def figures(table, start):
             response = column(table, f"v(out_{copy})")
             if started(start, copy):
                 bandwidth[mode] = bandwidth_khz(frequencies, response)
+                if bandwidth[mode] > 0:
+                    peaking = max(peaking, peaking_db(frequencies, response))
         middle = bandwidth["mid"]
         ratio_cm0 = bandwidth["c0"] / middle if middle > 0 else 0.0
         ratio_vdd = bandwidth["vdd"] / middle if middle > 0 else 0.0
         lines += [("bw_cm0_khz", bandwidth["c0"]), ("bw_mid_khz", middle),
                   ("bw_vdd_khz", bandwidth["vdd"]), ("ratio_cm0", ratio_cm0),
                   ("ratio_vdd", ratio_vdd)]
-    return lines
+    return lines + [("peaking_db", peaking)]
 
 
 def measure(folder):
