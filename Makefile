@@ -11,13 +11,14 @@ GDS      := $(LEAVES:%=build/gds/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES  := ac loop enable enable_cm0 enable_vdd offset supply powerdown backpower gm function startup reject cmstep
 CORNERS  := tt ss_cold ff_hot
+PORTS    := VDD VSS INP INN REF OUT EN
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
 BENCH    ?= function
 CORNER   ?= tt
 
-.PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
+.PHONY: sim test unit layout rules lef signoff bench crossings noise records record-model record-bandwidth \
         record-offset record-settling record-driver record-reject offset-long picture clean
 
 # ------------------------------------------------------------------------------
@@ -50,6 +51,11 @@ layout:
 
 rules: layout
 	@status=0; for gds in $(GDS); do echo "$$gds"; $(PYTHON) layout/rules.py $$gds || status=1; done; exit $$status
+
+# The macro's abstract, generated from its GDS and committed with the generator.
+lef: layout
+	@mkdir -p lef
+	$(PYTHON) layout/lef.py build/gds/stirail.gds stirail --ports $(PORTS) -o lef/stirail.lef
 
 # The verdict line decides: SIGNOFF OPEN leaves exit 0, FAIL and ERROR do not.
 # Each drawn leaf signs off alone first, then the channel with every leaf
