@@ -169,9 +169,9 @@ record-macro: layout
 	signoff sim benches/macro.toml $(RECORD_BENCHES) --corner tt,ss_cold,ff_hot -j 3 --out build/records/macro
 	signoff sim $(CONFIG) $(RECORD_BENCHES) --corner tt,ss_cold,ff_hot -j 3 --out build/records/leaves
 
-# The datasheet's picture of the five drawn leaves, side by side.
+# The datasheet's picture of the macro.
 picture: layout
-	$(PYTHON) doc/layout_picture.py doc/layout.png $(GDS)
+	$(PYTHON) doc/layout_picture.py doc/layout.png build/gds/stirail.gds
 
 clean:
 	rm -rf build

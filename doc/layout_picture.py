@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout_picture.py    Picture of the drawn leaves for the datasheet
+# layout_picture.py    Picture of the drawn layout for the datasheet
 # ==============================================================================
 # usage: python3 doc/layout_picture.py doc/layout.png build/gds/LEAF.gds ...
 
@@ -10,9 +10,10 @@ import klayout.db as db
 import klayout.lay as lay
 
 # the layers that show placement and wiring; implants and markers are left out
-SHOWN = ["1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "31/0", "128/0", "36/0", "126/0"]
+SHOWN = ["1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "67/0", "31/0", "128/0", "36/0", "126/0"]
 
-GAP = 20.0
+GAP   = 20.0
+WIDTH = 1000
 
 
 def side_by_side(paths, combined):
@@ -46,14 +47,15 @@ def picture(gds, png):
         node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
         layer.next()
     view.zoom_fit()
-    view.save_image(png, 1200, 420)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(png, WIDTH, max(200, round(WIDTH * box.height() / box.width())))
 
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         print("usage: python3 doc/layout_picture.py PNG GDS ...")
         sys.exit(1)
-    combined = os.path.join("build", "gds", "leaves_picture.gds")
+    combined = os.path.join("build", "gds", "picture.gds")
     os.makedirs(os.path.dirname(combined), exist_ok=True)
     side_by_side(sys.argv[2:], combined)
     picture(combined, sys.argv[1])
