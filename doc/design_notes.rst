@@ -785,6 +785,80 @@ cut the excursion against the travel at a VDD common mode at ff_hot from
 device adds its own draw to the sequence (Section 3.4). No model row came
 within 1 % of its 10 % limit, so no block simulation was traced further.
 
+3.13 Macro
+----------
+
+``layout/stirail.py`` reads the five leaves' GDS, places them and joins
+them with straight wires, and writes the macro stirail, 624 by 350 um. The
+network lies along the bottom edge. The core sits above its right half with
+its two input trunks on the network's axis, so that xp and xn rise from the
+network's inner lanes at its two ends, run towards each other on one Metal3
+track and climb the core's input trunks on Metal4. Both wires are 268.5 to
+269.2 um long, on the same layers, in mirror image. The output stage is
+mirrored so that its o1 trunk faces the core's o1 trunk across a channel
+about 11 um wide. The bias sits above the output stage with its port trunks
+in that channel, where they continue down on Metal4 and reach the core and
+the output stage on Metal5. The enable buffer sits above the bias. OUT and
+REF reach the output stage on Metal3 tracks below the network, so OUT, EN
+and the bias lines stay on the right, away from INP, INN and the two input
+wires. VSS and VDD are two rings of TopMetal1 4 um wide, VSS outside, which
+every leaf reaches on Metal5 straps. The supply current of about 112 uA
+needs far less.
+
+The macro takes 218,400 um^2 against 101,048 um^2 of leaves. The network's
+370 um units set its width, and with the core's inputs on the network's axis
+the area above the network's left half stays empty, because the core's bias
+and o1 trunks face the other way. Moving the bias there would put its lines
+around the core. This was not done.
+
+Every pin lies on the bottom edge. The signal pins are Metal4 stubs of 0.5
+by 1.5 um, and VSS and VDD are labelled on their rings' bottom sides. The
+macro passed the kit's DRC, an LVS match of the whole channel and the
+project's rule script at the first run, with the inter-leaf wire loads of
+stirail_amp removed. signoff refuses a schematic that holds the kit's
+cparasitic, because no layout can match an ideal element, and the wiring
+that those loads stood for is now drawn and extracted. The benches that
+build the op-amp from its leaves (gm, and the model's output and slew
+decks) lost the same loads.
+
+``make lef`` writes the abstract ``lef/stirail.lef`` with ``layout/lef.py``,
+which reads the GDS. The pins are the top cell's own pin shapes, and every
+metal from Metal1 to TopMetal1 is covered by obstructions merged over gaps
+under 4 um and kept 0.5 um clear of each pin on its own layer and the one
+above, 1114 rectangles. TopMetal2 is left free. signoff's lef check passed.
+
+``make record-macro`` runs the ac and enable benches at the three corners on
+the whole extracted macro (``benches/macro.toml``) and on the five leaves
+extracted apart (``signoff/stirail.toml``), which lack the wires between
+the leaves. The table compares the two runs at commit 4cea9fd, each
+figure the least or the greatest over the copies that the bench prints. The
+loop bench needs the op-amp's output apart from the network, which the flat
+macro does not have, so the closed-loop peaking of the ac bench stands in
+for the phase margin.
+
+================================  =========================  =========================
+Figure                            Leaves apart               Whole macro
+================================  =========================  =========================
+least bw_mid, tt                  240.66 kHz                 240.73 kHz
+least bw_mid, ss_cold             199.01 kHz                 199.05 kHz
+least bw_mid, ff_hot              297.18 kHz                 297.31 kHz
+least bw_cm0, ss_cold             219.05 kHz                 219.11 kHz
+closed-loop peaking, every corner 0 dB                       0 dB
+settle (enable), tt               2.795 us                   2.722 us
+settle (enable), ss_cold          3.521 us                   3.460 us
+settle (enable), ff_hot           2.210 us                   2.115 us
+settle_span (enable), ss_cold     3.856 us                   3.857 us
+settle_span (enable_cm0), ss_cold 3.544 us                   3.544 us
+settle_span (enable_vdd), ss_cold 3.721 us                   3.708 us
+against_span (enable_vdd), worst  23.9 mV, ss_cold           24.8 mV, ss_cold
+================================  =========================  =========================
+
+The drawn wires between the leaves move the bandwidth by under 0.1 % and
+the spans' settling by under 0.03 us. The first enable at VDD/2 with +40 mV
+settles 0.06 to 0.1 us sooner on the macro. No response peaks on either
+view, as a closed loop of two poles with a phase margin above about 65 deg
+does not.
+
 4 Crossing runs
 ===============
 
