@@ -18,7 +18,9 @@ CONFIGS = (("stirail", "signoff/stirail.toml"),
            ("stirail_bias", "signoff/stirail_bias.toml"),
            ("stirail_core", "signoff/stirail_core.toml"),
            ("stirail_out", "signoff/stirail_out.toml"),
-           ("stirail_en", "signoff/stirail_en.toml"))
+           ("stirail_en", "signoff/stirail_en.toml"),
+           ("stirail_top", "signoff/stirail_top.toml"))
+SHORT   = {"stirail_top": "macro"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODES   = (("cm0", "0 V"), ("mid", "VDD/2"), ("vdd", "VDD"))
 
@@ -84,6 +86,8 @@ def view(row, name="stirail"):
         return "model against transistors" if row["figure"].split(".")[1].startswith("err") else "model"
     if name == "stirail":
         return "transistors, five extracted leaves"
+    if name == "stirail_top":
+        return "transistors, whole macro extracted"
     return f"transistors, {name} extracted"
 
 
@@ -156,7 +160,7 @@ def table(folder, run):
                 condition += f", {row['samples']} samples, {row.get('statistic', 'every sample')}"
             if row.get("stretch"):
                 condition += ", stretch row"
-            label = row["name"] if name == "stirail" else f"{row['name']} ({name})"
+            label = row["name"] if name == "stirail" else f"{row['name']} ({SHORT.get(name, name)})"
             lines += [f"   * - {label}",
                       f"     - {condition}",
                       f"     - {limit_text(row)} {unit}".rstrip(),

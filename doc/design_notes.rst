@@ -802,8 +802,9 @@ the output stage on Metal5. The enable buffer sits above the bias. OUT and
 REF reach the output stage on Metal3 tracks below the network, so OUT, EN
 and the bias lines stay on the right, away from INP, INN and the two input
 wires. VSS and VDD are two rings of TopMetal1 4 um wide, VSS outside, which
-every leaf reaches on Metal5 straps. The supply current of about 112 uA
-needs far less.
+every leaf reaches on Metal5 straps 1 um wide or on Metal4 drops. The
+supply current of about 112 uA, with enable peaks of up to 345 uA, is
+shared among those connections.
 
 The macro takes 218,400 um^2 against 101,048 um^2 of leaves. The network's
 370 um units set its width, and with the core's inputs on the network's axis
@@ -813,9 +814,12 @@ around the core. This was not done.
 
 Every pin lies on the bottom edge. The signal pins are Metal4 stubs of 0.5
 by 1.5 um, and VSS and VDD are labelled on their rings' bottom sides. The
-macro passed the kit's DRC, an LVS match of the whole channel and the
-project's rule script at the first run, with the inter-leaf wire loads of
-stirail_amp removed. signoff refuses a schematic that holds the kit's
+macro passed the kit's DRC, an LVS match of the whole channel (197 devices
+and 7 ports) and the project's rule script at the first run, with the
+inter-leaf wire loads of stirail_amp removed. Its extraction holds 7499 fF
+of wiring against 7026 fF in the five leaves extracted apart, so the wires
+between the leaves, the straps and the rings add 473 fF (CI run at commit
+da0536f). signoff refuses a schematic that holds the kit's
 cparasitic, because no layout can match an ideal element, and the wiring
 that those loads stood for is now drawn and extracted. The benches that
 build the op-amp from its leaves (gm, and the model's output and slew
@@ -856,8 +860,8 @@ against_span (enable_vdd), worst  23.9 mV, ss_cold           24.8 mV, ss_cold
 The drawn wires between the leaves move the bandwidth by under 0.1 % and
 the spans' settling by under 0.03 us. The first enable at VDD/2 with +40 mV
 settles 0.06 to 0.1 us sooner on the macro. No response peaks on either
-view, as a closed loop of two poles with a phase margin above about 65 deg
-does not.
+view, which a loop of two poles does only below a phase margin of about
+65 deg.
 
 4 Crossing runs
 ===============
@@ -1092,7 +1096,7 @@ Figure                State
 channel CMRR          80.82 dB at 3 sigma from the model against own row channel_cmrr's
                       80 dB, and 67.2 to 77.5 dB from 30 transistor samples, where the
                       op-amp's own mismatch adds to the ratio's (Section 5.7), no row
-enable_mid_settle     3.85 us at ss_cold against 4 us (VDD/2, -40 mV, re-enabled, Section
+enable_mid_settle     3.86 us at ss_cold against 4 us (VDD/2, -40 mV, re-enabled, Section
 _span                 3.9)
 gm_flat (stretch)     7.86% at tt against 8% (gm bench, five extracted leaves)
 cm_step recovery      2.71 us at ss_cold against 3 us (CI run of Section 7)
@@ -1106,6 +1110,36 @@ network centroid      a swap of units between R1 and R3 passes every check (Stir
 
 7 CI
 ====
+
+A clean clone of commit da0536f with an empty HOME and a copy of the shared
+lock beside it ran ``.ci/run`` in 1999 s of wall time on 8 cores (161 min
+of CPU time), with 435 tests passed, while a 200-sample offset record ran
+on two cores of the same machine. Every configuration gave SIGNOFF PASS,
+and ``make signoff`` printed the wall time of each, as the table lists.
+
+=============================  ==========  ======================================
+Configuration                  Wall time   Checks
+=============================  ==========  ======================================
+signoff/stirail_rnet.toml      143 s       DRC, LVS, extraction, function, fault
+signoff/stirail_bias.toml      23 s        DRC, LVS, extraction, function
+signoff/stirail_core.toml      52 s        DRC, LVS, extraction, function, fault
+signoff/stirail_out.toml       35 s        DRC, LVS, extraction, function
+signoff/stirail_en.toml        29 s        DRC, LVS, extraction, function
+signoff/stirail.toml           1576 s      58 rows (947 s), ten faults (628 s)
+signoff/stirail_top.toml       72 s        DRC, LVS, LEF, extraction, function, fault
+=============================  ==========  ======================================
+
+The channel's configuration ran 36% longer than at commit cf039e6 below,
+with two cores taken by the offset record. The macro's configuration adds
+72 s. The figures differ from those of commit cf039e6 by 0.2 kHz of
+bandwidth, 0.06 deg of phase margin and 0.02 % of model error at most.
+With the estimated loads gone from the bias lines (Section 3.13), the
+settling of a plain enable (settle, settle_fast, settle_repeat) rose by
+0.11 to 0.16 us at every corner, the settling spans moved by 0.04 us at
+most, and the excursion against the travel at a VDD common mode at ff_hot
+fell from 36.7 to 18.3 mV.
+
+The earlier run below is kept for comparison.
 
 A clean clone of commit cf039e6 with an empty HOME and a copy of the shared
 lock beside it ran ``.ci/run`` in 1465 s of wall time on 8 cores (146 min
@@ -1126,8 +1160,8 @@ signoff/stirail.toml           1158 s      58 rows (719 s), ten faults (439 s)
 
 The network's configuration is the slowest of the leaves', because its
 function bench runs the extracted network on the sparse solver
-(Section 3.11). The whole run stays under 30 minutes, so no configuration
-moved to a make target. The model rows read 1.8 to 6.0 % (model_cm0 6.00 %
+(Section 3.11). The whole run stayed under 30 minutes at commit cf039e6
+with nothing else running, so no configuration moved to a make target. The model rows read 1.8 to 6.0 % (model_cm0 6.00 %
 at ff_hot), the other figures are those of commit 4d57cb5 in Section 3.12,
 and the supply current at tt is 111.5 uA against the own target of
 115 uA. At commit 399caad, with only the core drawn, the run took 1031 s.

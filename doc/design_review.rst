@@ -489,3 +489,56 @@ from those runs and from slips planted in the network's script.
      - Ib from a bench copy of the reference diode; the driver's current
        from a record on the schematic.
      - The gm and model benches at every corner, ``make record-driver``.
+
+8 Review of the macro
+=====================
+
+The five leaves were placed into one macro, and its configuration was run
+with the whole channel extracted as one layout. The findings below came
+from the first runs of that configuration, from the description of
+signoff's LVS check, which fails an ideal element, and from a slip planted
+in the macro's script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR-1
+     - The channel's schematic held the estimated wire loads between the
+       leaves, the kit's cparasitic, an ideal element that no layout can
+       match, so the macro could not pass LVS against it.
+     - serious
+     - The loads were removed from stirail_amp and from the benches that
+       build the op-amp from its leaves. The drawn wires replace them in
+       the macro's extraction.
+     - LVS of signoff/stirail_top.toml, and ``make record-macro``, which
+       compares the bandwidth and settling of the macro with those of the
+       leaves extracted apart (Stirail design notes, Section 3.13).
+   * - MR-2
+     - The Metal5 strap of o1 between the core and the output stage left
+       out of the macro's script.
+     - serious
+     - The slip is a planted test bug, so the product needs none.
+     - Fault macro_o1_open (lvs).
+   * - MR-3
+     - xp and xn reach the core over wires of unequal length when the core
+       is not centred on the network, which unbalances the capacitance at
+       the op-amp's inputs.
+     - moderate
+     - The core's input trunks sit on the network's axis, and the two wires
+       are mirror images of 268.5 and 269.2 um.
+     - Not covered by a check. The placement is held by the script's
+       coordinates.
+   * - MR-4
+     - The macro takes 218,400 um^2 for 101,048 um^2 of leaves, with the
+       area above the network's left half empty.
+     - minor
+     - None. The network's length and the centred core set it (Stirail
+       design notes, Section 3.13).
+     - Not covered.
+

@@ -62,4 +62,5 @@ def test_view_names_the_extracted_leaves():
     row = {"figure": "function.err_pct"}
     assert characteristics.view(row) == "transistors, five extracted leaves"
     assert characteristics.view(row, "stirail_out") == "transistors, stirail_out extracted"
+    assert characteristics.view(row, "stirail_top") == "transistors, whole macro extracted"
     assert characteristics.view({"figure": "model.err_mid_pct"}) == "model against transistors"

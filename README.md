@@ -41,6 +41,25 @@ The datasheet, doc/datasheet.rst, presents the IP from all three.
  EN ---> stirail_en ---> enable, enable_b ---> stirail_bias ---> bias lines
 ```
 
+The macro places the blocks as sketched below, 624 by 350 um, with every pin
+on the bottom edge.
+
+```
+ +-----------------------------------------------------------------+
+ |  VSS ring outside, VDD ring inside (TopMetal1)       stirail_en |
+ |                          +----------------+ +----------------+ |
+ |                          |                | |  stirail_bias  | |
+ |                          |  stirail_core  | +----------------+ |
+ |                          |                | +-----------+      |
+ |                          |  inputs on the | |stirail_out|      |
+ |                          |  network axis  | |           |      |
+ |                          +----------------+ +-----------+      |
+ | +----------------------------------------+                     |
+ | |  stirail_rnet, R1 to R4                |                     |
+ | +----------------------------------------+                     |
+ +-INP-REF-------------------------------INN----OUT----VSS-VDD--EN-+
+```
+
 ## 2 Pins
 
 The channel has seven pins.
@@ -58,8 +77,9 @@ The channel has seven pins.
 ## 3 Results
 
 The figures below come from one CI run of `.ci/run` on a clean clone of
-commit cf039e6 with an empty HOME, which ended in SIGNOFF PASS for every
-configuration: the five leaves' and `signoff run signoff/stirail.toml`.
+commit da0536f with an empty HOME, which ended in SIGNOFF PASS for every
+configuration: the five leaves', `signoff run signoff/stirail.toml` and the
+macro's signoff/stirail_top.toml.
 Every channel figure comes from the transistors, with all five leaves
 simulated from their extracted layouts (capacitance only). The model rows
 compare the model with that transistor channel at the same corner. Each is
@@ -69,23 +89,24 @@ and the corner where it occurred.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| bw_cm0 | at least 150 kHz | 219.0 kHz | ac | ss_cold |
-| bw_mid | at least 150 kHz | 198.9 kHz | ac | ss_cold |
-| bw_vdd | at least 150 kHz | 211.0 kHz | ac | ss_cold |
+| bw_cm0 | at least 150 kHz | 219.1 kHz | ac | ss_cold |
+| bw_mid | at least 150 kHz | 199.0 kHz | ac | ss_cold |
+| bw_vdd | at least 150 kHz | 211.1 kHz | ac | ss_cold |
 | bw_ratio_cm0 | 0.8 to 1.2 | 1.107 (least 1.049) | ac | ss_cold |
 | bw_ratio_vdd | 0.8 to 1.2 | 1.063 (least 1.049) | ac | tt |
 | pm_cm0 | at least 60 deg | 78.9 deg | loop | ff_hot |
 | pm_mid | at least 60 deg | 80.5 deg | loop | ff_hot |
 | pm_vdd | at least 60 deg | 81.5 deg | loop | ff_hot |
-| settle | at most 10 us | 3.40 us | enable | ss_cold |
+| settle | at most 10 us | 3.52 us | enable | ss_cold |
 | vos_mid | sigma at most 4 mV | 1.86 mV (30 samples) | offset | ff_hot |
 | vos_vdd | sigma at most 4 mV | 2.32 mV (30 samples) | offset | ff_hot |
 | idd | at most 180 uA | 111.5 uA | supply | tt |
 | ipd | at most 50 nA at 85 C | 1.83 nA | powerdown | ff_hot |
 | function_tt | at most 1% of 2.4 V | 0.047% | function | tt |
 | function | at most 2% of 2.4 V | 0.152% | function | ff_hot |
+| function (macro) | at most 2% of 2.4 V | 0.152% | function, whole macro extracted | ff_hot |
 | startup | at least 5 uA | 92.9 uA | startup | ss_cold |
-| model_cm0 | at most 10% | 6.00% | model | ff_hot |
+| model_cm0 | at most 10% | 5.98% | model | ff_hot |
 | model_mid | at most 10% | 5.83% | model | ff_hot |
 | model_vdd | at most 10% | 3.38% | model | ff_hot |
 | gm_flat (stretch) | at most 8% | 7.86% | gm | tt |
@@ -97,32 +118,32 @@ again 1 us after a settled channel was disabled.
 
 | Row | Limit | Worst | Bench | Corner |
 |---|---|---|---|---|
-| settle_fast | at most 4 us | 3.40 us | enable | ss_cold |
-| enable_overshoot, enable_dip | at most 240 mV | 0.0, 14.5 mV | enable | ff_hot |
-| settle_repeat | at most 10 us | 3.31 us | enable | ss_cold |
+| settle_fast | at most 4 us | 3.52 us | enable | ss_cold |
+| enable_overshoot, enable_dip | at most 240 mV | 0.0, 14.0 mV | enable | ff_hot |
+| settle_repeat | at most 10 us | 3.44 us | enable | ss_cold |
 | enable_repeat_overshoot, enable_repeat_dip | at most 240 mV | 0.0, 1.0 mV | enable | ss_cold |
 | enable_cm0_settle_span | at most 4 us into 24 mV | 3.54 us | enable_cm0 | ss_cold |
-| enable_mid_settle_span | at most 4 us into 24 mV | 3.85 us | enable | ss_cold |
-| enable_vdd_settle_span | at most 4 us into 24 mV | 3.71 us | enable_vdd | ss_cold |
+| enable_mid_settle_span | at most 4 us into 24 mV | 3.86 us | enable | ss_cold |
+| enable_vdd_settle_span | at most 4 us into 24 mV | 3.72 us | enable_vdd | ss_cold |
 | enable_cm0, _mid, _vdd_overshoot_span | at most 240 mV | 0.0, 0.0, 0.0 mV | enable decks | ff_hot |
-| enable_cm0, _mid, _vdd_against_span | at most 240 mV | 20.1, 20.0, 36.7 mV | enable decks | tt, ss_cold, ff_hot |
+| enable_cm0, _mid, _vdd_against_span | at most 240 mV | 21.1, 17.3, 23.9 mV | enable decks | tt, ss_cold, ss_cold |
 | idd_target | at most 115 uA | 111.5 uA | supply | tt |
 | backpower | at most 40 uA | 31.7 uA | backpower | ss_cold |
 | cm_step_rise_recovery | at most 3 us | 2.71 us | cmstep | ss_cold |
 | cm_step_fall_recovery | at most 3 us | 2.58 us | cmstep | ss_cold |
-| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 105.1, 98.0, 89.3 dB | reject | ss_cold, ss_cold, ff_hot |
+| opamp_cmrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 105.2, 98.1, 89.3 dB | reject | ss_cold, ss_cold, ff_hot |
 | psrr_cm0_1k, _mid_1k, _vdd_1k | at least 80 dB | 88.4, 88.6, 86.2 dB | reject | ff_hot |
 | channel_cmrr | at least 80 dB | 80.8 dB | model | every corner |
 | model_ratio_cm0 | 0.8 to 1.2 | 1.103 (least 1.047) | model | ss_cold |
 | model_ratio_vdd | 0.8 to 1.2 | 1.087 (least 1.079) | model | tt |
-| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 291.5 kHz, 1.048 to 1.077 | ac | ff_hot at 3.0 V |
-| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 190.3 kHz, 1.034 to 1.115 | ac | ss_cold at 85 C |
+| bw_*_fast_hot_low, ratios | at least 150 kHz, 0.8 to 1.2 | 291.6 kHz, 1.048 to 1.076 | ac | ff_hot at 3.0 V |
+| bw_*_slow_hot, ratios | at least 150 kHz, 0.8 to 1.2 | 190.4 kHz, 1.034 to 1.115 | ac | ss_cold at 85 C |
 | startup_slow_cold_high | at least 5 uA | 98.2 uA | startup | ss_cold at 3.6 V |
 
-Row enable_mid_settle_span holds with 0.15 us to spare at ss_cold, in the
+Row enable_mid_settle_span holds with 0.14 us to spare at ss_cold, in the
 copy at VDD/2 with -40 mV that is enabled again after 1 us off. Each enable
-draws a supply peak of at most 356.1 uA (enable_cm0, ss_cold) and at most
-390.0 pC from the edge until OUT has settled (enable, ff_hot), and with VDD
+draws a supply peak of at most 345.2 uA (enable_cm0, ss_cold) and at most
+385.1 pC from the edge until OUT has settled (enable, ff_hot), and with VDD
 at 0 V the REF source takes up to 22.1 uA from the shunt (backpower,
 ss_cold). These figures have no row.
 
@@ -202,28 +223,79 @@ of each leaf).
 | stirail_out | 122.5 by 157.7 um | 19,307 um^2 |
 | stirail_en | 14.7 by 18.7 um | 276 um^2 |
 | channel, leaves alone | | 101,048 um^2 |
+| macro stirail | 624.0 by 350.0 um | 218,400 um^2 |
 
-The picture below, left to right the network, bias, core, output stage and
-enable buffer, was made by `doc/layout_picture.py` (`make picture`) from the
+layout/stirail.py places the five leaves into the macro and joins them with
+straight wires. The network lies along the bottom edge and the core above
+its right half, with its two input trunks on the network's axis, so that
+xp and xn run the same length in mirror image. The output stage, mirrored
+so that its o1 faces the core's, the bias above it and the enable buffer on
+top keep OUT, EN and the bias lines on the right, away from INP, INN and
+the input wires. VSS and VDD run in two TopMetal1 rings, which every leaf
+reaches on Metal5 straps. The macro passes the kit's DRC, an LVS match of
+the whole channel, the lef check of its abstract and row function with the
+whole channel extracted as one layout (signoff/stirail_top.toml). The area
+above the network's left half stays empty (Stirail design notes, Section
+3.13).
+
+The picture below, the macro with its supply rings and the pins on the
+bottom edge, was made by `doc/layout_picture.py` (`make picture`) from the
 GDS that `make layout` writes.
 
-![Drawn leaves](doc/layout.png)
+![Macro layout](doc/layout.png)
 
-## 5 Files
+## 5 Using the IP
+
+The channel is one macro, stirail, with its seven pins on the bottom edge.
+An integrator takes three views of it.
+
+| View | File | Made by |
+|---|---|---|
+| SPICE subcircuit | blocks/stirail.spice with the six files that it instantiates (stirail_amp, stirail_rnet, stirail_bias, stirail_core, stirail_out, stirail_en) | hand-written |
+| GDS | build/gds/stirail.gds, top cell stirail, 624 by 350 um with its origin at the lower left corner | `make layout` |
+| LEF abstract | lef/stirail.lef, CLASS BLOCK | `make lef` (generated by layout/lef.py from the GDS) |
+
+The subcircuit is `.subckt stirail VDD VSS INP INN REF OUT EN`. It uses the
+kit's sg13_hv_nmos, sg13_hv_pmos, rsil, rppd and cap_cmim models, which the
+chip's deck loads from the kit's ngspice libraries with the corner's
+sections. The pins lie as the table lists, each at x from the macro's
+left edge.
+
+| Pin | Layer | x (um) | Shape | Connect to |
+|---|---|---|---|---|
+| INP | Metal4 | 15.5 | 0.5 by 1.5 um | supply side of the shunt, a Kelvin trace |
+| REF | Metal4 | 30.0 | 0.5 by 1.5 um | 1.5 V reference, low impedance, which sinks up to 20 uA and sources up to 14 uA |
+| INN | Metal4 | 395.2 | 0.5 by 1.5 um | load side of the shunt, a Kelvin trace |
+| OUT | Metal4 | 450.0 | 0.5 by 1.5 um | the sampling input, at most 10 pF |
+| VSS | TopMetal1 | 540 to 560 | outer ring, 4 um wide | ground |
+| VDD | TopMetal1 | 570 to 590 | inner ring, 4 um wide, 6 um above the edge | 3.0 to 3.6 V supply |
+| EN | Metal4 | 611.0 | 0.5 by 1.5 um | logic at 0 V or VDD, high to enable |
+
+The macro uses every metal up to TopMetal1, which the LEF obstructs, and
+leaves TopMetal2 free, so the chip's supply grid can cross it and drop onto
+the two rings anywhere along them. INP and INN should reach the shunt as a
+pair of equal traces, kept away from OUT and EN, because any drop in them
+adds to vsense. The channel settles within 4 us of an EN rising edge at any
+common mode, so a sampler enables it at least 4 us before the sample (the
+datasheet, Section 6.3). With VDD at 0 V the shunt still drives current
+through the network into REF, which the REF source must sink.
+
+## 6 Files
 
 | Path | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: stirail_rnet, stirail_bias, stirail_core, stirail_out, stirail_en, and the levels stirail_amp and stirail |
-| benches/ | plain ngspice decks, one a bench, the shunt fixture, the crossing corners (crossings.toml) and the benches of the records outside CI (records.toml) |
+| benches/ | plain ngspice decks, one a bench, the shunt fixture, the crossing corners (crossings.toml) and the benches of the records outside CI (records.toml, and macro.toml on the extracted macro) |
 | benches/measure/ | Python scripts that compute each bench's figures from its data, and offset_long.py, the long offset record's sigmas and bounds |
-| layout/ | one layout script a leaf, rows.py, the row placement that they share, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
-| signoff/ | sign-off configurations of the channel and of each drawn leaf, the copies of the locked limits, and the pending list |
+| layout/ | one layout script a leaf, rows.py, the row placement that they share, stirail.py, which places the leaves into the macro, lef.py, the generator of the macro's LEF abstract, and rules.py, the project's own measurement of rules LU.b and the wide-metal spacing |
+| lef/ | the macro's LEF abstract, generated by layout/lef.py |
+| signoff/ | sign-off configurations of the channel, of each drawn leaf and of the macro (stirail_top.toml), the copies of the locked limits, and the pending list |
 | model/ | the channel model (stirail_model.py), its command bench (bench.py), its long records (records.py) and the offset model at each corner (corner_offset.py) |
 | benches/model/ | the block decks that the model bench runs |
 | tests/ | tests of the measurement scripts, the model, the records, the datasheet tables and rules.py (test inputs in tests/cases), and fault patches in tests/faults |
 | doc/ | datasheet, design review, design notes, and the curves, tables and layout picture with their generators |
 
-## 6 Running
+## 7 Running
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice, KLayout and the ihp-sg13g2 kit under
@@ -238,20 +310,24 @@ make sim          # main job: the function bench at tt, OUT against the shunt dr
 .ci/run           # installs what the tests use, then runs make test
 ```
 
-`make test` runs the tests with pytest, draws the five leaves (`make
-layout`, which writes build/gds/LEAF.gds), measures their rules (`make
-rules`), then runs `signoff run` whole on each leaf's configuration
+`make test` runs the tests with pytest, draws the five leaves and places
+them into the macro (`make layout`, which writes build/gds/LEAF.gds and
+build/gds/stirail.gds), measures the rules of each (`make rules`), then runs
+`signoff run` whole on each leaf's configuration
 (signoff/stirail_rnet.toml, stirail_bias.toml, stirail_core.toml,
-stirail_out.toml and stirail_en.toml) and on signoff/stirail.toml, and
-prints `signoff/pending`. `make bench BENCH=ac CORNER=ss_cold` runs one
-bench at one corner. Outside CI, `make crossings` runs the crossing
-corners, `make noise` the noise estimate, `make records` the model's long
-records (offset over 1000 samples, bandwidth against common mode, settling
-against off time, and the driver's least current on the schematic), `make
-offset-long` the offset bench over
-200 mismatch samples at tt and ff_hot with each sigma's 90% upper bound,
-and `make record-reject` the channel's CMRR over 30 mismatch samples of the
-reject bench against the model.
+stirail_out.toml and stirail_en.toml), on signoff/stirail.toml and on the
+macro's signoff/stirail_top.toml, and prints `signoff/pending`. `make bench
+BENCH=ac CORNER=ss_cold` runs one bench at one corner, and `make lef`
+writes the macro's abstract again after a change of its layout. Outside CI,
+`make crossings` runs the crossing corners, `make noise` the noise
+estimate, `make records` the model's long records (offset over 1000
+samples, bandwidth against common mode, settling against off time, and the
+driver's least current on the schematic), `make offset-long` the offset
+bench over 200 mismatch samples at tt and ff_hot with each sigma's 90%
+upper bound, `make record-reject` the channel's CMRR over 30 mismatch
+samples of the reject bench against the model, and `make record-macro` the
+ac and enable benches on the whole extracted macro and on the leaves
+extracted apart.
 
 The channel has no logic beyond the two transistor inverters of its enable
 buffer, so no synthesis or place-and-route flow applies.
