@@ -253,8 +253,9 @@ for net, y in (("enable", 318.0), ("enable_b", 319.5)):
 # OUT, REF and the pins
 # ------------------------------------------------------------------------------
 # Every pin lies on the bottom edge, in the order INP, REF, INN, OUT, VSS,
-# VDD, EN. OUT and REF reach the output stage on Metal3 tracks below the
-# network, and OUT's pin stands well clear of INN's.
+# VDD, EN. OUT and REF reach the output stage's far side on Metal3 tracks
+# below the network, away from the bias lines in the channel, and OUT's pin
+# stands well clear of INN's.
 
 PIN_HEIGHT = 1.5
 PIN_WIDTH  = 0.5
