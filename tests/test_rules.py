@@ -10,8 +10,9 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
-import klayout.db as db
 import pytest
+
+from gds_cases import write_gds
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "rules.py")
@@ -63,24 +64,6 @@ RULE_IDS   = [rule[0] for rule in WIDE_RULES]
 # Layout writing
 # ------------------------------------------------------------------------------
 
-# cells maps each cell name to its boxes in um by layer, and "place" to the
-# cells placed in it with their offsets
-def write_gds(path, cells):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    made = {name: layout.create_cell(name) for name in cells}
-    for name, content in cells.items():
-        for spec, boxes in content.items():
-            if spec == "place":
-                for child, x, y in boxes:
-                    made[name].insert(db.DCellInstArray(made[child].cell_index(),
-                                                        db.DTrans(db.DVector(x, y))))
-                continue
-            index = layout.layer(*spec)
-            for box in boxes:
-                made[name].shapes(index).insert(db.DBox(*box))
-    layout.write(str(path))
-    return str(path)
 
 
 def combine(*parts):
