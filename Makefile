@@ -18,7 +18,8 @@ BENCH    ?= function
 CORNER   ?= tt
 
 .PHONY: sim test unit layout rules signoff bench crossings noise records record-model record-bandwidth \
-        record-offset record-settling record-driver record-reject offset-long picture clean
+        record-offset record-settling record-driver record-reject record-rejection-sweep record-cmstep \
+        offset-long picture clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -134,6 +135,15 @@ record-driver:
 record-reject: layout
 	signoff sim $(RECORDS) reject --corner tt --samples 30 -j 2 --out build/records/reject
 	$(PYTHON) model/records.py reject
+
+# The op-amp's CMRR and the channel's PSRR from 10 Hz to 10 MHz, ten points a
+# decade, at tt on the five extracted leaves (the reject bench's circuit).
+record-rejection-sweep: layout
+	signoff sim $(RECORDS) reject_sweep --corner tt --out build/records/reject_sweep
+
+# The common-mode step bench at tt, kept for the datasheet's waveform.
+record-cmstep: layout
+	signoff sim $(CONFIG) cmstep --corner tt --out build/records/cmstep
 
 # Offset over 200 mismatch samples on the extracted core at tt and ff_hot,
 # each corner in its own run folder, then each sigma with its one-sided 90%

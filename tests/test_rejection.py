@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -20,6 +21,7 @@ import cmstep          # noqa: E402
 import common          # noqa: E402
 import records         # noqa: E402
 import reject          # noqa: E402
+import reject_sweep    # noqa: E402
 import stirail_model   # noqa: E402
 
 from common import MeasureError          # noqa: E402
@@ -415,3 +417,117 @@ def test_error_to_cmrr():
     assert np.isclose(records.error_cmrr_db(1e6 / 21000), stirail_model.channel_cmrr_db(1e-3))
     with pytest.raises(RecordError):
         records.error_cmrr_db(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Rejection against frequency
+# ------------------------------------------------------------------------------
+
+# 10 Hz to 10 MHz, ten points a decade
+SWEEP = [10 * 10 ** (index / 10) for index in range(61)]
+
+
+def sweep_tables(tmp_path, frequencies=SWEEP, **options):
+    """reject_tables under the sweep deck's file names."""
+    folder = reject_tables(tmp_path, frequencies=frequencies, **options)
+    for old, new in zip(("reject.dat", "reject_start.dat", "reject_op.dat"), reject_sweep.FILES):
+        os.rename(folder / old, folder / new)
+    return folder
+
+
+def sweep_figures(tmp_path, **options):
+    lines = reject_sweep.figures(*reject_sweep.read(str(sweep_tables(tmp_path, **options))))
+    assert len(lines) == 30
+    return dict(lines)
+
+
+def test_sweep_known_answers(tmp_path):
+    # flat to 1 kHz, then rising 20 dB a decade
+    figures = sweep_figures(tmp_path)
+    assert figures["opamp_cmrr_cm0_10_db"] == pytest.approx(100.0, abs=1e-4)
+    assert figures["opamp_cmrr_cm0_1meg_db"] == pytest.approx(40.0, abs=1e-4)
+    assert figures["opamp_cmrr_mid_10meg_db"] == pytest.approx(20 * math.log10(20 / 4.0), abs=1e-4)
+    assert figures["opamp_cmrr_vdd_100k_db"] == pytest.approx(20 * math.log10(20 / 5e-2), abs=1e-4)
+    assert figures["psrr_mid_10_db"] == pytest.approx(86.0206, abs=1e-4)
+    assert figures["psrr_vdd_1meg_db"] == pytest.approx(13.9794, abs=1e-4)
+    assert figures["psrr_cm0_10meg_db"] == pytest.approx(20 * math.log10(20 / 20.0), abs=1e-4)
+
+
+def test_sweep_curve_between_the_printed_points(tmp_path):
+    frequencies, found = reject_sweep.curves(*reject_sweep.read(str(sweep_tables(tmp_path))))
+    index = 35
+    assert frequencies[index] == pytest.approx(10 ** 4.5)
+    rejections, live = found[("cm", "mid")]
+    assert live
+    assert rejections[index] == pytest.approx(20 * math.log10(20 / (4e-4 * 10 ** 1.5)), abs=1e-4)
+    assert found[("ps", "cm0")][0][0] == pytest.approx(80.0, abs=1e-4)
+
+
+def test_sweep_matches_the_reject_bench(tmp_path):
+    for name in ("sweep", "single"):
+        (tmp_path / name).mkdir()
+    sweep = sweep_figures(tmp_path / "sweep")
+    single = dict(reject.figures(*read_reject(reject_tables(tmp_path / "single"))))
+    for name in ("opamp_cmrr", "psrr"):
+        for mode in reject.MODES:
+            for label in ("1k", "100k"):
+                key = f"{name}_{mode}_{label}_db"
+                assert sweep[key] == pytest.approx(single[key], abs=1e-6)
+
+
+def test_sweep_dead_copies_read_zero(tmp_path):
+    figures = sweep_figures(tmp_path, unstarted=("cm_vdd",), railed={"ps_mid": 1.5})
+    assert all(figures[f"opamp_cmrr_vdd_{label}_db"] == 0 for _, label in reject_sweep.POINTS)
+    assert all(figures[f"psrr_mid_{label}_db"] == 0 for _, label in reject_sweep.POINTS)
+    assert figures["opamp_cmrr_cm0_10_db"] == pytest.approx(100.0, abs=1e-4)
+    assert figures["psrr_vdd_1meg_db"] == pytest.approx(13.9794, abs=1e-4)
+    _, found = reject_sweep.curves(*reject_sweep.read(str(tmp_path)))
+    assert not found[("cm", "vdd")][1] and not found[("ps", "mid")][1] and found[("cm", "mid")][1]
+
+
+def test_sweep_short_of_10_mhz_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no AC point at 1e\\+07"):
+        sweep_figures(tmp_path, frequencies=SWEEP[:-1])
+
+
+def test_sweep_falling_frequencies_fail(tmp_path):
+    with pytest.raises(MeasureError, match="do not rise"):
+        sweep_figures(tmp_path, frequencies=SWEEP[::-1])
+
+
+def test_sweep_missing_copy_fails(tmp_path):
+    table, start, point = reject_sweep.read(str(sweep_tables(tmp_path)))
+    del table["v(out_ps_vdd)"]
+    with pytest.raises(MeasureError, match="out_ps_vdd"):
+        reject_sweep.figures(table, start, point)
+
+
+def test_sweep_zero_response_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not connected"):
+        sweep_figures(tmp_path, responses=dict(RESPONSES, cm_c0=0.0))
+
+
+def run_sweep_script(folder):
+    return subprocess.run([sys.executable, os.path.join(MEASURE, "reject_sweep.py")], capture_output=True,
+                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+def test_sweep_script_prints_the_figures(tmp_path):
+    result = run_sweep_script(sweep_tables(tmp_path))
+    assert result.returncode == 0
+    assert "opamp_cmrr_cm0_10_db = 100" in result.stdout
+    assert len(result.stdout.splitlines()) == 30
+
+
+def test_sweep_missing_file_fails(tmp_path):
+    folder = sweep_tables(tmp_path)
+    os.remove(folder / "reject_sweep_op.dat")
+    result = run_sweep_script(folder)
+    assert result.returncode != 0 and result.stdout.startswith("Error: missing data file")
+
+
+def test_sweep_garbled_file_fails(tmp_path):
+    folder = sweep_tables(tmp_path)
+    shutil.copy(os.path.join(CASES, "reject_sweep_garbled.dat"), folder / "reject_sweep.dat")
+    result = run_sweep_script(folder)
+    assert result.returncode != 0 and result.stdout.startswith("Error: ") and "unreadable number" in result.stdout
