@@ -283,15 +283,24 @@ def channel_cmrr_at_sigma(sigma_delta, sigmas, gain=20.0):
 # ------------------------------------------------------------------------------
 
 def settling_time(t_start, step, slew_rate, bandwidth, band):
-    """t_start + |step|/slew + ln(|step|/band)/(2 pi f3dB).
+    """t_start, then slewing and linear settling of the closed loop into the band.
 
-    band is the half-width of the settling window (1% of OUT's final value),
-    so a step already inside it needs no linear settling.
+    The loop's linear response moves OUT at |error| 2 pi f3dB, so it slews
+    only while that would exceed the slew rate, down to the knee
+    slew/(2 pi f3dB), and settles linearly from there, ln(|error|/band)
+    time constants. band is the half-width of the settling window (1% of
+    OUT's final value), so an error already inside it needs no linear
+    settling.
     """
     if slew_rate <= 0 or bandwidth <= 0 or band <= 0:
         raise ModelError("slew rate, bandwidth and band must be positive")
-    linear = math.log(abs(step) / band) / (2 * math.pi * bandwidth) if abs(step) > band else 0.0
-    return t_start + abs(step) / slew_rate + linear
+    omega = 2 * math.pi * bandwidth
+    knee = slew_rate / omega
+    error = abs(step)
+    slewing = (error - knee) / slew_rate if error > knee else 0.0
+    error = min(error, knee)
+    linear = math.log(error / band) / omega if error > band else 0.0
+    return t_start + slewing + linear
 
 
 def enable_settling(t_start, out_start, out_final, push, pull, cc, bandwidth):

@@ -152,45 +152,70 @@ def test_ratio_mismatch_sigma():
 
 
 def test_settling_known_answer():
+    # 8 V/us against 0.8 V x 2 pi 200 kHz = 1.0 V/us: no slewing
     found = stirail_model.settling_time(1e-6, -0.8, 8e6, 200e3, 0.023)
-    assert found == pytest.approx(1e-6 + 0.1e-6 + math.log(0.8 / 0.023) / (2 * math.pi * 200e3))
+    assert found == pytest.approx(1e-6 + math.log(0.8 / 0.023) / (2 * math.pi * 200e3))
 
 
-def test_settling_inside_the_band_is_start_and_slew():
+def test_settling_slews_down_to_the_knee():
+    # 0.5 V/us at 200 kHz: the knee lies at 0.5e6/(2 pi 200e3) = 0.3979 V
+    omega = 2 * math.pi * 200e3
+    knee = 0.5e6 / omega
+    found = stirail_model.settling_time(1e-6, 0.8, 0.5e6, 200e3, 0.023)
+    assert knee == pytest.approx(0.3979, abs=1e-4)
+    assert found == pytest.approx(1e-6 + (0.8 - knee) / 0.5e6 + math.log(knee / 0.023) / omega)
+    assert found == pytest.approx(1e-6 + 0.804e-6 + 2.270e-6, abs=0.002e-6)
+
+
+def test_settling_inside_the_band_is_the_start_alone():
     found = stirail_model.settling_time(1e-6, 0.02, 8e6, 200e3, 0.023)
-    assert found == pytest.approx(1e-6 + 0.02 / 8e6)
+    assert found == pytest.approx(1e-6)
 
 
 def test_settling_with_double_slew_halves_the_slew_term():
     slow = stirail_model.settling_time(0.0, 0.8, 4e6, 1e12, 0.023)
     fast = stirail_model.settling_time(0.0, 0.8, 8e6, 1e12, 0.023)
-    assert fast == pytest.approx(slow / 2, rel=1e-6)
+    assert slow == pytest.approx(0.2e-6, rel=1e-5)
+    assert fast == pytest.approx(slow / 2, rel=1e-5)
 
 
-def linear(step, bandwidth=213e3, band=0.023):
-    return math.log(abs(step) / band) / (2 * math.pi * bandwidth)
+def test_settling_below_the_knee_ignores_the_slew_rate():
+    slow = stirail_model.settling_time(0.0, 0.8, 8e6, 200e3, 0.023)
+    fast = stirail_model.settling_time(0.0, 0.8, 16e6, 200e3, 0.023)
+    assert fast == slow
 
 
-def test_enable_settling_from_the_preset_level():
+def linear(error, bandwidth=213e3, band=0.023):
+    return math.log(abs(error) / band) / (2 * math.pi * bandwidth)
+
+
+def test_enable_settling_from_the_release_level():
+    # 4 uA into 5.5 pF slews at 0.727 V/us, knee 0.727e6/(2 pi 213e3) = 0.5434 V
     step = 2.3 - 1.63
-    expected = 2e-6 + step / (4e-6 / 0.55e-12) + linear(step)
-    found = stirail_model.enable_settling(2e-6, 1.63, 2.3, 4e-6, 1e-6, 0.55e-12, 213e3)
+    rate = 4e-6 / 5.5e-12
+    knee = rate / (2 * math.pi * 213e3)
+    expected = 2e-6 + (step - knee) / rate + linear(knee)
+    found = stirail_model.enable_settling(2e-6, 1.63, 2.3, 4e-6, 1e-6, 5.5e-12, 213e3)
+    assert knee == pytest.approx(0.5434, abs=1e-4)
     assert found == pytest.approx(expected, rel=1e-9)
 
 
-def test_enable_settling_with_double_push_halves_the_slew_term():
-    base = 2e-6 + linear(2.3 - 1.63)
-    single = stirail_model.enable_settling(2e-6, 1.63, 2.3, 4e-6, 1e-6, 0.55e-12, 213e3) - base
-    double = stirail_model.enable_settling(2e-6, 1.63, 2.3, 8e-6, 1e-6, 0.55e-12, 213e3) - base
-    assert double == pytest.approx(single / 2, rel=1e-9)
+def test_enable_settling_without_slewing_at_the_drawn_rate():
+    # 4 uA into 0.55 pF, 7.3 V/us, lies far above 0.67 V x 2 pi 213 kHz
+    found = stirail_model.enable_settling(2e-6, 1.63, 2.3, 4e-6, 1e-6, 0.55e-12, 213e3)
+    assert found == pytest.approx(2e-6 + linear(2.3 - 1.63), rel=1e-9)
 
 
 def test_enable_settling_of_a_fall_uses_the_pull_current():
-    # a 1 us slew on the pull current, and a band of 1% of 0.7 V
+    # 1 uA into 5.5 pF slews at 0.182 V/us, knee 0.1359 V, and a band of 1% of 0.7 V
     step = 0.7 - 1.63
-    found = stirail_model.enable_settling(2e-6, 1.63, 0.7, 4e-6, 1e-6, 0.55e-12, 213e3)
-    expected = 2e-6 + abs(step) / (1e-6 / 0.55e-12) + linear(step, band=0.007)
+    rate = 1e-6 / 5.5e-12
+    knee = rate / (2 * math.pi * 213e3)
+    found = stirail_model.enable_settling(2e-6, 1.63, 0.7, 4e-6, 1e-6, 5.5e-12, 213e3)
+    expected = 2e-6 + (abs(step) - knee) / rate + linear(knee, band=0.007)
     assert found == pytest.approx(expected, rel=1e-9)
+    rise = stirail_model.enable_settling(2e-6, 1.63, 0.7, 1e-6, 4e-6, 5.5e-12, 213e3)
+    assert rise < found - 2e-6
 
 
 def lag_degrees(frequency, *poles):
