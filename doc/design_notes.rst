@@ -877,6 +877,19 @@ still settle, and OUT approaches its final value faster than the closed-loop
 pole alone would move it, so the estimate at tt read 3.30 us against 2.71 us
 (model bench, extracted core, before Section 1.12).
 
+The estimate then added abs(step)/slew to the linear term, as if the loop
+slewed over the whole step. After the release the start deck's OUT at tt
+rises 0.10 V in the first 0.1 us, about the linear slope of 0.79 V times
+2 pi 235 kHz (1.2 V/us), and nowhere near the slew rate of 7.2 V/us. The
+model now slews only down to the knee SR/(2 pi f3dB), 4.9 V at tt, so the
+slew term vanishes, and settle_us fell from 3.22 to 3.11 us (model bench at
+tt, commits 89167cf and 3f777a4) against 2.79 us in the enable bench and
+2.66 us in the settling record. The rest lies in the loop after the release,
+whose last decade into the band has a time constant of 0.59 us (269 kHz)
+against 0.68 us from the model's 235.1 kHz and 0.65 us from the
+transistors' small-signal 246.0 kHz at OUT = 1.5 V. That faster approach at
+OUT = 2.3 V was not analysed further.
+
 5.5 Mismatch coefficients of the offset model
 ---------------------------------------------
 
@@ -912,6 +925,20 @@ ff_hot   VDD          2.191       2.344                 2.147
 
 At VDD the run agrees with the model within 2%, and at mid-rail it lies 14 to
 15% under the model, as the earlier draws on the extracted core did.
+
+A second run, ``make -j 2 offset-long OFFSET_JOBS=1`` at commit 0148530 on
+the five extracted leaves, took 65 min on two cores and gave the figures
+below. Against the model of the datasheet's records (1.74 and 2.10 mV at tt)
+it lies 2% above at mid-rail and 6% above at VDD.
+
+=======  ===========  ==========  ====================  =========
+Corner   Common mode  Sigma (mV)  90% upper bound (mV)  Mean (mV)
+=======  ===========  ==========  ====================  =========
+tt       mid-rail     1.770       1.893                 0.031
+tt       VDD          2.228       2.383                 0.046
+ff_hot   mid-rail     1.851       1.980                 0.040
+ff_hot   VDD          2.311       2.473                 0.182
+=======  ===========  ==========  ====================  =========
 
 5.7 Channel CMRR with rsil ratio mismatch
 -----------------------------------------
@@ -970,7 +997,10 @@ only from 178.20 to 144.27 ppm, where both pairs and the switch pairs run,
 and that spread, like the excess at the rails, is taken to come from the
 op-amp's own mismatch, which the model lacks (not tested further). The
 transistors' 3-sigma figure
-therefore stays at 67.2 to 77.5 dB, and no row bounds it.
+therefore stays at 67.2 to 77.5 dB, and no row bounds it. The same record run
+again at commit 89167cf, after the wire-load estimates between the leaves
+left the channel's schematic, gave the same figures to 0.01 ppm in sigma
+(mean 15.34 ppm at 0 V).
 
 Two runs of the reject bench at tt (core of Section 3.4), one nominal and one
 with an ideal 5 Ohm in series with R1 (delta = -0.0999%, +47.57 ppm from the

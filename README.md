@@ -132,21 +132,20 @@ mismatch, 20 log10(21 / abs(delta)) with delta the relative error of R2/R1
 against R4/R3, is 93.8 dB for the median part and 80.8 dB at 3 sigma from
 the model, with R1 and R3 of sixteen units each, and own row channel_cmrr
 holds it to 80 dB. `make record-reject` over 30 mismatch samples at tt on
-the five extracted leaves (commit 96310f4, the same circuit) gave 82.2 to
-92.5 dB for the median part and 67.2 to 77.5 dB at 3 sigma, where the
-op-amp's own mismatch adds to the ratio's at VDD/2 (Stirail design notes,
-Section 5.7). No row bounds that figure. The long offset run, `make
-offset-long` with 200 samples on the extracted core, gave these sigmas, each
-with its one-sided 90% upper bound. The run was made at commit bd547b2,
-which differs from the final circuit in the size of the ptop replica, in the
-output stage and in the drawn leaves other than the core.
+the five extracted leaves (commit 89167cf) gave 82.2 to 92.5 dB for the
+median part and 67.2 to 77.5 dB at 3 sigma, where the op-amp's own mismatch
+adds to the ratio's at VDD/2 (Stirail design notes, Section 5.7). No row
+bounds that figure. The long offset run, `make -j 2 offset-long
+OFFSET_JOBS=1` at commit 0148530 with 200 samples at each corner on the five
+extracted leaves, gave these sigmas, each with its one-sided 90% upper
+bound.
 
 | Corner | Common mode | Sigma | 90% upper bound |
 |---|---|---|---|
-| tt | VDD/2 | 1.482 mV | 1.585 mV |
-| tt | VDD | 2.089 mV | 2.234 mV |
-| ff_hot | VDD/2 | 1.547 mV | 1.655 mV |
-| ff_hot | VDD | 2.191 mV | 2.344 mV |
+| tt | VDD/2 | 1.770 mV | 1.893 mV |
+| tt | VDD | 2.228 mV | 2.383 mV |
+| ff_hot | VDD/2 | 1.851 mV | 1.980 mV |
+| ff_hot | VDD | 2.311 mV | 2.473 mV |
 
 Every bandwidth and phase-margin figure covers nine channel copies, the three
 common modes at OUT of 0.3, 1.5 and 2.7 V. Each leaf's own configuration
@@ -250,13 +249,18 @@ records (offset over 1000 samples, bandwidth against common mode, settling
 against off time, and the driver's least current on the schematic), `make
 offset-long` the offset bench over
 200 mismatch samples at tt and ff_hot with each sigma's 90% upper bound,
-and `make record-reject` the channel's CMRR over 30 mismatch samples of the
-reject bench against the model.
+`make record-reject` the channel's CMRR over 30 mismatch samples of the
+reject bench against the model, `make record-rejection-sweep` the op-amp's
+CMRR and the PSRR from 10 Hz to 10 MHz at tt, and `make record-cmstep` the
+common-mode step at tt for its waveform.
 
 The channel has no logic beyond the two transistor inverters of its enable
 buffer, so no synthesis or place-and-route flow applies.
 
-The datasheet's tables and curves are written from a finished sign-off run
-and `make records` by `python3 doc/characteristics.py build/signoff "RUN"`
-and `python3 doc/plots.py build/signoff/stirail/spec build/records "RUN"
-"RECORDS RUN"`. The curves need matplotlib, which CI does not install.
+The datasheet's tables are written from a finished sign-off run by `python3
+doc/characteristics.py build/signoff "RUN"`, and its curves by `doc/plots.py`,
+one command for each source of data: `ci build/signoff/stirail/spec "RUN"`,
+`records build/records "RUN"`, `rejection` with the reject_sweep run folder
+and the model bench's model_parameters.json at tt, `cmstep` with the cmstep
+run folder, and `offset-long` with the two folders of `make offset-long`.
+The curves need matplotlib, which CI does not install.
