@@ -1169,6 +1169,12 @@ settling of a plain enable (settle, settle_fast, settle_repeat) rose by
 most, and the excursion against the travel at a VDD common mode at ff_hot
 fell from 36.7 to 18.3 mV.
 
+A clean clone of commit 8497c3f, which adds the curves, the rejection
+sweep and the model's settling to the same circuit, passed again in 1533 s
+(150 min of CPU time) with nothing else running and 448 tests passed.
+Every row's figure equalled that of commit da0536f. Its configurations took
+124, 24, 47, 31, 19, 1157 and 74 s in the order of the table.
+
 The earlier run below is kept for comparison.
 
 A clean clone of commit cf039e6 with an empty HOME and a copy of the shared
