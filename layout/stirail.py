@@ -289,7 +289,6 @@ for net in ("INP", "INN"):
 
 en_x, en_bottom, en_top = trunk("stirail_en", "EN")
 y = (en_bottom + en_top) / 2
-wire(METAL4, en_x, en_bottom, en_x, y)
 via(METAL4, METAL5, en_x, y)
 wire(METAL5, en_x, y, SIGNAL_PINS["EN"], y)
 via(METAL4, METAL5, SIGNAL_PINS["EN"], y)
