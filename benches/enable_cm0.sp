@@ -3,12 +3,13 @@ Stirail settling after the enable edge, common mode 0 V
 * enable_cm0.sp    Enable edge at common mode 0 V, both drops
 * ==============================================================================
 * Each copy has its own supply source, so each current is its own. VDD ramps
-* up from 0 V with EN low, so the transient starts in a settled power-down.
-* Copies first and first_minus are enabled at 5 us. Copies repeat and
-* repeat_minus are enabled at 2 us, disabled at 13 us, once settled, and
-* enabled again at 14 us, so that they start after 1 us off. The minus copies
-* carry the load current reversed. The run ends just after 54 us, so that OUT
-* 40 us after the later edge is inside the data.
+* up from 0 V with EN low, so the transient starts in power-down. The core's
+* undriven bottom-mirror gate is then still near 0 V, not at the level that a
+* long power-down leaves. Copies first and first_minus are enabled at 5 us.
+* Copies repeat and repeat_minus are enabled at 2 us, disabled at 13 us, once
+* settled, and enabled again at 14 us, so that they start after 1 us off. The
+* minus copies carry the load current reversed. The run ends just after 54 us,
+* so that OUT 40 us after the later edge is inside the data.
 
 .include fixture.spice
 .include ../blocks/stirail.spice

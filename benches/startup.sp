@@ -2,14 +2,13 @@ Stirail start-up from supply ramps and an enable toggle
 * ==============================================================================
 * startup.sp    Supply current after power-up and re-enable
 * ==============================================================================
-* Every copy begins at VDD = 0 or in a settled power-down, so the bias state
-* comes from the transient alone and never from the operating point. A copy
-* whose OUT leaves the live band in the last 5 us reads 0 uA, because the
-* channel still draws tens of uA with the output stage's own bias dead. The
-* shunt sits at 0 V with 40 mV across it, so a live OUT lies at 2.3 V, where
-* the network draws current from OUT and only a running class-A source holds
-* it. At zero drop the park switch, never released without the source, held
-* OUT at REF and read as live.
+* Every copy begins at VDD = 0, so the bias state comes from the transient
+* alone and never from the operating point. A copy whose OUT leaves the live
+* band in the last 5 us reads 0 uA, because the channel still draws tens of uA
+* with the output stage's own bias dead. The shunt sits at 0 V with 40 mV
+* across it, so a live OUT lies at 2.3 V, where the network draws current from
+* OUT and only a running class-A source holds it. At zero drop the park
+* switch, never released without the source, held OUT at REF and read as live.
 
 .include fixture.spice
 .include ../blocks/stirail.spice

@@ -542,3 +542,26 @@ in the macro's script.
        design notes, Section 3.13).
      - Not covered.
 
+
+9 Review of the datasheet
+=========================
+
+Simulations away from the benches' corners and start states found the case
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS-1
+     - Datasheet and README stated the enable bounds, sampler lead time, REF
+       currents, operating range and channel CMRR beyond their runs'
+       conditions.
+     - moderate
+     - Statements narrowed to their runs.
+     - The pending list holds the misses.

@@ -2,9 +2,10 @@ Stirail bias start and preset release after the enable edge
 * ==============================================================================
 * start.sp    Bias reference current after the EN edge
 * ==============================================================================
-* One channel at mid-rail with 40 mV across the shunt starts from a settled
-* power-down, as in the enable bench. The reference current of the beta
-* multiplier, the preset release and OUT are recorded from the EN edge at 5 us.
+* One channel at mid-rail with 40 mV across the shunt starts in power-down
+* from a supply ramp, as in the enable bench. The reference current of the
+* beta multiplier, the preset release and OUT are recorded from the EN edge at
+* 5 us.
 
 .include ../fixture.spice
 .include ../../blocks/stirail.spice
